@@ -1,0 +1,42 @@
+# Priham build and benches
+
+CELLS    := lo_limiter bias core if_buffer
+SUBCELLS := pairs tails loads trim_dac
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM   := XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -q -x --rcfile $(XSCHEMRC) \
+            --tcl 'set undo_type memory; set top_is_subckt 1'
+SIGNOFF  := signoff
+CONFIG   := signoff/priham.toml
+CORNER   ?= tt
+
+NETLISTS := $(CELLS:%=build/spice/%.spice)
+
+.PHONY: all netlist sim check signoff bench clean
+
+all: netlist
+
+# netlist every leaf cell and its children
+netlist: $(NETLISTS)
+
+build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
+	@mkdir -p build/spice $(HOME)/.xschem
+	$(XSCHEM) -o build/spice -N $*.spice $<
+	@grep -q 'IS MISSING' $@ && { echo "$@: missing symbol"; rm -f $@; exit 1; } || true
+
+# whole circuit at typical, printing its gain
+sim: netlist
+	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
+
+# one bench at one corner: make bench BENCH=vce CORNER=slow
+bench: netlist
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# product Tcl tests
+check:
+	tclsh tests/run.tcl
+
+signoff: netlist
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

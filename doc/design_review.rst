@@ -1,0 +1,80 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading the specification and
+the plan, with hand calculation from the kit's model cards. Each finding
+below was fixed in the plan before the first circuit; the last column names
+the run or test that shows the fix in this project. A second review of the
+plan added the cases at the end of the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - AC-coupled RF bases biased through resistors: at the IF each base
+       sees the bias resistor, whose noise reaches the output through c0.
+       1 kohm gives about 16 dB NF.
+     - blocks nf_dsb
+     - RF port DC-coupled to the bases. The source is DC-continuous and the
+       common mode comes through 2 kohm rppd centre taps, which sit in
+       parallel with the 100 ohm source at baseband.
+     - noise bench at every corner; ``make noise-shares`` lists the
+       centre-tap resistors' share of the output noise
+   * - 2
+     - A plain CML output is nearly square at the LO node, so c2 falls to
+       0.06 to 0.08 and the gain to 3 to 5 dB.
+     - blocks gain rows
+     - Shaping pole of rppd and cmim near 200 ps after the swing is set.
+     - lo_shape bench prints a, c2 and c0 at -20, 27 and 85 C;
+       conversion bench
+   * - 3
+     - An sg13_hv NMOS follower with its body on VSS loses about 2 dB.
+     - blocks gain_typical
+     - Follower in an isolated p-well with its body on its source.
+     - buffer_gain bench
+   * - 4
+     - Large load drop forward-biases the pairs' base-collector junctions
+       at the fast corner, while a large limiter drop starves the tail at
+       2.5 V and -20 C.
+     - blocks gain rows
+     - rsil loads carry about 65 % of the current with a 0.95 V drop, a
+       PMOS bleed carries the rest; headroom rebudgeted with the kit's Vbe.
+     - vce bench over supply and temperature, with its listing of every
+       HBT's largest Vce and Vbc (hbt_listing.txt)
+   * - 5
+     - Trimmed offset drifts because c0 follows the drive's shape, and the
+       followers' threshold mismatch is not PTAT.
+     - blocks offset_trimmed
+     - Two CML stages, swing from PTAT current times rsil, shape from rppd
+       and cmim; follower and bleed gate areas of 100 um2 or more.
+     - trim bench on 20 samples; lo_shape bench (c0 over temperature)
+   * - 6
+     - IIP2 falls 1.5 dB at the slow corner; K depends on the drive's shape.
+     - blocks iip2 at slow
+     - 24 unit instances per device; shaping pole chosen for small K.
+     - not built yet: the model and the iip2 bench are pending
+   * - 7
+     - Frozen-LO .noise sees no source noise behind coupling capacitors and
+       counts baseband-only sources by their Parseval mean.
+     - wrong figure
+     - DC-coupled RF port keeps the source visible; the folding separates
+       baseband-only sources where the deck can, and says when it cannot.
+     - Tcl tests of the folding (constant, second-harmonic and
+       baseband-only envelopes)
+   * - 8
+     - CI time of the whole-circuit transients.
+     - CI limit
+     - Time constants below 20 ns, bit-wise DAC switches, only measured
+       nodes saved.
+     - CI log: time of each configuration; README table of bench times
+   * - 9
+     - The vce bench's large RF tone was undefined.
+     - margin
+     - LO at +3 dB and a -30 dBm RF tone, four RF phases.
+     - vce bench

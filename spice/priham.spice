@@ -1,0 +1,29 @@
+* Priham receive mixer, top level
+
+.include wires/lo_limiter.spice
+.include wires/bias.spice
+.include wires/core.spice
+.include wires/if_buffer.spice
+
+.subckt priham VCC VSS VDIG IREF LOP LON RFP RFN IFP IFN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+
+* blocks
+xbias VCC VSS IREF VBN IBP IBD bias
+xlo VCC VSS LOP LON VBN LO RFB lo_limiter
+xcore VCC VSS VDIG LO RFP RFN OUTP OUTN VBN IBP IBD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 core
+xbuf VCC VSS OUTP OUTN IFP IFN VBN if_buffer
+
+* RF centre taps
+* 2.08 kohm rppd each: the bases stay DC-coupled to the source, and the
+* taps sit in parallel with the 100 ohm source at baseband, so their noise
+* reaching the IF through c0 is negligible
+xrtap_p RFB RFP VSS rppd w=1e-6 l=8e-6 b=0 m=1
+xrtap_n RFB RFN VSS rppd w=1e-6 l=8e-6 b=0 m=1
+
+* estimated wire loads of undrawn blocks
+xwire_lo LO RFB VSS wires_lo_limiter
+xwire_bias VBN IBP IBD VSS wires_bias
+xwire_core RFP RFN OUTP OUTN VSS wires_core
+xwire_buf IFP IFN VSS wires_if_buffer
+
+.ends priham

@@ -1,0 +1,261 @@
+# Priham measurements
+
+namespace eval measure {
+    variable lo_hz 1.220e9
+    variable boltzmann 1.380649e-23
+    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+# Check one number
+# Tcl itself accepts nan, inf and hex, so a strict pattern is used instead.
+proc measure::number {text {where ""}} {
+    variable number_pattern
+    if {![regexp $number_pattern $text]} {
+        error "not a number: \"$text\"$where"
+    }
+    set value [expr {double($text)}]
+    if {$value != $value || abs($value) > 1e300} {
+        error "not a finite number: \"$text\"$where"
+    }
+    return $value
+}
+
+# Read an ngspice wrdata file into rows of numbers
+proc measure::read_wrdata {path} {
+    if {![file exists $path]} {
+        error "missing simulator output: $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set rows {}
+    set width 0
+    set line_number 0
+    foreach line [split $text "\n"] {
+        incr line_number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {$width == 0} {
+            set width [llength $fields]
+            if {$width < 2 || $width % 2} {
+                error "$path line $line_number: expected time and value columns, found $width fields"
+            }
+        } elseif {[llength $fields] != $width} {
+            error "$path line $line_number: $width fields expected, found [llength $fields] (truncated or garbled)"
+        }
+        set row {}
+        foreach field $fields {
+            lappend row [number $field " in $path line $line_number"]
+        }
+        lappend rows $row
+    }
+
+    if {[llength $rows] == 0} {
+        error "empty simulator output: $path"
+    }
+    return $rows
+}
+
+# Read one waveform (first time and value columns)
+proc measure::read_waveform {path} {
+    set times {}
+    set values {}
+    set previous -Inf
+    foreach row [read_wrdata $path] {
+        lassign $row time value
+        if {$time < $previous} {
+            error "$path: time runs backwards at $time s"
+        }
+        set previous $time
+        lappend times $time
+        lappend values $value
+    }
+    if {[llength $times] < 2} {
+        error "$path: a waveform needs at least two samples"
+    }
+    return [list $times $values]
+}
+
+# Mean over the last whole LO periods
+proc measure::offset {times values {period ""}} {
+    variable lo_hz
+    if {$period eq ""} {
+        set period [expr {1.0 / $lo_hz}]
+    }
+    set count [llength $times]
+    if {$count != [llength $values] || $count < 2} {
+        error "offset needs equal time and value lists of two or more samples"
+    }
+    set first [lindex $times 0]
+    set last [lindex $times end]
+
+    # Count whole periods, allowing for rounding of an exact fit
+    set periods [expr {int(floor(($last - $first) / $period + 1e-9))}]
+    if {$periods < 1} {
+        error "waveform spans [expr {$last - $first}] s, less than one LO period"
+    }
+    set start [expr {max($first, $last - $periods * $period)}]
+
+    # Integrate from the window start by trapezoids
+    set area 0.0
+    for {set i 1} {$i < $count} {incr i} {
+        set t1 [lindex $times $i]
+        if {$t1 <= $start} {
+            continue
+        }
+        set t0 [lindex $times [expr {$i - 1}]]
+        set v0 [lindex $values [expr {$i - 1}]]
+        set v1 [lindex $values $i]
+        if {$t0 < $start} {
+            set v0 [expr {$v0 + ($v1 - $v0) * ($start - $t0) / ($t1 - $t0)}]
+            set t0 $start
+        }
+        set area [expr {$area + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+    }
+    return [expr {$area / ($last - $start)}]
+}
+
+# Offset of a wrdata file, in volts
+proc measure::offset_file {path {period ""}} {
+    lassign [read_waveform $path] times values
+    return [offset $times $values $period]
+}
+
+# Complex Fourier coefficient of an envelope sampled at K phases
+# The convention is h(theta) = h_0 + 2 sum Re(h_n exp(j n theta)).
+proc measure::fourier {real_parts harmonic {imaginary_parts ""}} {
+    set count [llength $real_parts]
+    if {$count == 0} {
+        error "fourier of an empty envelope"
+    }
+    if {$imaginary_parts eq ""} {
+        set imaginary_parts [lrepeat $count 0.0]
+    } elseif {[llength $imaginary_parts] != $count} {
+        error "fourier: real and imaginary parts differ in length"
+    }
+    set pi [expr {acos(-1.0)}]
+    set re 0.0
+    set im 0.0
+    for {set k 0} {$k < $count} {incr k} {
+        set a [lindex $real_parts $k]
+        set b [lindex $imaginary_parts $k]
+        set angle [expr {-2.0 * $pi * $harmonic * $k / $count}]
+        set re [expr {$re + $a * cos($angle) - $b * sin($angle)}]
+        set im [expr {$im + $a * sin($angle) + $b * cos($angle)}]
+    }
+    return [list [expr {$re / $count}] [expr {$im / $count}]]
+}
+
+proc measure::magnitude {complex} {
+    lassign $complex re im
+    return [expr {hypot($re, $im)}]
+}
+
+proc measure::mean {values} {
+    if {[llength $values] == 0} {
+        error "mean of an empty list"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / [llength $values]}]
+}
+
+# DSB noise factor from frozen-LO points
+# Returns a dict: factor, nf_db, white, baseband, reference, h0, h2, c0_over_c2.
+proc measure::noise_factor {noise transfer_re args} {
+    variable boltzmann
+    set options {-transfer_im {} -baseband {} -source_ohm 100.0 -source_temp 290.0}
+    foreach {key value} $args {
+        if {![dict exists $options $key]} {
+            error "noise_factor: unknown option $key"
+        }
+        dict set options $key $value
+    }
+    set count [llength $noise]
+    if {$count < 5} {
+        error "noise folding needs at least 5 phases to resolve the second harmonic, got $count"
+    }
+    if {[llength $transfer_re] != $count} {
+        error "noise folding: $count noise points but [llength $transfer_re] transfer points"
+    }
+    set transfer_im [dict get $options -transfer_im]
+    if {$transfer_im eq ""} {
+        set transfer_im [lrepeat $count 0.0]
+    } elseif {[llength $transfer_im] != $count} {
+        error "noise folding: imaginary transfer has [llength $transfer_im] points, not $count"
+    }
+    foreach value $noise {
+        if {$value < 0} {
+            error "noise folding: negative noise density $value"
+        }
+    }
+
+    # White sources by their Parseval mean
+    set white [mean $noise]
+
+    # Baseband-only sources by their mean transfer squared
+    set baseband 0.0
+    set index 0
+    foreach amplitudes [dict get $options -baseband] {
+        incr index
+        if {[llength $amplitudes] != $count} {
+            error "noise folding: baseband source $index has [llength $amplitudes] points, not $count"
+        }
+        set baseband [expr {$baseband + [mean $amplitudes] ** 2}]
+    }
+
+    # Reference: source noise converted from both sidebands of 2 LO
+    set source [expr {4.0 * $boltzmann * [dict get $options -source_temp] * [dict get $options -source_ohm]}]
+    set h0 [magnitude [fourier $transfer_re 0 $transfer_im]]
+    set upper [magnitude [fourier $transfer_re 2 $transfer_im]]
+    set lower [magnitude [fourier $transfer_re -2 $transfer_im]]
+    set reference [expr {($upper ** 2 + $lower ** 2) * $source}]
+    set largest 0.0
+    foreach re $transfer_re im $transfer_im {
+        set largest [expr {max($largest, hypot($re, $im))}]
+    }
+    if {$upper + $lower <= 1e-9 * $largest || $reference <= 0} {
+        error "noise folding: the transfer has no second harmonic"
+    }
+
+    set factor [expr {($white + $baseband) / $reference}]
+    set h2 [expr {sqrt(($upper ** 2 + $lower ** 2) / 2.0)}]
+    return [dict create factor $factor nf_db [expr {10.0 * log10($factor)}] \
+        white $white baseband $baseband reference $reference \
+        h0 $h0 h2 $h2 c0_over_c2 [expr {$h0 / $h2}]]
+}
+
+# Worst of named values: {name value name value ...}
+# max picks the largest magnitude, min the smallest value. A tie keeps the first.
+proc measure::worst {pairs {mode max}} {
+    if {[llength $pairs] == 0} {
+        error "worst of an empty list"
+    }
+    if {[llength $pairs] % 2} {
+        error "worst needs name and value pairs"
+    }
+    if {$mode ni {max min}} {
+        error "worst: mode must be max or min, not $mode"
+    }
+    set first 1
+    foreach {name value} $pairs {
+        set value [number $value " for $name"]
+        if {$first} {
+            set first 0
+            set best_name $name
+            set best_value $value
+        } elseif {$mode eq "max" && abs($value) > abs($best_value)} {
+            set best_name $name
+            set best_value $value
+        } elseif {$mode eq "min" && $value < $best_value} {
+            set best_name $name
+            set best_value $value
+        }
+    }
+    return [list $best_name $best_value]
+}

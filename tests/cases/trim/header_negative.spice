@@ -1,0 +1,6 @@
+* Synthetic header, offset -21.3 uA
+.option seed=1
+.temp 27
+.param vdd=2.7
+.param vdig=1.2
+.param offset_ua=-21.3

@@ -1,0 +1,465 @@
+# Priham Tcl tests
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+source tcl/measure.tcl
+source tcl/trim.tcl
+
+set cases [file join $root tests cases]
+set scratch [file join $root build tests]
+file delete -force $scratch
+file mkdir $scratch
+
+set passed 0
+set failed 0
+set failures {}
+
+# Run one test body as a procedure of its own
+proc test {name body} {
+    global passed failed failures
+    puts -nonewline "test $name ... "
+    flush stdout
+    if {[catch {apply [list {} $body]} message]} {
+        puts "FAILED: $message"
+        incr failed
+        lappend failures $name
+    } else {
+        puts ok
+        incr passed
+    }
+    flush stdout
+}
+
+proc check {condition message} {
+    if {![uplevel 1 [list expr $condition]]} {
+        error $message
+    }
+}
+
+proc near {value expected tolerance what} {
+    if {!([string is double -strict $value] && abs($value - $expected) <= $tolerance)} {
+        error "$what is $value, expected $expected within $tolerance"
+    }
+}
+
+# Require a script to raise an error whose message matches a pattern
+proc must_fail {script pattern what} {
+    if {![catch {uplevel 1 $script} message]} {
+        error "$what did not fail (returned \"$message\")"
+    }
+    if {![regexp -nocase -- $pattern $message]} {
+        error "$what failed for another reason: $message"
+    }
+}
+
+# Run a Tcl script in its own process, with environment settings
+# Returns the exit status and the merged output.
+proc run_script {script arguments settings} {
+    global env
+    set saved {}
+    foreach {name value} $settings {
+        lappend saved $name [expr {[info exists env($name)] ? [list $env($name)] : {}}]
+        set env($name) $value
+    }
+    set status 0
+    if {[catch {exec [info nameofexecutable] $script {*}$arguments 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+    }
+
+    # Restore one variable at a time, because unsetting the whole env array unlinks it
+    foreach {name old} $saved {
+        if {[llength $old]} {
+            set env($name) [lindex $old 0]
+        } else {
+            unset env($name)
+        }
+    }
+    return [list $status $output]
+}
+
+# Read a "name = number" figure from a script's output
+proc figure {output name} {
+    if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
+        error "no line \"$name = ...\" in the output"
+    }
+    return $value
+}
+
+proc envelope {count script} {
+    set pi [expr {acos(-1.0)}]
+    set values {}
+    for {set k 0} {$k < $count} {incr k} {
+        set theta [expr {2.0 * $pi * $k / $count}]
+        lappend values [apply [list theta $script] $theta]
+    }
+    return $values
+}
+
+# Fourier coefficients
+
+test fourier_constant_envelope {
+    set coefficients [envelope 32 {expr {0.731}}]
+    near [lindex [measure::fourier $coefficients 0] 0] 0.731 1e-12 "h_0"
+    near [lindex [measure::fourier $coefficients 0] 1] 0.0 1e-12 "imaginary part of h_0"
+    for {set n 1} {$n <= 16} {incr n} {
+        near [measure::magnitude [measure::fourier $coefficients $n]] 0.0 1e-12 "|h_$n|"
+    }
+}
+
+test fourier_second_harmonic {
+    # 0.2 + 0.6 cos(2 theta + 0.5) has h_2 = 0.3 exp(j 0.5)
+    set coefficients [envelope 32 {expr {0.2 + 0.6 * cos(2 * $theta + 0.5)}}]
+    lassign [measure::fourier $coefficients 2] re im
+    near $re [expr {0.3 * cos(0.5)}] 1e-12 "Re h_2"
+    near $im [expr {0.3 * sin(0.5)}] 1e-12 "Im h_2"
+    near [lindex [measure::fourier $coefficients 0] 0] 0.2 1e-12 "h_0"
+    near [measure::magnitude [measure::fourier $coefficients 1]] 0.0 1e-12 "|h_1|"
+    near [measure::magnitude [measure::fourier $coefficients 4]] 0.0 1e-12 "|h_4|"
+}
+
+test fourier_sech2_drive {
+    # sech^2(a sin theta) at a = 1.75 has c0 0.412 and c2 0.201 (the plan's table)
+    set coefficients [envelope 32 {expr {1.0 / cosh(1.75 * sin($theta)) ** 2}}]
+    near [measure::magnitude [measure::fourier $coefficients 0]] 0.412 0.001 "c0"
+    near [measure::magnitude [measure::fourier $coefficients 2]] 0.201 0.001 "c2"
+}
+
+# Noise folding
+
+set source_density [expr {4.0 * 1.380649e-23 * 290.0 * 100.0}]
+
+test noise_source_alone {
+    # A pure 2 LO transfer with only the source's noise has F = 1
+    global source_density
+    set transfer [envelope 32 {expr {8.0 * cos(2 * $theta)}}]
+    set noise {}
+    foreach h $transfer {
+        lappend noise [expr {$source_density * $h * $h}]
+    }
+    set result [measure::noise_factor $noise $transfer]
+    near [dict get $result factor] 1.0 1e-9 "F"
+    near [dict get $result nf_db] 0.0 1e-8 "NF"
+}
+
+test noise_white_parseval {
+    # The source seen through c0 as well adds (c0/c2)^2 / 2, and device noise adds its own share
+    global source_density
+    set transfer [envelope 32 {expr {10.25 + 10.0 * cos(2 * $theta + 0.3)}}]
+    set device [expr {3.0 * 2.0 * 25.0 * $source_density}]
+    set noise {}
+    foreach h $transfer {
+        lappend noise [expr {$source_density * $h * $h + $device}]
+    }
+    set result [measure::noise_factor $noise $transfer]
+    near [dict get $result factor] [expr {1.0 + 2.05 ** 2 / 2.0 + 3.0}] 1e-9 "F"
+    near [dict get $result c0_over_c2] 2.05 1e-9 "c0/c2"
+}
+
+test noise_baseband_mean_transfer {
+    # A baseband-only source counts by (mean B)^2, not by the mean of B^2
+    global source_density
+    set transfer [envelope 32 {expr {10.0 * cos(2 * $theta)}}]
+    set noise {}
+    foreach h $transfer {
+        lappend noise [expr {$source_density * $h * $h}]
+    }
+    set scale [expr {sqrt(50.0 * $source_density)}]
+    set amplitudes [envelope 32 [list expr "$scale * (1.0 + 0.8 * cos(2 * \$theta))"]]
+    set result [measure::noise_factor $noise $transfer -baseband [list $amplitudes]]
+    near [dict get $result factor] 2.0 1e-9 "F with the baseband source"
+    set parseval 0.0
+    foreach b $amplitudes {
+        set parseval [expr {$parseval + $b * $b / 32.0}]
+    }
+    check {abs(1.0 + $parseval / (50.0 * $source_density) - 2.0) > 0.3} "the case does not tell the two weightings apart"
+}
+
+test noise_bad_inputs {
+    set transfer [envelope 32 {expr {cos(2 * $theta)}}]
+    must_fail {measure::noise_factor [lrepeat 31 1e-16] $transfer} {transfer points} "unequal lengths"
+    must_fail {measure::noise_factor [lrepeat 32 1e-16] [lrepeat 32 1.0]} {second harmonic} "a transfer without 2 LO"
+    must_fail {measure::noise_factor [lrepeat 4 1e-16] [lrepeat 4 1.0]} {at least 5} "too few phases"
+}
+
+test noise_post_white {
+    lassign [run_script tcl/noise_post.tcl {} [list SIGNOFF_DIR [file join $::cases noise white]]] status output
+    check {$status == 0} "exit status $status: $output"
+    near [figure $output nf_dsb_db] [expr {10.0 * log10(6.10125)}] 0.001 "nf_dsb_db"
+    near [figure $output c0_over_c2] 2.05 0.0001 "c0_over_c2"
+    check {[regexp {estimate from \.noise} $output]} "no estimate label"
+    check {[regexp {conservative} $output]} "no note on the Parseval mean"
+}
+
+test noise_post_baseband {
+    lassign [run_script tcl/noise_post.tcl {} [list SIGNOFF_DIR [file join $::cases noise baseband]]] status output
+    check {$status == 0} "exit status $status: $output"
+    near [figure $output nf_dsb_db] [expr {10.0 * log10(7.10125)}] 0.001 "nf_dsb_db"
+    check {![regexp {conservative} $output]} "the Parseval note is printed with a separated source"
+}
+
+test noise_post_bad_inputs {
+    foreach {folder pattern} {
+        missing_points   {missing .*noise_points}
+        missing_baseband {missing .*noise_bb_1}
+        garbled          {4 fields expected}
+        text_number      {not a number}
+        nan              {not a number: "nan"}
+        wrong_count      {31 phases, expected 32}
+    } {
+        lassign [run_script tcl/noise_post.tcl {} [list SIGNOFF_DIR [file join $::cases noise $folder]]] status output
+        check {$status != 0} "$folder: exit status 0"
+        check {[regexp -- $pattern $output]} "$folder: unexpected message: $output"
+        check {![regexp {nf_dsb_db =} $output]} "$folder: a figure was printed"
+    }
+}
+
+# IF offset
+
+# Write a waveform on a non-uniform grid with 1.22 GHz ripple and its harmonic
+proc offset_waveform {path offset} {
+    set pi [expr {acos(-1.0)}]
+    set omega [expr {2.0 * $pi * 1.22e9}]
+    set seed 12345
+    set time 0.2345e-9
+    set channel [open $path w]
+    while {$time < 20.1e-9} {
+        set value [expr {$offset + 0.15 * sin($omega * $time - 0.96) + 0.04 * cos(2.0 * $omega * $time + 0.2)}]
+        puts $channel [format " %.12e  %.12e " $time $value]
+        set seed [expr {(1103515245 * $seed + 12345) % 2147483648}]
+        set time [expr {$time + 0.5e-12 + 1.5e-12 * $seed / 2147483648.0}]
+    }
+    set value [expr {$offset + 0.15 * sin($omega * 20.1e-9 - 0.96) + 0.04 * cos(2.0 * $omega * 20.1e-9 + 0.2)}]
+    puts $channel [format " %.12e  %.12e " 20.1e-9 $value]
+    close $channel
+}
+
+foreach {name offset} {offset_positive 3.7e-3 offset_negative -2.9e-3} {
+    test $name [list apply {{offset} {
+        set path [file join $::scratch offset_[expr {$offset > 0 ? "positive" : "negative"}].txt]
+        offset_waveform $path $offset
+        near [measure::offset_file $path] $offset 20e-6 "offset"
+
+        # The whole record is 24.2 LO periods, so a mean over all of it is visibly wrong
+        lassign [measure::read_waveform $path] times values
+        set whole [measure::offset $times $values [expr {([lindex $times end] - [lindex $times 0]) / 1.0}]]
+        check {abs($whole - $offset) > 200e-6} "the case does not test the window ([expr {$whole - $offset}] V)"
+    }} $offset]
+}
+
+test offset_window_interpolation {
+    # A ramp on a coarse grid whose window starts inside a long step
+    set period [expr {1.0 / 1.22e9}]
+    set times [list 0.0 [expr {0.3 * $period}] [expr {1.7 * $period}] [expr {2.5 * $period}]]
+    set values {}
+    foreach time $times {
+        lappend values [expr {1e-3 + 2e-3 * $time / $period}]
+    }
+    near [measure::offset $times $values] 4e-3 1e-12 "mean of the ramp over two periods"
+}
+
+test offset_short_record {
+    set path [file join $::scratch offset_short.txt]
+    set channel [open $path w]
+    puts $channel " 0.0 1.0e-3\n 0.5e-9 1.0e-3"
+    close $channel
+    must_fail {measure::offset_file $path} {less than one LO period} "a record shorter than a period"
+}
+
+# Worst case
+
+test worst_unequal_both_orders {
+    check {[measure::worst {a 1.5 b -3.25 c 2.0}] eq {b -3.25}} "largest magnitude, negative in the middle"
+    check {[measure::worst {c 2.0 b -3.25 a 1.5}] eq {b -3.25}} "largest magnitude, reversed"
+    check {[measure::worst {x 0.5 y 0.7}] eq {y 0.7}} "larger second"
+    check {[measure::worst {y 0.7 x 0.5}] eq {y 0.7}} "larger first"
+    check {[measure::worst {g1 13.2 g2 11.9 g3 12.5} min] eq {g2 11.9}} "smallest for a min row"
+    check {[measure::worst {g3 12.5 g2 11.9 g1 13.2} min] eq {g2 11.9}} "smallest for a min row, reversed"
+    check {[measure::worst {p -4.0 q -5.0} min] eq {q -5.0}} "min row with negative values"
+}
+
+test worst_ties_and_empty {
+    check {[measure::worst {a 2.0 b -2.0}] eq {a 2.0}} "a tie keeps the first"
+    check {[measure::worst {b -2.0 a 2.0}] eq {b -2.0}} "a tie keeps the first, reversed"
+    check {[measure::worst {only 0.0}] eq {only 0.0}} "one value"
+    must_fail {measure::worst {}} {empty} "an empty list"
+    must_fail {measure::worst {a 1.0 b nan}} {not a number} "a NaN value"
+    must_fail {measure::worst {a 1.0 b}} {pairs} "an odd list"
+}
+
+# Simulator output
+
+test wrdata_valid {
+    set path [file join $::cases wrdata valid.txt]
+    lassign [measure::read_waveform $path] times values
+    check {[llength $times] == 49} "[llength $times] samples read"
+    near [measure::offset_file $path] 2e-3 1e-4 "offset of the valid file"
+}
+
+test wrdata_missing_or_garbled {
+    must_fail {measure::offset_file [file join $::cases wrdata no_such_file.txt]} {missing} "a missing file"
+    foreach {name pattern} {
+        empty.txt            {empty}
+        blank_lines.txt      {empty}
+        truncated_line.txt   {truncated}
+        truncated_pair.txt   {truncated}
+        truncated_number.txt {not a number}
+        text_number.txt      {not a number}
+        nan.txt              {not a number: "-nan"}
+        inf.txt              {not a number: "inf"}
+        time_backwards.txt   {backwards}
+    } {
+        must_fail {measure::offset_file [file join $::cases wrdata $name]} $pattern $name
+    }
+}
+
+# Trim search
+
+# A synthetic DAC: offset in volts at a code, 1.6 mV a step, optionally bowed
+proc dac {offset direction bow code} {
+    set step [expr {$code - 32}]
+    set sense [expr {$direction eq "lowers" ? -1.0 : 1.0}]
+    return [expr {$offset + $sense * 1.6e-3 * $step * (1.0 + $bow * $step / 32.0) + 0.2e-3 * $bow * sin($code)}]
+}
+
+proc logged_dac {args} {
+    lappend ::trim_calls [lindex $args end]
+    return [dac {*}$args]
+}
+
+test trim_search_synthetic {
+    foreach direction {lowers raises} {
+        foreach bow {0.0 0.05} {
+            foreach offset {12.5e-3 -21.3e-3 0.3e-3 -0.45e-3 49.1e-3 -50.3e-3} {
+                set ::trim_calls {}
+                set result [trim::search [list logged_dac $offset $direction $bow] $direction]
+                set where "$direction, bow $bow, offset $offset"
+
+                set best 0
+                for {set code 1} {$code < 64} {incr code} {
+                    if {abs([dac $offset $direction $bow $code]) < abs([dac $offset $direction $bow $best])} {
+                        set best $code
+                    }
+                }
+                check {[dict get $result code] == $best} "$where: code [dict get $result code], best $best"
+                near [dict get $result offset] [dac $offset $direction $bow $best] 1e-15 "$where: offset"
+                near [dict get $result untrimmed] [dac $offset $direction $bow 32] 1e-15 "$where: untrimmed offset"
+                check {[lindex $::trim_calls 0] == 32} "$where: first code [lindex $::trim_calls 0]"
+                check {[llength $::trim_calls] <= 9} "$where: [llength $::trim_calls] measurements"
+                check {[llength [lsort -unique $::trim_calls]] == [llength $::trim_calls]} "$where: a code measured twice"
+                check {[llength [dict get $result measurements]] == 2 * [llength $::trim_calls]} "$where: record"
+            }
+        }
+    }
+}
+
+test trim_search_beyond_range {
+    foreach direction {lowers raises} {
+        foreach {offset rail} [list 80e-3 [expr {$direction eq "lowers" ? 63 : 0}] -80e-3 [expr {$direction eq "lowers" ? 0 : 63}]] {
+            set result [trim::search [list dac $offset $direction 0.0] $direction]
+            check {[dict get $result code] == $rail} "$direction, $offset V: code [dict get $result code], expected $rail"
+        }
+    }
+}
+
+test trim_search_convention_matters {
+    set result [trim::search [list dac 12.5e-3 lowers 0.0] raises]
+    check {[dict get $result code] != 40} "a search with the wrong sign convention still found code 40"
+    must_fail {trim::search [list dac 1e-3 lowers 0.0] sideways} {direction} "an unknown convention"
+    must_fail {trim::search [list apply {{code} {return nan}}]} {not a finite number} "a NaN measurement"
+}
+
+# Trim bench with ngspice
+
+# Offset of the synthetic fixture: 1 kohm loads with tc1 1e-3, 1.6 uA a code, 2 uA/V
+proc fixture_offset {offset_ua code vcc temp} {
+    return [expr {(1.0 + 1e-3 * ($temp - 27)) * ($offset_ua + 2.0 * ($vcc - 2.7) - 1.6 * ($code - 32))}]
+}
+
+proc run_trim_bench {header fixture folder} {
+    set settings [list SIGNOFF_HEADER [file join $::cases trim $header] \
+        SIGNOFF_NETLIST [file join $::cases trim cells.spice] SIGNOFF_DIR [file join $::scratch $folder] \
+        SIGNOFF_VDD 2.7 SIGNOFF_TEMP 27 SIGNOFF_SEED 1 SIGNOFF_CORNER tt SIGNOFF_VDIG 1.2]
+    # The synthetic fixture settles in a few ns, so a 20 ns run averaged from 10 ns is enough
+    set arguments [list -top [file join $::cases trim top.spice] -fixture [file join $::cases trim $fixture] -stop 20n -start 10n]
+    return [run_script tcl/trim_bench.tcl $arguments $settings]
+}
+
+foreach {name header offset_ua expected_code} {
+    trim_bench_positive header_positive.spice 12.5 40
+    trim_bench_negative header_negative.spice -21.3 19
+} {
+    test $name [list apply {{header offset_ua expected_code} {
+        lassign [run_trim_bench $header fixture.spice [file rootname $header]] status output
+        check {$status == 0} "exit status $status: $output"
+        check {[figure $output trim_code] == $expected_code} "trim_code [figure $output trim_code], expected $expected_code"
+        near [figure $output offset_before_mv] [expr {abs($offset_ua)}] 0.03 "offset_before_mv"
+        set worst 0.0
+        foreach vcc {2.5 2.7 2.9} {
+            foreach temp {-20 27 85} {
+                set worst [expr {max($worst, abs([fixture_offset $offset_ua $expected_code $vcc $temp]))}]
+            }
+        }
+        near [figure $output offset_after_mv] $worst 0.03 "offset_after_mv"
+    }} $header $offset_ua $expected_code]
+}
+
+test trim_bench_failed_simulation {
+    foreach {fixture pattern} {
+        fixture_broken.spice    {exited with status}
+        fixture_no_output.spice {reported}
+    } {
+        lassign [run_trim_bench header_positive.spice $fixture [file rootname $fixture]] status output
+        check {$status != 0} "$fixture: exit status 0"
+        check {[regexp -- $pattern $output]} "$fixture: unexpected message: $output"
+        check {![regexp {offset_after_mv =} $output]} "$fixture: a figure was printed"
+    }
+}
+
+test trim_bench_same_seed_repeats {
+    # A fixed seed must give the same draw, and so the same numbers, in every run
+    lassign [run_trim_bench header_seeded.spice fixture.spice seeded_first] status first
+    check {$status == 0} "first run, exit status $status: $first"
+    lassign [run_trim_bench header_seeded.spice fixture.spice seeded_second] status second
+    check {$status == 0} "second run, exit status $status: $second"
+    foreach name {offset_before_mv offset_after_mv trim_code} {
+        check {[figure $first $name] eq [figure $second $name]} "$name differs: [figure $first $name], [figure $second $name]"
+    }
+    check {[figure $first offset_before_mv] > 0.1} "the seeded draw gave no offset"
+    set files {}
+    foreach folder {seeded_first seeded_second} {
+        set channel [open [file join $::scratch $folder trim_c32_v2.7_t27.txt]]
+        lappend files [read $channel]
+        close $channel
+    }
+    check {[lindex $files 0] eq [lindex $files 1]} "the two runs wrote different waveforms"
+}
+
+# Summary
+
+set misses [dict create]
+set misses_path [file join $root tests known_misses.txt]
+if {[file exists $misses_path]} {
+    set channel [open $misses_path r]
+    foreach line [split [read $channel] "\n"] {
+        set line [string trim $line]
+        if {$line ne "" && [string index $line 0] ne "#"} {
+            dict set misses [lindex $line 0] [string trim [string range $line [string length [lindex $line 0]] end]]
+        }
+    }
+    close $channel
+}
+
+set unlisted {}
+foreach name $failures {
+    if {[dict exists $misses $name]} {
+        puts "known miss: $name ([dict get $misses $name])"
+    } else {
+        lappend unlisted $name
+    }
+}
+if {$failed > 0 && [llength $unlisted] == 0} {
+    puts "every failure is a listed known miss"
+}
+puts "$passed passed, $failed failed"
+exit [expr {[llength $unlisted] > 0}]
