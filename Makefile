@@ -11,7 +11,10 @@ CORNER   ?= tt
 
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all netlist sim check signoff bench clean
+BENCHES  := conversion lo_drive noise trim supply vce stability rf_cm \
+            lo_shape buffer_gain dac_step core_mix noise_shares
+
+.PHONY: all netlist sim check signoff bench clean $(BENCHES)
 
 all: netlist
 
@@ -20,7 +23,8 @@ netlist: $(NETLISTS)
 
 build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	@mkdir -p build/spice $(HOME)/.xschem
-	$(XSCHEM) -o build/spice -N $*.spice $<
+	$(XSCHEM) -l build/spice/$*.log -o build/spice -N $*.spice $< \
+	    || { echo "$@: xschem failed, see build/spice/$*.log"; exit 1; }
 	@grep -q 'IS MISSING' $@ && { echo "$@: missing symbol"; rm -f $@; exit 1; } || true
 
 # whole circuit at typical, printing its gain
@@ -30,6 +34,10 @@ sim: netlist
 # one bench at one corner: make bench BENCH=vce CORNER=slow
 bench: netlist
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# each bench by name: make vce CORNER=fast
+$(BENCHES): netlist
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # product Tcl tests
 check:

@@ -2,7 +2,10 @@ Priham gain against LO drive, 3 dB below to 3 dB above nominal
 
 .include ../spice/priham.spice
 .param vcc_v={vdd} trim_code=32
-.param lo_amp=0.3 rf_amp=0.894m rf_freq=2.441e9 rf_phase=0
+* the tone sits 20 MHz above 2LO so that one IF period spans 50 ns; the
+* IF filter's loss there is the same at every LO level and drops out of
+* the change
+.param lo_amp=0.3 rf_amp=0.894m rf_freq=2.46e9 rf_phase=0
 .include fixture.spice
 
 .control
@@ -13,19 +16,19 @@ let levels[0] = 0.2121
 let levels[1] = 0.3
 let levels[2] = 0.4243
 
-* one coherent microsecond at each LO level
+* settle 40 ns, then one coherent IF period at each LO level
 let k = 0
-while k < 3
+repeat 3
   setplot const
   let amp = levels[k]
   alterparam lo_amp = $&amp
   reset
-  tran 8p 1.1u 0.1u 8p
+  tran 10p 90n 40n 10p
   linearize v(ifp) v(ifn) v(rfp) v(rfn)
   let vif = v(ifp) - v(ifn)
   let vrf = v(rfp) - v(rfn)
-  let wif = 2*pi*1e6*time
-  let wrf = 2*pi*2.441e9*time
+  let wif = 2*pi*20e6*time
+  let wrf = 2*pi*2.46e9*time
   let aif = 2*sqrt(mean(vif*cos(wif))^2 + mean(vif*sin(wif))^2)
   let arf = 2*sqrt(mean(vrf*cos(wrf))^2 + mean(vrf*sin(wrf))^2)
   let const.gains[const.k] = 20*log10(aif/arf)
@@ -34,11 +37,10 @@ while k < 3
   let k = k + 1
 end
 
-setplot const
-let g_low = const.gains[0]
-let g_nom = const.gains[1]
-let g_high = const.gains[2]
-let change = vecmax(const.gains) - vecmin(const.gains)
+let g_low = gains[0]
+let g_nom = gains[1]
+let g_high = gains[2]
+let change = vecmax(gains) - vecmin(gains)
 echo "gain_lo_low_db = $&g_low"
 echo "gain_lo_nominal_db = $&g_nom"
 echo "gain_lo_high_db = $&g_high"

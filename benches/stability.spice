@@ -12,7 +12,7 @@ RIBP ibpdc ibp 1k
 VIBD ibddc 0 {vdd-0.9}
 RIBD ibddc ibd 1k
 
-* VBN load: every npn sink of the IP, 132 units of 50 uA
+* VBN load: every npn sink of the IP, 138 units of 50 uA
 VCOL col 0 1.5
 xtail1 col vbn et1 0 npn13G2 Nx=10
 xrtail1 et1 0 0 rsil w=5e-6 l=72e-6
@@ -34,10 +34,10 @@ xlim3 col vbn el3 0 npn13G2 Nx=10
 xrlim3 el3 0 0 rsil w=5e-6 l=72e-6
 xlim4 col vbn el4 0 npn13G2 Nx=10
 xrlim4 el4 0 0 rsil w=5e-6 l=72e-6
-xlim5 col vbn el5 0 npn13G2 Nx=4
-xrlim5 el5 0 0 rsil w=2e-6 l=72e-6
-xlim6 col vbn el6 0 npn13G2 Nx=6
-xrlim6 el6 0 0 rsil w=3e-6 l=72e-6
+xlim5 col vbn el5 0 npn13G2 Nx=8
+xrlim5 el5 0 0 rsil w=4e-6 l=72e-6
+xlim6 col vbn el6 0 npn13G2 Nx=8
+xrlim6 el6 0 0 rsil w=4e-6 l=72e-6
 xlim7 col vbn el7 0 npn13G2 Nx=6
 xrlim7 el7 0 0 rsil w=3e-6 l=72e-6
 xbuf1 col vbn eb1 0 npn13G2 Nx=8

@@ -1,8 +1,12 @@
 # Priham production trim bench
 
-set tran_step 10p
-set tran_stop 150n
+set tran_step 20p
+set tran_stop 120n
 set tran_start 100n
+set short_stop 50n
+set short_start 30n
+set lsb_guess 1.6e-3
+set held_nodes {xdut.outp xdut.outn}
 set top_level spice/priham.spice
 set fixture benches/trim_fixture.spice
 set direction lowers
@@ -30,8 +34,10 @@ foreach {option value} $argv {
         -step      { set tran_step $value }
         -stop      { set tran_stop $value }
         -start     { set tran_start $value }
+        -short     { lassign [split $value ,] short_start short_stop }
+        -held      { set held_nodes [split $value ,] }
         -direction { set direction $value }
-        default    { fail "unknown option $option (known: -top -fixture -step -stop -start -direction)" }
+        default    { fail "unknown option $option (known: -top -fixture -step -stop -start -short -held -direction)" }
     }
 }
 if {[llength $argv] % 2} {
@@ -75,32 +81,63 @@ proc seconds {text} {
     }
     fail "cannot read the time $text"
 }
-set stop_seconds [seconds $tran_stop]
-if {[seconds $tran_start] >= $stop_seconds} {
-    fail "the saved window $tran_start to $tran_stop is empty"
+foreach {first last} [list $tran_start $tran_stop $short_start $short_stop] {
+    if {[seconds $first] >= [seconds $last]} {
+        fail "the saved window $first to $last is empty"
+    }
+}
+
+# Start a point from the last state at the same supply and temperature
+# Each point is a fresh ngspice process with the same header, so it draws the
+# same mismatch sample from the header's seed. The first point runs from the
+# operating point with the LO off and settles for tran_start; turning the LO on
+# moves the differential output (c0 falls from 1), and that step settles with
+# the IF pole. Later points hold OUTP and OUTN at the last settled values
+# (shifted by the expected DAC step, or by the supply change) through .ic, so
+# they need only the short window.
+proc initial_state {vcc temp code} {
+    global states lsb_guess direction
+    set sign [expr {$direction eq "lowers" ? -1.0 : 1.0}]
+    if {[dict exists $states "$vcc $temp"]} {
+        lassign [dict get $states "$vcc $temp"] last_code outp outn
+        set step [expr {$sign * $lsb_guess * ($code - $last_code)}]
+        return [list [expr {$outp + $step / 2}] [expr {$outn - $step / 2}]]
+    }
+    if {[dict size $states] > 0} {
+        lassign [lindex [dict keys $states] 0] last_vcc
+        lassign [lindex [dict values $states] 0] last_code outp outn
+        set step [expr {$sign * $lsb_guess * ($code - $last_code)}]
+        set shift [expr {$vcc - $last_vcc}]
+        return [list [expr {$outp + $shift + $step / 2}] [expr {$outn + $shift - $step / 2}]]
+    }
+    return {}
 }
 
 # Write, run and measure one deck
-# Only the time after tran_start is saved and averaged. Turning the LO on moves
-# the differential output (c0 falls from 1), and that step settles with the IF
-# pole, so an average from time zero would carry several millivolts of error.
-# Each point is a fresh ngspice process with the same header, so it draws the
-# same mismatch sample from the header's seed. Only the .param values and the
-# temperature in .control differ between decks.
 proc simulate {vcc temp code} {
-    global work_dir includes fixture tran_step tran_stop tran_start stop_seconds simulator
+    global work_dir includes fixture tran_step tran_stop tran_start short_stop short_start simulator states held_nodes
     set name [format "trim_c%02d_v%s_t%s" $code $vcc $temp]
     set deck [file join $work_dir $name.sp]
     set data [file join $work_dir $name.txt]
     set log [file join $work_dir $name.log]
 
+    set start $tran_start
+    set stop $tran_stop
+    set held [initial_state $vcc $temp $code]
     set lines [list "* Priham trim point, code $code, $vcc V, $temp C"]
     foreach path $includes {
         lappend lines ".include \"$path\""
     }
-    lappend lines ".param trim_code=$code vcc_v=$vcc" ".include \"$fixture\"" \
-        ".control" "set num_threads=1" "option temp=$temp" "save v(ifp) v(ifn)" \
-        "tran $tran_step $tran_stop $tran_start" "wrdata $data v(ifp)-v(ifn)" "quit" ".endc" ".end"
+    lappend lines ".param trim_code=$code vcc_v=$vcc" ".include \"$fixture\""
+    if {[llength $held]} {
+        lassign $held outp outn
+        lassign $held_nodes node_p node_n
+        lappend lines [format ".ic v(%s)=%.6f v(%s)=%.6f" $node_p $outp $node_n $outn]
+        set start $short_start
+        set stop $short_stop
+    }
+    lappend lines ".control" "set num_threads=1" "option temp=$temp" "save v(ifp) v(ifn) v([lindex $held_nodes 0]) v([lindex $held_nodes 1])" \
+        "tran $tran_step $stop $start" "wrdata $data v(ifp)-v(ifn) v([lindex $held_nodes 0]) v([lindex $held_nodes 1])" "quit" ".endc" ".end"
     set channel [open $deck w]
     puts $channel [join $lines "\n"]
     close $channel
@@ -133,22 +170,46 @@ proc simulate {vcc temp code} {
         }
     }
 
-    lassign [measure::read_waveform $data] times values
-    set last [lindex $times end]
-    if {$last < $stop_seconds * (1.0 - 1e-6)} {
-        error "$name: waveform ends at $last s, before $tran_stop"
+    set rows [measure::read_wrdata $data]
+    set times {}
+    set values {}
+    foreach row $rows {
+        if {[llength $row] != 6} {
+            error "$name: $data has [llength $row] columns, expected 6"
+        }
+        lappend times [lindex $row 0]
+        lappend values [lindex $row 1]
     }
+    set last [lindex $times end]
+    if {$last < [seconds $stop] * (1.0 - 1e-6)} {
+        error "$name: waveform ends at $last s, before $stop"
+    }
+    dict set states "$vcc $temp" [list $code [lindex $rows end 3] [lindex $rows end 5]]
     return [measure::offset $times $values]
 }
 
 # Measure one code during the search
 proc search_point {code} {
-    global search_vcc search_temp
+    global search_vcc search_temp lsb_guess first_point
     set offset [simulate $search_vcc $search_temp $code]
+
+    # learn the step size from the first two codes
+    if {![info exists first_point]} {
+        set first_point [list $code $offset]
+    } elseif {[lindex $first_point 0] != $code} {
+        lassign $first_point first_code first_offset
+        set slope [expr {abs(($offset - $first_offset) / ($code - $first_code))}]
+        set lsb_guess [expr {min(max($slope, 0.5e-3), 3e-3)}]
+        unset first_point
+        set first_point [list $code $offset]
+    }
     puts [format "  code %2d at %s V, %s C: %+.3f mV" $code $search_vcc $search_temp [expr {1e3 * $offset}]]
     flush stdout
     return $offset
 }
+
+# Settled states by supply and temperature
+set states [dict create]
 
 # Report the run
 puts "trim bench: corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "unset"}],\

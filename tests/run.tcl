@@ -380,8 +380,8 @@ proc run_trim_bench {header fixture folder} {
     set settings [list SIGNOFF_HEADER [file join $::cases trim $header] \
         SIGNOFF_NETLIST [file join $::cases trim cells.spice] SIGNOFF_DIR [file join $::scratch $folder] \
         SIGNOFF_VDD 2.7 SIGNOFF_TEMP 27 SIGNOFF_SEED 1 SIGNOFF_CORNER tt SIGNOFF_VDIG 1.2]
-    # The synthetic fixture settles in a few ns, so a 20 ns run averaged from 10 ns is enough
-    set arguments [list -top [file join $::cases trim top.spice] -fixture [file join $::cases trim $fixture] -stop 20n -start 10n]
+    # The synthetic fixture settles in a few ns, so 20 ns runs averaged from 10 ns are enough
+    set arguments [list -top [file join $::cases trim top.spice] -fixture [file join $::cases trim $fixture] -stop 20n -start 10n -short 10n,20n -held ifp,ifn]
     return [run_script tcl/trim_bench.tcl $arguments $settings]
 }
 
@@ -433,6 +433,43 @@ test trim_bench_same_seed_repeats {
         close $channel
     }
     check {[lindex $files 0] eq [lindex $files 1]} "the two runs wrote different waveforms"
+}
+
+# Vce of every HBT
+
+test vce_flatten_hierarchy {
+    source tcl/vce_post.tcl
+    set channel [open [file join $::cases vce good cells.spice]]
+    set text [read $channel]
+    close $channel
+    append text "\nxdut a b in 0 block\n"
+    set hbts [netlist::hbts $text]
+    check {[llength $hbts] == 2} "found [llength $hbts] HBTs, expected 2"
+    check {[lindex $hbts 0] eq {xdut.xp.xq1 a in xdut.tail}} "first HBT is [lindex $hbts 0]"
+    check {[lindex $hbts 1] eq {xdut.xp.xq2 b in xdut.tail}} "continuation line lost: [lindex $hbts 1]"
+}
+
+test vce_worst_both_orders {
+    source tcl/vce_post.tcl
+    lassign [run_script tcl/vce_post.tcl {} [list SIGNOFF_DIR [file join $::cases vce good]]] status output
+    check {$status == 0} "post failed: $output"
+    near [figure $output vce_max_v] 1.35 1e-9 "largest Vce (xq2, second dump)"
+    near [figure $output vbc_max_v] 0.4 1e-9 "largest Vbc (xq1, first dump)"
+    check {[string match "*largest Vce on xdut.xp.xq2*" $output]} "wrong worst device: $output"
+    set early [vce::worst [dict create q1 {1.3 0.1} q2 {1.1 0.2}] 0]
+    set late [vce::worst [dict create q2 {1.1 0.2} q1 {1.3 0.1}] 0]
+    check {[lindex $early 0] eq "q1" && [lindex $late 0] eq "q1"} "worst pick depends on order: $early $late"
+    file delete [file join $::cases vce good hbt_listing.txt]
+}
+
+test vce_garbled_or_missing {
+    foreach {folder pattern} {garbled {has 4 values} missing_node {not in the dump}} {
+        lassign [run_script tcl/vce_post.tcl {} [list SIGNOFF_DIR [file join $::cases vce $folder]]] status output
+        check {$status != 0} "$folder: post passed: $output"
+        check {[regexp -- $pattern $output]} "$folder: failed for another reason: $output"
+    }
+    lassign [run_script tcl/vce_post.tcl {} [list SIGNOFF_DIR [file join $::scratch nowhere]]] status output
+    check {$status != 0} "a missing run folder passed"
 }
 
 # Summary

@@ -24,20 +24,19 @@ T {reference, unit sink} 40 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 20 -290 0 0 {name=RREF w=0.5e-6 l=72e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 20 -320 0 0 {name=l13 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 20 -260 0 0 {name=l14 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} -200 -380 0 0 {name=CCOMP model=cap_cmim spiceprefix=X w=40u l=40u m=1}
+C {sg13g2_pr/cap_cmim.sym} -200 -380 0 0 {name=CCOMP model=cap_cmim spiceprefix=X w=40e-6 l=40e-6 m=1}
 C {devices/lab_pin.sym} -200 -410 0 0 {name=l15 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} -200 -350 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {dominant pole of the helper loop} -180 -390 0 0 0.2 0.2 {}
+T {2.4 pF: dominant pole, about 85 deg of margin} -180 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 300 -640 0 0 {name=QHD model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 320 -670 0 0 {name=l17 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 280 -640 0 0 {name=l18 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 320 -610 0 0 {name=l19 sig_type=std_logic lab=nhd}
 C {devices/lab_pin.sym} 320 -640 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {diode and rsil: helper Vce below 1.4 V} 340 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 -550 0 0 {name=RHD w=0.5e-6 l=8.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {diode and 7 k: helper Vce below 1.4 V} 340 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 -550 0 0 {name=RHD w=0.5e-6 l=13.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 320 -580 0 0 {name=l21 sig_type=std_logic lab=nhd}
 C {devices/lab_pin.sym} 320 -520 0 0 {name=l22 sig_type=std_logic lab=nhc}
-T {4.6 k} 340 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 300 -460 0 0 {name=QHELP model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 320 -490 0 0 {name=l23 sig_type=std_logic lab=nhc}
 C {devices/lab_pin.sym} 280 -460 0 0 {name=l24 sig_type=std_logic lab=IREF}
@@ -73,7 +72,7 @@ C {devices/lab_pin.sym} 920 -550 0 0 {name=l43 sig_type=std_logic lab=ndc}
 C {devices/lab_pin.sym} 880 -520 0 0 {name=l44 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 920 -490 0 0 {name=l45 sig_type=std_logic lab=nde}
 C {devices/lab_pin.sym} 920 -520 0 0 {name=l46 sig_type=std_logic lab=VSS}
-T {12.8 uA: 50 mV + Vt ln(50/12.8) over 6.64 k} 940 -540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 920 -430 0 0 {name=RD w=0.5e-6 l=482e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+T {12.8 uA: 50 mV + Vt ln(50/12.8) over 6.9 k} 940 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 920 -430 0 0 {name=RD w=0.5e-6 l=500e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 920 -460 0 0 {name=l47 sig_type=std_logic lab=nde}
 C {devices/lab_pin.sym} 920 -400 0 0 {name=l48 sig_type=std_logic lab=VSS}

@@ -47,5 +47,5 @@ C {devices/lab_pin.sym} 620 200 0 0 {name=l24 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 620 300 0 0 {name=RS_N w=4u l=72u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 620 270 0 0 {name=l25 sig_type=std_logic lab=ES_N}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l26 sig_type=std_logic lab=VSS}
-T {gate area 150 um2, Vov near 0.2 V for gain 0.95 into 5 kohm} 200 -80 0 0 0.2 0.2 {}
+T {gate area 150 um2: gain 0.95 into 5 kohm per side} 200 -80 0 0 0.2 0.2 {}
 T {8 units of 50 uA, 0.4 mA per side} 200 260 0 0 0.2 0.2 {}

@@ -42,6 +42,7 @@ C {devices/lab_pin.sym} 720 0 0 0 {name=l20 sig_type=std_logic lab=VCC}
 C {sg13g2_pr/cap_cmim.sym} 700 200 0 0 {name=CIF model=cap_cmim spiceprefix=X w=60u l=60u m=1}
 C {devices/lab_pin.sym} 700 170 0 0 {name=l21 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 700 230 0 0 {name=l22 sig_type=std_logic lab=OUTN}
-T {R_L near 975 ohm: 65 %% of 1.5 mA, 0.95 V drop} 0 -80 0 0 0.2 0.2 {}
-T {bleed 21 fingers to the diode 2: 0.525 mA from 50 uA, gate area 105 um2} 0 -100 0 0 0.2 0.2 {}
+T {R_L near 975 ohm: 0.95 V drop at 65 % of I_T} 0 -80 0 0 0.2 0.2 {}
+T {bleed 21 fingers to the diode 2: 0.525 mA from 50 uA, 105 um2, Vov near 0.5 V for low gm} 0 -100 0 0 0.2 0.2 {}
+T {1 pF to VCC per side for the 2.44 GHz feedthrough} 0 260 0 0 0.2 0.2 {}
 T {IF pole near 15 MHz with 2 x R_L} 700 260 0 0 0.2 0.2 {}

@@ -12,7 +12,7 @@ C {devices/iopin.sym} -400 -240 0 0 {name=p5 lab=OUTN}
 C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=TAILA}
 C {devices/iopin.sym} -400 -160 0 0 {name=p7 lab=TAILB}
 C {devices/iopin.sym} -400 -120 0 0 {name=p8 lab=VSS}
-T {QA_rf: 24 unit instances, sigma(dA-dB) near 1.06 mV} 0 -80 0 0 0.2 0.2 {}
+T {QA_rf: 24 units, sigma(dA-dB) 1.06 mV} 0 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QA_rf_0 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=RFP}
@@ -133,7 +133,7 @@ C {devices/lab_pin.sym} 2320 -30 0 0 {name=l93 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 2280 0 0 0 {name=l94 sig_type=std_logic lab=RFP}
 C {devices/lab_pin.sym} 2320 30 0 0 {name=l95 sig_type=std_logic lab=TAILA}
 C {devices/lab_pin.sym} 2320 0 0 0 {name=l96 sig_type=std_logic lab=VSS}
-T {QA_lo: 24 unit instances, sigma(dA-dB) near 1.06 mV} 0 120 0 0 0.2 0.2 {}
+T {QA_lo: 24 units, sigma(dA-dB) 1.06 mV} 0 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=QA_lo_0 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l97 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l98 sig_type=std_logic lab=LO}
@@ -254,7 +254,7 @@ C {devices/lab_pin.sym} 2320 170 0 0 {name=l189 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 2280 200 0 0 {name=l190 sig_type=std_logic lab=LO}
 C {devices/lab_pin.sym} 2320 230 0 0 {name=l191 sig_type=std_logic lab=TAILA}
 C {devices/lab_pin.sym} 2320 200 0 0 {name=l192 sig_type=std_logic lab=VSS}
-T {QB_rf: 24 unit instances, sigma(dA-dB) near 1.06 mV} 0 320 0 0 0.2 0.2 {}
+T {QB_rf: 24 units, sigma(dA-dB) 1.06 mV} 0 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=QB_rf_0 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l193 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l194 sig_type=std_logic lab=RFN}
@@ -375,7 +375,7 @@ C {devices/lab_pin.sym} 2320 370 0 0 {name=l285 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 2280 400 0 0 {name=l286 sig_type=std_logic lab=RFN}
 C {devices/lab_pin.sym} 2320 430 0 0 {name=l287 sig_type=std_logic lab=TAILB}
 C {devices/lab_pin.sym} 2320 400 0 0 {name=l288 sig_type=std_logic lab=VSS}
-T {QB_lo: 24 unit instances, sigma(dA-dB) near 1.06 mV} 0 520 0 0 0.2 0.2 {}
+T {QB_lo: 24 units, sigma(dA-dB) 1.06 mV} 0 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 600 0 0 {name=QB_lo_0 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l289 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l290 sig_type=std_logic lab=LO}

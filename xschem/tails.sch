@@ -8,7 +8,7 @@ C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=TAILA}
 C {devices/iopin.sym} -400 -360 0 0 {name=p2 lab=TAILB}
 C {devices/ipin.sym} -400 -320 0 0 {name=p3 lab=VBN}
 C {devices/iopin.sym} -400 -280 0 0 {name=p4 lab=VSS}
-T {1.5 mA: 3 x Nx=10 at the unit density of 50 uA} 0 -80 0 0 0.2 0.2 {}
+T {1.5 mA: 3 x Nx=10 at the 50 uA unit density, Vce 0.31 V at a 0.35 V tail, slow} 0 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QTA_0 model=npn13G2 spiceprefix=X Nx=10}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=TAILA}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VBN}
@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} 420 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 420 100 0 0 {name=RTA_2 w=5u l=72u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 420 70 0 0 {name=l17 sig_type=std_logic lab=ETA_2}
 C {devices/lab_pin.sym} 420 130 0 0 {name=l18 sig_type=std_logic lab=VSS}
-T {1.5 mA: 3 x Nx=10 at the unit density of 50 uA} 0 220 0 0 0.2 0.2 {}
+T {1.5 mA: 3 x Nx=10 at the 50 uA unit density, Vce 0.31 V at a 0.35 V tail, slow} 0 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 300 0 0 {name=QTB_0 model=npn13G2 spiceprefix=X Nx=10}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l19 sig_type=std_logic lab=TAILB}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l20 sig_type=std_logic lab=VBN}

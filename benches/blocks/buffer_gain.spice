@@ -1,5 +1,8 @@
 IF buffer gain into the baseband filter input
 
+* estimated wire loads
+.include ../../spice/wires/if_buffer.spice
+
 .param vin_dc = {vdd - 1.0}
 
 * supply, with the buffer's own current sense
@@ -20,6 +23,7 @@ rsp sp inp 1k
 rsn sn inn 1k
 
 xbuf vcc_buf 0 inp inn ifp ifn vbn if_buffer
+xwires_buf ifp ifn 0 wires_if_buffer
 
 * baseband filter input
 rload ifp ifn 10k

@@ -1,5 +1,9 @@
 Core conversion with bench stand-ins for the limiter and bias
 
+* estimated wire loads
+.include ../../spice/wires/core.spice
+.include ../../spice/wires/if_buffer.spice
+
 .param rf_dc = {vdd - 1.2}
 
 * supplies, with the core's own current sense
@@ -40,6 +44,8 @@ vt0 t0 0 0
 
 xcore vcc_core 0 vdig lo rfp rfn outp outn vbn ibp ibd t5 t4 t3 t2 t1 t0 core
 xbuf vcc 0 outp outn ifp ifn vbn if_buffer
+xwires_core rfp rfn outp outn 0 wires_core
+xwires_buf ifp ifn 0 wires_if_buffer
 
 * baseband filter input
 rload ifp ifn 10k
@@ -48,7 +54,9 @@ cloadn ifn 0 2p
 
 .control
 save v(ifp) v(ifn) v(rfp) v(rfn) i(vsense)
-tran 5p 1.2u 0.2u 20p
+
+* Hold the step to 10 ps because 20 ps reads the gain 0.2 dB low against a 5 ps run.
+tran 5p 1.2u 0.2u 10p
 
 * resample the 1 us window on a uniform grid
 linearize

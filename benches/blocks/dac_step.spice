@@ -1,5 +1,9 @@
 Trim DAC steps at DC through the core and IF buffer
 
+* estimated wire loads
+.include ../../spice/wires/core.spice
+.include ../../spice/wires/if_buffer.spice
+
 .param rf_dc = {vdd - 1.2}
 
 * supplies, with the core's own current sense
@@ -36,6 +40,8 @@ bt0 t0 0 V = (v(code) < 0.5 || v(code) > 2.5) ? {vdig} : 0
 
 xcore vcc_core 0 vdig lo rfp rfn outp outn vbn ibp ibd t5 t4 t3 t2 t1 t0 core
 xbuf vcc 0 outp outn ifp ifn vbn if_buffer
+xwires_core rfp rfn outp outn 0 wires_core
+xwires_buf ifp ifn 0 wires_if_buffer
 
 * baseband filter input
 rload ifp ifn 10k
@@ -59,11 +65,11 @@ echo "mid_offset_mv = $&mid_offset_mv"
 
 * lowest unit drain over the four codes
 let vds = vecmin(v(xcore.xdac.ds0))
-let vds = vds + (vecmin(v(xcore.xdac.ds1)) < vds) * (vecmin(v(xcore.xdac.ds1)) - vds)
-let vds = vds + (vecmin(v(xcore.xdac.ds2)) < vds) * (vecmin(v(xcore.xdac.ds2)) - vds)
-let vds = vds + (vecmin(v(xcore.xdac.ds3)) < vds) * (vecmin(v(xcore.xdac.ds3)) - vds)
-let vds = vds + (vecmin(v(xcore.xdac.ds4)) < vds) * (vecmin(v(xcore.xdac.ds4)) - vds)
-let vds = vds + (vecmin(v(xcore.xdac.ds5)) < vds) * (vecmin(v(xcore.xdac.ds5)) - vds)
+let vds = vds + (vecmin(v(xcore.xdac.ds1)) lt vds) * (vecmin(v(xcore.xdac.ds1)) - vds)
+let vds = vds + (vecmin(v(xcore.xdac.ds2)) lt vds) * (vecmin(v(xcore.xdac.ds2)) - vds)
+let vds = vds + (vecmin(v(xcore.xdac.ds3)) lt vds) * (vecmin(v(xcore.xdac.ds3)) - vds)
+let vds = vds + (vecmin(v(xcore.xdac.ds4)) lt vds) * (vecmin(v(xcore.xdac.ds4)) - vds)
+let vds = vds + (vecmin(v(xcore.xdac.ds5)) lt vds) * (vecmin(v(xcore.xdac.ds5)) - vds)
 echo "dac_drain_min_v = $&vds"
 
 * operating point at the middle code

@@ -1,0 +1,3 @@
+vce case
+xdut a b in 0 block
+.end
