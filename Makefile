@@ -12,9 +12,9 @@ CORNER   ?= tt
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
 BENCHES  := conversion lo_drive noise trim supply vce stability rf_cm \
-            lo_shape buffer_gain dac_step core_mix noise_shares
+            lo_shape buffer_gain dac_step noise_shares
 
-.PHONY: all netlist sim check signoff bench clean $(BENCHES)
+.PHONY: all netlist sim check signoff bench clean core_mix $(BENCHES)
 
 all: netlist
 
@@ -38,6 +38,10 @@ bench: netlist
 # each bench by name: make vce CORNER=fast
 $(BENCHES): netlist
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+# the core alone with bench stand-ins, outside CI
+core_mix: netlist
+	$(SIGNOFF) sim benches/blocks/blocks.toml $@ --corner $(CORNER)
 
 # product Tcl tests
 check:

@@ -10,7 +10,7 @@ Priham conversion gain, 2.441 GHz RF to 1 MHz IF
 save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.lo) v(xdut.rfb)
 
 * settle 0.1 us, then one coherent microsecond
-tran 20p 1.1u 0.1u 20p
+tran 10p 1.1u 0.1u 10p
 linearize v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.lo)
 
 let vif = v(ifp) - v(ifn)

@@ -5,7 +5,8 @@ Priham DSB noise figure, estimate from .noise at frozen LO points
 .param lo_amp=0.3 rf_amp=0 rf_freq=2.441e9 rf_phase=0
 .include fixture.spice
 
-* holds the LO node at one phase; open while the LO runs
+* holds the LO node at one phase through 1 ohm (a stiffer source stalls
+* the operating point); open while the LO runs
 .param force_ohm=1e12
 vforce force 0 dc 0
 rforce force xdut.lo {force_ohm}
@@ -19,7 +20,7 @@ let h_im = 0
 let k = 0
 
 * measure the LO-node waveform over one period after settling
-tran 2p 41n 0 2p
+tran 5p 41n 0 5p
 repeat 32
   let at_time = 40n + (const.k + 0.5)/(32*1.22e9)
   meas tran level find v(xdut.lo) at=$&at_time
@@ -36,7 +37,7 @@ echo "baseband_sources 0" >> noise_meta.txt
 echo "# k onoise_v2hz h_re h_im" > noise_points.txt
 
 * freeze the LO node at each phase
-alterparam force_ohm = 1e-3
+alterparam force_ohm = 1
 reset
 let k = 0
 repeat 32

@@ -23,14 +23,7 @@ alter vforce dc = $&balance
 
 * every source's share of the IF noise at 1 MHz
 noise v(ifp,ifn) vrf lin 1 1meg 1meg 1
-setplot noise1
 print all > noise_shares.txt
-setplot noise2
-let total = onoise_total
-setplot noise1
-let taps = 0
-let const.total = noise2.onoise_total
-echo "noise_shares: per-source listing in noise_shares.txt"
 .endc
 
 .end

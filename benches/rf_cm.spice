@@ -14,18 +14,18 @@ save v(ifp) v(ifn)
 let offsets = vector(2)
 
 * a 3 mV pair offset (dA - dB), applied as source DC
-alter vrf dc = 3m
+alter @vrf[sin] = [ 3m 0 2.441e9 0 0 0 ]
 
 * floating source, then each pin held at 50 ohm to AC ground
-tran 10p 150n 100n 10p
+tran 20p 150n 100n 20p
 let vif = v(ifp) - v(ifn)
 meas tran floating avg vif from=100n to=150n
 let const.offsets[0] = floating
 destroy all
 alterparam cm_farad = 10p
 reset
-alter vrf dc = 3m
-tran 10p 150n 100n 10p
+alter @vrf[sin] = [ 3m 0 2.441e9 0 0 0 ]
+tran 20p 150n 100n 20p
 let vif = v(ifp) - v(ifn)
 meas tran balun avg vif from=100n to=150n
 let const.offsets[1] = balun

@@ -9,7 +9,7 @@ Priham supply current with the LO on
 save i(vcc) i(vdig)
 
 * settle, then average over 24 whole LO periods
-tran 5p 60.7n 40n 5p
+tran 20p 60.7n 40n 20p
 meas tran ivcc avg i(vcc) from=40.98361n to=60.65574n
 meas tran ivdig avg i(vdig) from=40.98361n to=60.65574n
 let total = -1e3*(ivcc + ivdig)

@@ -14,28 +14,28 @@ set wr_singlescale
 * four RF phases catch the IF swing in both directions
 alterparam rf_phase = 0
 reset
-tran 5p 48.2n 40n 5p
+tran 10p 43.2n 35n 10p
 linearize
 wrdata nodes_0.txt all
 destroy all
 
 alterparam rf_phase = 90
 reset
-tran 5p 48.2n 40n 5p
+tran 10p 43.2n 35n 10p
 linearize
 wrdata nodes_1.txt all
 destroy all
 
 alterparam rf_phase = 180
 reset
-tran 5p 48.2n 40n 5p
+tran 10p 43.2n 35n 10p
 linearize
 wrdata nodes_2.txt all
 destroy all
 
 alterparam rf_phase = 270
 reset
-tran 5p 48.2n 40n 5p
+tran 10p 43.2n 35n 10p
 linearize
 wrdata nodes_3.txt all
 destroy all

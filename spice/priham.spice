@@ -9,7 +9,7 @@
 
 * blocks
 xbias VCC VSS IREF VBN IBP IBD bias
-xlo VCC VSS LOP LON VBN LO RFB lo_limiter
+xlo VCC VSS LOP LON VBN LO RFB LOB lo_limiter
 xcore VCC VSS VDIG LO RFP RFN OUTP OUTN VBN IBP IBD TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 core
 xbuf VCC VSS OUTP OUTN IFP IFN VBN if_buffer
 
@@ -19,6 +19,15 @@ xbuf VCC VSS OUTP OUTN IFP IFN VBN if_buffer
 * reaching the IF through c0 is negligible
 xrtap_p RFB RFP VSS rppd w=1e-6 l=8e-6 b=0 m=1
 xrtap_n RFB RFN VSS rppd w=1e-6 l=8e-6 b=0 m=1
+
+* RF common-mode neutralisation
+* The pairs' emitters swing with the LO and pull the RF bases along through
+* Cbe (22 mV of LO at the pins with a floating source), which raises c0 and
+* makes it depend on the source's common-mode impedance. 30 fF from the
+* antiphase LO on each pin cancels that current (sized for the same IF
+* offset with a floating and with a centre-tapped source, rf_cm bench).
+xcn_p LOB RFP cap_cmim w=4.4e-6 l=4.4e-6 m=1
+xcn_n LOB RFN cap_cmim w=4.4e-6 l=4.4e-6 m=1
 
 * estimated wire loads of undrawn blocks
 xwire_lo LO RFB VSS wires_lo_limiter

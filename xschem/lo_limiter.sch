@@ -12,6 +12,7 @@ C {devices/ipin.sym} -400 -880 0 0 {name=p4 lab=LON}
 C {devices/ipin.sym} -400 -840 0 0 {name=p5 lab=VBN}
 C {devices/opin.sym} -400 -800 0 0 {name=p6 lab=LO}
 C {devices/opin.sym} -400 -760 0 0 {name=p7 lab=RFB}
+C {devices/opin.sym} -400 -720 0 0 {name=p8 lab=LOB}
 C {sg13g2_pr/cap_cmim.sym} -200 -600 0 0 {name=CINP model=cap_cmim spiceprefix=X w=52e-6 l=52e-6 m=1}
 C {devices/lab_pin.sym} -200 -630 0 0 {name=l8 sig_type=std_logic lab=LOP}
 C {devices/lab_pin.sym} -200 -570 0 0 {name=l9 sig_type=std_logic lab=INP}
@@ -167,11 +168,11 @@ C {devices/lab_pin.sym} 920 -130 0 0 {name=l107 sig_type=std_logic lab=Q2}
 T {replica of RS and RST} 940 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 920 -60 0 0 {name=RST2 w=10e-6 l=0.6e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 920 -90 0 0 {name=l108 sig_type=std_logic lab=Q2}
-C {devices/lab_pin.sym} 920 -30 0 0 {name=l109 sig_type=std_logic lab=P2}
-C {sg13g2_pr/cap_cmim.sym} 1020 30 0 0 {name=CS2 model=cap_cmim spiceprefix=X w=17.3e-6 l=17.3e-6 m=1}
-C {devices/lab_pin.sym} 1020 0 0 0 {name=l110 sig_type=std_logic lab=P2}
+C {devices/lab_pin.sym} 920 -30 0 0 {name=l109 sig_type=std_logic lab=LOB}
+C {sg13g2_pr/cap_cmim.sym} 1020 30 0 0 {name=CS2 model=cap_cmim spiceprefix=X w=16.1e-6 l=16.1e-6 m=1}
+C {devices/lab_pin.sym} 1020 0 0 0 {name=l110 sig_type=std_logic lab=LOB}
 C {devices/lab_pin.sym} 1020 60 0 0 {name=l111 sig_type=std_logic lab=VSS}
-T {0.45 pF: CS plus the base load, so QF2 sees what QF1 sees} 1040 20 0 0 0.2 0.2 {}
+T {0.38 pF: CS plus the base load less the 60 fF of neutralising caps on LOB, so QF2 sees what QF1 sees} 1040 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 920 40 0 0 {name=RLPF w=0.5e-6 l=2.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 920 10 0 0 {name=l112 sig_type=std_logic lab=E1}
 C {devices/lab_pin.sym} 920 70 0 0 {name=l113 sig_type=std_logic lab=RFB}

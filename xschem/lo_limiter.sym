@@ -29,5 +29,8 @@ T {LO} 55 -76 0 1 0.15 0.15 {}
 B 5 77.5 -52.5 82.5 -47.5 {name=RFB dir=out}
 L 4 60 -50 80 -50 {}
 T {RFB} 55 -56 0 1 0.15 0.15 {}
+B 5 77.5 -32.5 82.5 -27.5 {name=LOB dir=out}
+L 4 60 -30 80 -30 {}
+T {LOB} 55 -36 0 1 0.15 0.15 {}
 T {@symname} -50 -110 0 0 0.2 0.2 {}
 T {@name} -50 95 0 0 0.2 0.2 {}

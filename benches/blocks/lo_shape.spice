@@ -17,12 +17,14 @@ VLON lons 0 dc 0 sin(0 {-0.3*lo_scale} {flo})
 RLOP lops lop 50
 RLON lons lon 50
 
-xlim vccl 0 lop lon vbn lo rfb lo_limiter
+xlim vccl 0 lop lon vbn lo rfb lob lo_limiter
 
 * RF side: centre taps and the floating source resistance
 RCTP rfb rfp 2k
 RCTN rfb rfn 2k
 RSRC rfp rfn 100
+CNP lob rfp 30f
+CNN lob rfn 30f
 
 * core stand-in: two groups of 24 LO-side and 24 RF-side units
 VCOL col 0 1.75

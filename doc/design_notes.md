@@ -7,3 +7,23 @@ Each entry is a failure met while designing Priham, with its cause and the fix. 
 The first whole-circuit run (supply bench, schematic, tt) took 62 s for 61 ns of transient with a 5 ps step, about 5 ms per time point. Half of that time is the trim DAC's 115 PSP devices (the same run without the DAC took 9.7 s for 20 ns, with it 20.7 s). A 1.1 us conversion run at that pace is 12 minutes, and the LO-drive bench at three levels would have been 36 minutes per corner.
 
 Fix: the time step is capped at 20 ps where the measured figure allows it (2.4 times faster, same supply current to 0.01 %), and the LO-drive bench places its tone 20 MHz above 2LO so that one coherent IF period spans 50 ns instead of 1 us. The IF filter's loss at 20 MHz is the same at every LO level, so it drops out of the gain change; the bench's absolute gains are lower than the conversion bench's for that reason and are not used for any row.
+
+## LO node and RF side 17 mV apart with the LO on
+
+The first whole-circuit conversion run (schematic, tt) gave 12.3 dB and printed `lo_rf_dc_mv = 17.1`. In the operating point both sides agreed within 0.2 mV, but with the LO running the LO node's mean rose by 10 mV and the RF side's fell by 7 mV. The RF bias came from a twin follower and a replica pole, whose rectification under drive differs from the real LO node's. A 17 mV DC offset in the drive cuts c2 from 0.20 to 0.17 and lets the LO fundamental through (c1 of 0.10).
+
+Fix: RFB is now low-pass filtered from E1, the emitter of the follower that drives the LO node, through 1.51 kohm of rppd. Together with the 1.06 kohm of the centre taps that equals the DC path from E1 to the LO node (RCOMP, RS and RST), so both sides carry the same base current through the same resistance and take the same mean. The twin follower keeps an equal dummy load. The conversion bench then gave 13.47 dB with `lo_rf_dc_mv = -0.35` (schematic, tt).
+
+## RF bases follow the LO through the pairs' emitters
+
+With the LO running, the RF pins carried 22 mV of LO fundamental (a floating source, schematic, tt, `build/diag` run of the conversion fixture), against 91 mV at the LO node. The pair emitters swing with the LO and drive the RF bases through the RF devices' Cbe, and a floating source gives the bases nothing to hold them. The effective drive then has c0 of 0.52 instead of 0.38, which raised the noise figure (c0/c2 of 2.4) and made every offset depend on the source's common-mode impedance.
+
+Fix: a 38 fF cmim from the antiphase LO (LOB, the replica pole's node, now a port of lo_limiter) to each RF pin cancels the current that Cbe injects. c0 fell to 0.38 and c2 rose to 0.21 in the same run. The replica pole's capacitor was made smaller by the 77 fF that LOB now drives.
+
+## IF buffer sinks above 1.4 V
+
+The vce bench (schematic, fast, 2.9 V, -20 C) gave 1.435 V on the buffer's npn sinks, whose collectors sat on the follower outputs. Fix: about 500 ohm of rsil in each sink's collector, 0.17 V at -20 C. The same run then gave 1.272 V, and the worst HBT at fast became a core device at 1.304 V (85 C, 2.9 V).
+
+## Frozen-LO operating points that did not converge
+
+With the LO node held through 1 mohm, 14 of the first 20 phases of the noise bench went through failed gmin and source stepping to NaN node voltages, and each phase took about 40 s. Fix: the LO node is held through 1 ohm, against about 2.6 kohm from the follower, so the held value is within 0.04 % and every phase converges in a few seconds.

@@ -1,0 +1,74 @@
+# Priham
+
+Priham is the receive mixer of a wearable patch's 2.4 GHz body-area radio, built on IHP SG13G2. It is a bipolar harmonic mixer: two identical npn13G2 differential pairs share one LO node and take the RF in antiphase, and their outputs are subtracted. Each pair's transconductance is even in the LO, so the 2.441 GHz RF mixes with the second harmonic of a 1.220 GHz LO down to a 1 MHz IF, and the LO fundamental cancels. LO leakage therefore cannot self-mix into the baseband.
+
+```
+            VCC                                         VCC
+             |                                           |
+ LOP --+  +--------------+        LO    +-------------------------------+
+       +--| lo_limiter   |-------------->| core                          |
+ LON --+  | 2 CML stages,|   RFB        |  pairs   QA_rf QA_lo          |
+          | followers,   |---+          |          QB_rf QB_lo  OUTP ---+--> if_buffer --> IFP
+          | 200 ps pole  |   |          |  tails   2 x 1.5 mA     OUTN ---+--> if_buffer --> IFN
+          +--------------+   | 2 x 2 k  |  loads   rsil + PMOS bleed,   |
+                 ^           +--taps--> |          IF filter capacitor  |
+ RFP, RFN -------|------------------->  |  trim_dac 63 x 0.8 uA <-------+-- TRIM[5:0] (VDIG)
+                 |                      +-------------------------------+
+ IREF ---> bias (mirror master, base-current helper): VBN, IBP, IBD to every block
+```
+
+## Results
+
+Every figure below comes from the schematic (transistors, estimated wire loads), run with `signoff sim signoff/priham.toml BENCH --corner CORNER` or by CI's `signoff run`. The core is not drawn yet, so no figure comes from an extracted layout, and the Verilog-A model is not built yet.
+
+RESULTS_TABLE
+
+## Set-up
+
+On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT` and the tools below on the path:
+
+| command | what it does |
+|---|---|
+| `make sim` | netlists every schematic with xschem and runs the whole circuit at typical, printing its conversion gain |
+| `make check` | runs the product Tcl tests (the test command; it ends with `N passed, N failed`) |
+| `make BENCH CORNER=slow` | runs one bench at one corner (benches are listed below) |
+| `make signoff` | runs the whole sign-off, every bench at every corner |
+
+The project needs ngspice 45, xschem, tclsh 8.6 with tcllib, GNU make and `signoff`, the sign-off command installed on this machine. `signoff run signoff/priham.toml` judges every row of the specification; its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, signoff/pending, which CI prints. `.ci/run` installs the Debian packages it uses, builds the netlists, runs `make check` and then `signoff run` on every configuration in signoff/.
+
+## Ports
+
+| pin | function |
+|---|---|
+| VCC | 2.5 to 2.9 V supply |
+| VSS | ground and substrate |
+| VDIG | 1.08 to 1.32 V logic supply of the TRIM input inverters |
+| IREF | 50 uA reference current into the pin at 27 C, PTAT and tracking the rsil sheet resistance |
+| LOP, LON | 1.220 GHz LO, AC-coupled and terminated inside (100 ohm differential), 0.6 V peak differential EMF nominal |
+| RFP, RFN | 2.441 GHz RF, DC-coupled to the pair bases; the source must be DC-continuous between the pins |
+| IFP, IFN | IF output into the baseband filter input, 10 kohm differential with 2 pF per pin |
+| TRIM[5:0] | offset trim code, offset binary (100000 is the middle) |
+
+## Layout of the sources
+
+| folder | contents |
+|---|---|
+| xschem/ | leaf cells and their symbols: lo_limiter, bias, core (pairs, tails, loads, trim_dac), if_buffer |
+| spice/ | the hand-written top level priham.spice and one estimated wire-load file per undrawn block |
+| benches/ | ngspice decks, one per bench, and the shared fixture (sources and the baseband filter load) |
+| tcl/ | measurements and scripts: offset, noise folding, worst-case pick, production trim, Vce listing |
+| tests/ | the Tcl tests and their inputs (tests/cases) |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design notes and the design review |
+
+## Benches
+
+BENCH_TABLE
+
+## Trim
+
+The production trim is `tcl/trim_bench.tcl`, run on every mismatch sample. At 27 C and 2.7 V, with the LO on and the RF port terminated, it sets TRIM[5:0] by successive approximation on the sign of the IF offset (six steps from the middle code), measures the two neighbouring codes and keeps the code with the smallest offset. It then measures the offset with that code at 2.5, 2.7 and 2.9 V and at -20, 27 and 85 C, and reports the largest. The offset is the mean of v(IFP) - v(IFN) over whole LO periods.
+
+## Noise
+
+ngspice has no periodic noise analysis, so the noise figure is an estimate from .noise. The noise bench measures the LO-node waveform in a transient, holds the LO node at 32 phases of it, and runs .noise and .ac at 1 MHz at each. White sources count by the mean of their output noise over the phases (Parseval), and the reference is the source noise converted from both sidebands of the LO's second harmonic. No source is separated as baseband-only, so sources that exist only at baseband are also counted by their Parseval mean, which makes the estimate conservative.
