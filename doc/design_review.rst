@@ -78,3 +78,18 @@ plan added the cases at the end of the table.
      - margin
      - LO at +3 dB and a -30 dBm RF tone, four RF phases.
      - vce bench
+   * - 10
+     - The LO swings the pair emitters, which pull the RF bases along
+       through Cbe when the source floats, so the drive and c0 depend on
+       the source's common-mode impedance. A sample trimmed on one
+       termination shifts on the other. The second review estimated 3.4 mV
+       of shift for a 25 mV untrimmed offset.
+     - blocks offset_trimmed
+     - Held for the plan, and larger than estimated: with a floating source
+       the RF pins carried 22 mV of LO and c0 rose from 0.38 to 0.52.
+       Fixed at the cause with 30 fF from the antiphase LO to each RF pin,
+       which cancels the injected current, so the RF common mode stays
+       still for any source. The model will take the drive as the LO node
+       minus the RF-base common mode when it is built.
+     - rf_cm bench (own row rf_cm_offset_shift, at most 1.2 mV for a
+       3 mV pair offset, every corner)

@@ -1,10 +1,10 @@
 # Priham production trim bench
 
 set tran_step 20p
-set tran_stop 120n
-set tran_start 100n
-set short_stop 50n
-set short_start 30n
+set tran_stop 100n
+set tran_start 80.33n
+set short_stop 65.57n
+set short_start 49.18n
 set lsb_guess 1.6e-3
 set held_nodes {xdut.outp xdut.outn}
 set top_level spice/priham.spice

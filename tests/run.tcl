@@ -472,6 +472,25 @@ test vce_garbled_or_missing {
     check {$status != 0} "a missing run folder passed"
 }
 
+# Noise shares by block
+
+test noise_shares_by_block {
+    lassign [run_script tcl/noise_shares.tcl {} [list SIGNOFF_DIR [file join $::cases noise_shares good]]] status output
+    check {$status == 0} "post failed: $output"
+    near [figure $output tap_share_pct] 5.0 1e-6 "tap share (20 + 30 of 1000, parts not counted twice)"
+    near [figure $output source_share_pct] 50.0 1e-6 "source share"
+    check {[regexp {xdut.xcore.xpairs\s+40.00 %} $output]} "pairs not grouped as 40 %: $output"
+    check {[regexp {xdut.xcore.xloads\s+5.00 %} $output]} "a MOS with _ in its model name was dropped: $output"
+}
+
+test noise_shares_bad_listing {
+    foreach {folder pattern} {garbled {bad value} no_total {no onoise_spectrum} missing {missing noise listing}} {
+        lassign [run_script tcl/noise_shares.tcl {} [list SIGNOFF_DIR [file join $::cases noise_shares $folder]]] status output
+        check {$status != 0} "$folder: post passed: $output"
+        check {[regexp -- $pattern $output]} "$folder: failed for another reason: $output"
+    }
+}
+
 # Summary
 
 set misses [dict create]

@@ -27,3 +27,7 @@ The vce bench (schematic, fast, 2.9 V, -20 C) gave 1.435 V on the buffer's npn s
 ## Frozen-LO operating points that did not converge
 
 With the LO node held through 1 mohm, 14 of the first 20 phases of the noise bench went through failed gmin and source stepping to NaN node voltages, and each phase took about 40 s. Fix: the LO node is held through 1 ohm, against about 2.6 kohm from the follower, so the held value is within 0.04 % and every phase converges in a few seconds.
+
+## Trim runs too long for CI, then short ones reading low
+
+A trim step of 150 ns from the operating point took about 60 s, so 20 samples of 17 steps would have cost over five CPU-hours. The bench now runs the first step of a sample from the operating point (settled within 0.01 mV by 80 ns, from a 300 ns run of sample 1 at code 39) and starts every later step with OUTP and OUTN held by .ic at the last settled values, shifted by the expected DAC step or by the supply change. With a window of 30 to 50 ns those steps read 0.3 to 0.5 mV low against 200 ns runs of the same points (sample 1, code 39: -0.368 against -0.664 mV at 2.7 V and 27 C, -0.296 against -0.785 mV at 2.9 V and 85 C), because nodes other than the IF outputs still settle after the LO turns on. The window is now 49 to 66 ns (60 to 80 LO periods), and the same points read -0.598 and -0.648 mV, so a trim figure can still read up to about 0.15 mV low. A sample costs about 6 CPU-minutes. A larger time step does not help: 100 ns from the operating point took 35 s at 20, 30 and 40 ps alike.
