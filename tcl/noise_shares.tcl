@@ -1,5 +1,7 @@
 # Output noise shares by block, from a .noise listing
 
+source [file join [file dirname [info script]] post.tcl]
+
 namespace eval shares {}
 
 # device totals from the lines of `print all` in a noise plot
@@ -88,13 +90,4 @@ proc shares::main {dir} {
     puts [format "source_share_pct = %.3f" [expr {100.0 * $source / $total}]]
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        puts stderr "noise shares: SIGNOFF_DIR is not set"
-        exit 1
-    }
-    if {[catch {shares::main $env(SIGNOFF_DIR)} message]} {
-        puts stderr "noise shares: $message"
-        exit 1
-    }
-}
+post_main {noise shares} shares::main

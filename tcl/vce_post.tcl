@@ -1,6 +1,7 @@
 # Vce and Vbc of every HBT, from the vce bench's node dumps
 
 source [file join [file dirname [info script]] netlist.tcl]
+source [file join [file dirname [info script]] post.tcl]
 
 namespace eval vce {}
 
@@ -126,13 +127,4 @@ proc vce::main {dir} {
     puts [format "vbc_max_v = %.4f" $vbc_value]
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        puts stderr "vce: SIGNOFF_DIR is not set"
-        exit 1
-    }
-    if {[catch {vce::main $env(SIGNOFF_DIR)} message]} {
-        puts stderr "vce: $message"
-        exit 1
-    }
-}
+post_main {vce} vce::main

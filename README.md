@@ -63,7 +63,23 @@ The project needs ngspice 45, xschem, tclsh 8.6 with tcllib, GNU make and `signo
 
 ## Benches
 
-BENCH_TABLE
+Every bench is a plain ngspice deck (or a Tcl command) named in signoff/priham.toml, and `make NAME CORNER=tt` runs one of them. The RF comes from a floating 100 ohm differential source, the LO from 100 ohm differential, IREF from the PTAT-over-rsil reference current, and IFP and IFN drive the baseband filter input.
+
+| bench | method | figures |
+|---|---|---|
+| conversion | -60 dBm tone at 2.441 GHz, nominal LO; coherent Fourier of the IF and of the RF pin voltage over 1 us after 0.1 us | gain_db, lo_rf_dc_mv |
+| lo_drive | LO 3 dB below, at and 3 dB above nominal; the tone sits 20 MHz above 2LO so that one coherent IF period is 50 ns | gain_change_db |
+| noise | 32 frozen LO phases, .noise and .ac at 1 MHz each, folded in tcl/noise_post.tcl | nf_dsb_db (estimate from .noise) |
+| noise_shares | one .noise at the balanced LO phase, grouped by block in tcl/noise_shares.tcl | tap_share_pct, source_share_pct |
+| trim | production trim on each mismatch sample (tcl/trim_bench.tcl) | offset_before_mv, offset_after_mv, trim_code |
+| supply | transient with the LO on, mean over 24 LO periods | current_ma |
+| vce | LO 3 dB above nominal, -30 dBm tone on 2LO at four phases; every HBT's largest Vce and Vbc (tcl/vce_post.tcl writes hbt_listing.txt) | vce_max_v, vbc_max_v |
+| stability | loop gain of the base-current helper loop by Middlebrook's method, and VBN settling at power-up | phase_margin_deg |
+| rf_cm | IF offset for a 3 mV pair offset with a floating source and with each pin at 50 ohm to AC ground, code kept | offset_shift_mv |
+| lo_shape | limiter and bias with a stand-in core load at -20, 27 and 85 C | a, c2, c0 of the drive |
+| buffer_gain | IF buffer into its load at 1 MHz | gain_db |
+| dac_step | core at DC, codes 000000, 011111, 100000 and 111111 | full_scale_mv, lsb_mv |
+| core_mix | the core alone with bench stand-ins (benches/blocks/blocks.toml, outside CI) | gain_db |
 
 ## Trim
 
