@@ -5,7 +5,7 @@ Priham DSB noise figure, estimate from .noise at frozen LO points
 .param lo_amp=0.3 rf_amp=0 rf_freq=2.441e9 rf_phase=0
 .include fixture.spice
 
-* holds the LO node at one phase through 1 ohm (a stiffer source stalls
+* holds the LO node at one phase through 10 ohm (a stiffer source stalls
 * the operating point); open while the LO runs
 .param force_ohm=1e12
 vforce force 0 dc 0
@@ -37,11 +37,14 @@ echo "baseband_sources 0" >> noise_meta.txt
 echo "# k onoise_v2hz h_re h_im" > noise_points.txt
 
 * freeze the LO node at each phase
-alterparam force_ohm = 1
+* A failed analysis leaves the last values in place, so density starts each
+* phase at -1, which the folding refuses.
+alterparam force_ohm = 10
 reset
 let k = 0
 repeat 32
   setplot const
+  let density = -1
   let value = const.frozen[const.k]
   alter vforce dc = $&value
   noise v(ifp,ifn) vrf lin 1 1meg 1meg

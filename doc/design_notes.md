@@ -26,7 +26,7 @@ The vce bench (schematic, fast, 2.9 V, -20 C) gave 1.435 V on the buffer's npn s
 
 ## Frozen-LO operating points that did not converge
 
-With the LO node held through 1 mohm, 14 of the first 20 phases of the noise bench went through failed gmin and source stepping to NaN node voltages, and each phase took about 40 s. Fix: the LO node is held through 1 ohm, against about 2.6 kohm from the follower, so the held value is within 0.04 % and every phase converges in a few seconds.
+With the LO node held through 1 mohm, 14 of the first 20 phases of the noise bench went through failed gmin and source stepping to NaN node voltages, and each phase took about 40 s. Fix: the LO node is held through 1 ohm, against about 2.6 kohm from the follower, so the held value is within 0.04 % and every phase converged in a few seconds at tt. The first CI run then lost phase 21 of 32 at the fast corner to the same failure, and the deck wrote phase 20's values for it, because a failed analysis leaves the old vectors in place (signoff voided the run on the ngspice error). The LO node is now held through 10 ohm (0.4 % from the measured waveform), with which all 32 phases converged at fast (12.19 dB, and 12.18 dB through 3 ohm), and each phase's noise starts at -1, which the folding refuses.
 
 ## Trim runs too long for CI, then short ones reading low
 
