@@ -21,7 +21,24 @@ Priham is the receive mixer of a wearable patch's 2.4 GHz body-area radio, built
 
 Every figure below comes from the schematic (transistors, estimated wire loads), run with `signoff sim signoff/priham.toml BENCH --corner CORNER` or by CI's `signoff run`. The core is not drawn yet, so no figure comes from an extracted layout, and the Verilog-A model is not built yet.
 
-RESULTS_TABLE
+| row of the specification | limit | tt | slow | fast | from | run |
+|---|---|---|---|---|---|---|
+| conversion gain, transistors at typical | at least 13 dB | 14.15 dB | | | schematic | CI, conversion |
+| conversion gain, every corner (extracted core once drawn) | at least 10 dB | 14.15 dB | 13.81 dB | 13.87 dB | schematic (core not drawn yet) | CI, conversion |
+| gain change, LO 3 dB below to 3 dB above nominal | at most 1.5 dB | 0.077 dB | 0.086 dB | 0.040 dB | schematic | CI, lo_drive |
+| DSB noise figure, estimate from .noise | at most 14 dB (stretch 11 dB) | 11.97 dB | 12.39 dB | 12.19 dB | schematic, estimate from .noise | `make noise` at each corner |
+| offset after trim, 20 mismatch samples, 2.5 to 2.9 V and -20 to 85 C | at most 4 mV | 1.45 mV (worst sample) | | | schematic | CI, trim |
+| offset before trim, 20 mismatch samples | reported | 1.40 to 39.6 mV | | | schematic | CI, trim |
+| IIP2 on the model | at least +30 dBm (stretch +40 dBm) | not built | | | | pending |
+| supply current at typical | at most 9 mA | 6.94 mA | | | schematic | CI, supply |
+| largest Vce of any HBT, LO +3 dB, 2.5 and 2.9 V, -20 and 85 C | at most 1.4 V | 1.314 V | 1.315 V | 1.304 V | schematic | CI, vce |
+| model against transistors, conversion gain | within 1 dB | not built | | | | pending |
+| phase margin of the base-current helper loop | at least 45 deg | 85.1 deg | 85.6 deg | 84.0 deg | schematic | CI, stability |
+| offset shift between a floating and a centre-tapped RF source, 3 mV pair offset (the project's own row) | at most 1.2 mV | 0.23 mV | 1.03 mV | 0.61 mV | schematic | CI, rf_cm |
+
+The first CI run of the whole circuit lost one of the noise bench's 32 frozen-LO points at the fast corner. The bench was mended (see doc/design_notes.md), and the noise figures above come from `make noise` at each corner after that mend. Whatever is not met or not built yet is listed in signoff/pending, which CI prints; `signoff run` ends in SIGNOFF OPEN while those rows stand.
+
+CI took 24 minutes on 8 cores and 187 CPU-minutes, most of it the trim bench (20 samples, about 6 CPU-minutes each) and the conversion bench (about 8 minutes per corner).
 
 ## Set-up
 
