@@ -98,6 +98,18 @@ Every bench is a plain ngspice deck (or a Tcl command) named in signoff/priham.t
 | dac_step | core at DC, codes 000000, 011111, 100000 and 111111 | full_scale_mv, lsb_mv |
 | core_mix | the core alone with bench stand-ins (benches/blocks/blocks.toml, outside CI) | gain_db |
 
+## Block runs
+
+`signoff run` runs only the benches that a row of the specification uses, so the block runs below are make targets and were run by hand, each with `make NAME CORNER=tt` on the schematic.
+
+| run | figure at tt |
+|---|---|
+| lo_shape | drive a = 2.23, c2 = 0.209, c0 = 0.358, 0.359 and 0.358 at 27, -20 and 85 C (stand-in core load) |
+| buffer_gain | -0.44 dB into 10 kohm and 2 pF per side, 0.78 mA |
+| dac_step | full scale -46.4 mV, 1.47 mV per step, 0.45 V least unit drain voltage |
+| noise_shares | centre-tap resistors 1.0 % and the 100 ohm source 46 % of the IF noise at the balanced LO phase |
+| stability | VBN settles 130 ns after a 200 ns supply ramp |
+
 ## Trim
 
 The production trim is `tcl/trim_bench.tcl`, run on every mismatch sample. At 27 C and 2.7 V, with the LO on and the RF port terminated, it sets TRIM[5:0] by successive approximation on the sign of the IF offset (six steps from the middle code), measures the two neighbouring codes and keeps the code with the smallest offset. It then measures the offset with that code at 2.5, 2.7 and 2.9 V and at -20, 27 and 85 C, and reports the largest. The offset is the mean of v(IFP) - v(IFN) over whole LO periods.
