@@ -26,7 +26,7 @@ Every figure below comes from the schematic (transistors, estimated wire loads),
 | conversion gain, transistors at typical | at least 13 dB | 14.15 dB | | | schematic | CI, conversion |
 | conversion gain, every corner (extracted core once drawn) | at least 10 dB | 14.15 dB | 13.81 dB | 13.87 dB | schematic (core not drawn yet) | CI, conversion |
 | gain change, LO 3 dB below to 3 dB above nominal | at most 1.5 dB | 0.077 dB | 0.086 dB | 0.040 dB | schematic | CI, lo_drive |
-| DSB noise figure, estimate from .noise | at most 14 dB (stretch 11 dB) | 11.97 dB | 12.39 dB | 12.19 dB | schematic, estimate from .noise | `make noise` at each corner |
+| DSB noise figure, estimate from .noise | at most 14 dB (stretch 11 dB) | 11.97 dB | 12.39 dB | 12.19 dB | schematic, estimate from .noise | CI, noise |
 | offset after trim, 20 mismatch samples, 2.5 to 2.9 V and -20 to 85 C | at most 4 mV | 1.45 mV (worst sample) | | | schematic | CI, trim |
 | offset before trim, 20 mismatch samples | reported | 1.40 to 39.6 mV | | | schematic | CI, trim |
 | IIP2 on the model | at least +30 dBm (stretch +40 dBm) | not built | | | | pending |
@@ -36,9 +36,20 @@ Every figure below comes from the schematic (transistors, estimated wire loads),
 | phase margin of the base-current helper loop | at least 45 deg | 85.1 deg | 85.6 deg | 84.0 deg | schematic | CI, stability |
 | offset shift between a floating and a centre-tapped RF source, 3 mV pair offset (the project's own row) | at most 1.2 mV | 0.23 mV | 1.03 mV | 0.61 mV | schematic | CI, rf_cm |
 
-The first CI run of the whole circuit lost one of the noise bench's 32 frozen-LO points at the fast corner. The bench was mended (see doc/design_notes.md), and the noise figures above come from `make noise` at each corner after that mend. Whatever is not met or not built yet is listed in signoff/pending, which CI prints; `signoff run` ends in SIGNOFF OPEN while those rows stand.
+The first CI run of the whole circuit lost one of the noise bench's 32 frozen-LO points at the fast corner. The bench was mended (see doc/design_notes.md), and the noise figures above come from the CI run after that mend, which gave the same values as `make noise` at each corner. Whatever is not met or not built yet is listed in signoff/pending, which CI prints; `signoff run` ends in SIGNOFF OPEN while those rows stand.
 
-CI took 24 minutes on 8 cores and 187 CPU-minutes, most of it the trim bench (20 samples, about 6 CPU-minutes each) and the conversion bench (about 8 minutes per corner).
+The last CI run took 23 minutes on 8 cores and 176 CPU-minutes, so a 2-core machine needs about 90 minutes. The times below are each bench's runs in that CI run, read from their run folders.
+
+| bench | runs | CPU-minutes | longest run |
+|---|---|---|---|
+| trim | 20 samples | 115.1 | 6.4 min |
+| conversion | 3 corners | 25.2 | 8.7 min |
+| vce | 12 (3 corners, 4 supply and temperature points) | 20.4 | 2.4 min |
+| lo_drive | 3 corners | 6.5 | 2.3 min |
+| rf_cm | 3 corners | 4.8 | 1.7 min |
+| noise | 3 corners | 4.1 | 1.7 min |
+| supply | 1 | 0.4 | 0.4 min |
+| stability | 3 corners | under 0.1 | under 0.1 min |
 
 ## Set-up
 

@@ -31,3 +31,18 @@ With the LO node held through 1 mohm, 14 of the first 20 phases of the noise ben
 ## Trim runs too long for CI, then short ones reading low
 
 A trim step of 150 ns from the operating point took about 60 s, so 20 samples of 17 steps would have cost over five CPU-hours. The bench now runs the first step of a sample from the operating point (settled within 0.01 mV by 80 ns, from a 300 ns run of sample 1 at code 39) and starts every later step with OUTP and OUTN held by .ic at the last settled values, shifted by the expected DAC step or by the supply change. With a window of 30 to 50 ns those steps read 0.3 to 0.5 mV low against 200 ns runs of the same points (sample 1, code 39: -0.368 against -0.664 mV at 2.7 V and 27 C, -0.296 against -0.785 mV at 2.9 V and 85 C), because nodes other than the IF outputs still settle after the LO turns on. The window is now 49 to 66 ns (60 to 80 LO periods), and the same points read -0.598 and -0.648 mV, so a trim figure can still read up to about 0.15 mV low. A sample costs about 6 CPU-minutes. A larger time step does not help: 100 ns from the operating point took 35 s at 20, 30 and 40 ps alike.
+
+## Block designs
+
+These failures were met while the blocks were designed with bench stand-ins (block benches, schematic, tt unless named).
+
+- LO swing too small: stage-2 loads of 255 ohm gave a = 1.19 and c2 = 0.16 (lo_shape). The loads are 400 ohm of rsil, so the swing is 0.4 V.
+- c0 drifted 2.3 % over -20 to 85 C (lo_shape) because the shaping pole's attenuation grows with temperature while the CML swing over 2Vt stays flat. About 16 % of the shaping resistor is rhigh, whose temperature coefficient offsets it, and the drift is 0.9 %.
+- A single 0.3 mA RF-side follower slewed, and unequal follower loads gave a 4.5 % duty-cycle error through Cbc (LO to RF DC error of -8.7 mV, then +20 mV). Twin followers with equal loads and a replica pole removed it.
+- Limiter devices reached 1.46 V Vce at 2.9 V, where the PTAT rsil drops are small in the cold. Every limiter sink has a diode-connected npn in series, and the followers share a 120 ohm collector resistor (1.30 V worst).
+- The helper loop of the bias block cannot be broken at a pin, and no ideal probe may sit inside the cell, so the stability bench injects current at the IREF pin and at the reference collector and combines the two by Middlebrook's method. A 0.15 pF compensation capacitor gave 35 degrees, and the 2.4 pF used gives 84 degrees or more.
+- IBD is a sink, so it could not feed the DAC's NMOS master. A 1:1 sg13_hv PMOS turn-around inside trim_dac feeds it; its mismatch scales the full scale only.
+- DAC units of 2u/8u (Vdsat about 0.25 V) with a 16 um bit-5 switch left the bit-5 node at 0.234 V at slow with VDIG at 1.08 V, and the mid-code step was 0.09 LSB off (dac_step). Units of 4u/4u and switches of 2^k um keep every bit node at 0.275 V or more and the error at 0.034 LSB.
+- The buffer at 100u/1u lost 0.67 dB (buffer_gain). At 300u/0.5u, body on source in its isolated p-well, it loses 0.44 dB.
+- In ngspice control lines `<` and `>` redirect instead of comparing, which once gave a wrong `dac_drain_min_v` and wrote a stray file. The benches use `lt` and `gt`.
+- Two xschem labels on one point gave netlist exit code 10 with no message under `-q`. The Makefile now keeps xschem's log in build/spice/CELL.log.
