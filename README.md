@@ -15,6 +15,7 @@ Priham is the receive mixer of a wearable patch's 2.4 GHz body-area radio, built
  RFP, RFN -------|------------------->  |  trim_dac 63 x 0.8 uA <-------+-- TRIM[5:0] (VDIG)
                  |                      +-------------------------------+
  IREF ---> bias (mirror master, base-current helper): VBN, IBP, IBD to every block
+ LOB (antiphase LO) ---> 30 fF to each RF pin, cancelling the LO that the pair emitters couple into the RF bases
 ```
 
 ## Results
