@@ -39,7 +39,7 @@ Every figure below comes from the schematic (transistors, estimated wire loads),
 
 The first CI run of the whole circuit lost one of the noise bench's 32 frozen-LO points at the fast corner. The bench was mended (see doc/design_notes.md), and the noise figures above come from the CI run after that mend, which gave the same values as `make noise` at each corner. Whatever is not met or not built yet is listed in signoff/pending, which CI prints; `signoff run` ends in SIGNOFF OPEN while those rows stand.
 
-The last CI run took 23 minutes on 8 cores and 176 CPU-minutes, so a 2-core machine needs about 90 minutes. The times below are each bench's runs in that CI run, read from their run folders.
+The last two CI runs took 23 to 24 minutes on 8 cores and 176 to 183 CPU-minutes, so a 2-core machine needs about 95 minutes. The times below are each bench's runs in the first of those two, read from their run folders.
 
 | bench | runs | CPU-minutes | longest run |
 |---|---|---|---|
