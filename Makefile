@@ -12,9 +12,12 @@ CORNER   ?= tt
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
 BENCHES  := conversion lo_drive noise trim supply vce stability rf_cm \
-            lo_shape buffer_gain dac_step noise_shares
+            lo_shape buffer_gain dac_step noise_shares conversion_record
+CROSSINGS := slow_cold,fast_hot_low,slow_devices_fast_passives,fast_devices_slow_passives
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+BLOCKS   := pairs tails loads trim_dac
 
-.PHONY: all netlist sim check signoff bench clean core_mix $(BENCHES)
+.PHONY: all netlist layout extracted plots sim check signoff bench clean core_mix crossings offset-spread $(BENCHES)
 
 all: netlist
 
@@ -42,6 +45,38 @@ $(BENCHES): netlist
 # the core alone with bench stand-ins, outside CI
 core_mix: netlist
 	$(SIGNOFF) sim benches/blocks/blocks.toml $@ --corner $(CORNER)
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: netlist layout
+	$(SIGNOFF) sim benches/crossings/crossings.toml lo_shape stability dac_step buffer_gain conversion \
+	    --corner $(CROSSINGS) -j 4 --out build/crossings
+
+# untrimmed offset over 200 fixed-seed samples, outside CI
+offset-spread: netlist layout
+	$(SIGNOFF) sim benches/spread/spread.toml offset_spread --samples 200 -j 6 --out build/offset_spread
+
+# the core's layout, drawn by its Magic script
+layout: build/layout/core.gds
+
+build/layout/%.gds: layout/%.tcl layout/pcells.py
+	@mkdir -p build/layout/devices
+	@rm -f $@
+	$(MAGIC) $< </dev/null > build/layout/$*.log 2>&1 \
+	    || { echo "$@: magic failed, see build/layout/$*.log"; exit 1; }
+	@test -s $@ || { echo "$@: not written, see build/layout/$*.log"; exit 1; }
+
+build/layout/core.gds: $(BLOCKS:%=build/layout/%.gds)
+
+# the core's extraction with its parallel MOS units merged, which the benches simulate
+extracted: build/layout/core_merged.spice
+
+build/layout/core_merged.spice: build/layout/core.gds build/spice/core.spice tcl/merge_extracted.tcl
+	$(SIGNOFF) extract signoff/core.toml core
+	tclsh tcl/merge_extracted.tcl build/extracted/core.spice $@
+
+# the layout picture for the datasheet
+plots: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/core.gds doc/core_layout.png
 
 # product Tcl tests
 check:

@@ -8,6 +8,9 @@ Priham gain against LO drive, 3 dB below to 3 dB above nominal
 .param lo_amp=0.3 rf_amp=0.894m rf_freq=2.46e9 rf_phase=0
 .include fixture.spice
 
+* KLU runs the extracted core 1.5 times faster; .noise keeps the default solver
+.options klu
+
 .control
 save v(ifp) v(ifn) v(rfp) v(rfn)
 let gains = vector(3)

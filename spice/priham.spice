@@ -2,7 +2,6 @@
 
 .include wires/lo_limiter.spice
 .include wires/bias.spice
-.include wires/core.spice
 .include wires/if_buffer.spice
 
 .subckt priham VCC VSS VDIG IREF LOP LON RFP RFN IFP IFN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
@@ -29,10 +28,9 @@ xrtap_n RFB RFN VSS rppd w=1e-6 l=8e-6 b=0 m=1
 xcn_p LOB RFP cap_cmim w=4.4e-6 l=4.4e-6 m=1
 xcn_n LOB RFN cap_cmim w=4.4e-6 l=4.4e-6 m=1
 
-* estimated wire loads of undrawn blocks
+* estimated wire loads of the undrawn blocks (the core is drawn and extracted)
 xwire_lo LO RFB VSS wires_lo_limiter
 xwire_bias VBN IBP IBD VSS wires_bias
-xwire_core RFP RFN OUTP OUTN VSS wires_core
 xwire_buf IFP IFN VSS wires_if_buffer
 
 .ends priham

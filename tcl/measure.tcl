@@ -227,7 +227,7 @@ proc measure::noise_factor {noise transfer_re args} {
     set h2 [expr {sqrt(($upper ** 2 + $lower ** 2) / 2.0)}]
     return [dict create factor $factor nf_db [expr {10.0 * log10($factor)}] \
         white $white baseband $baseband reference $reference \
-        h0 $h0 h2 $h2 c0_over_c2 [expr {$h0 / $h2}]]
+        h0 $h0 h2 $h2 h_upper $upper h_lower $lower c0_over_c2 [expr {$h0 / $h2}]]
 }
 
 # Worst of named values: {name value name value ...}

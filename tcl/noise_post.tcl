@@ -140,3 +140,6 @@ if {$baseband_count == 0} {
  and the estimate is conservative for sources that exist only at baseband"
 }
 puts [format "c0_over_c2 = %.4f" [dict get $result c0_over_c2]]
+
+# Print the conversion gain of the frozen points, RF above 2LO, to the source EMF
+puts [format "frozen_gain_db = %.3f" [expr {20.0 * log10([dict get $result h_lower])}]]

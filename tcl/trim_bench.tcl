@@ -5,7 +5,7 @@ set tran_stop 100n
 set tran_start 80.33n
 set short_stop 65.57n
 set short_start 49.18n
-set lsb_guess 1.6e-3
+set lsb_guess 2.6e-3
 set held_nodes {xdut.outp xdut.outn}
 set top_level spice/priham.spice
 set fixture benches/trim_fixture.spice

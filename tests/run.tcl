@@ -4,6 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source tcl/measure.tcl
 source tcl/trim.tcl
+source tcl/merge_extracted.tcl
 
 set cases [file join $root tests cases]
 set scratch [file join $root build tests]
@@ -489,6 +490,40 @@ test noise_shares_bad_listing {
         check {$status != 0} "$folder: post passed: $output"
         check {[regexp -- $pattern $output]} "$folder: failed for another reason: $output"
     }
+}
+
+# Extracted netlist merging
+
+# Read a file of the test cases
+proc case_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test merge_parallel_units {
+    global cases
+    lassign [merge::netlist [case_text [file join $cases merge units.spice]]] text summary
+    check {[dict get $summary merged] == 2} "merged [dict get $summary merged] units, expected 2"
+    check {[dict get $summary dropped] == 3} "dropped [dict get $summary dropped] devices, expected 3"
+    set long [regexp -all -inline -line {^X1 .*$} $text]
+    check {[llength $long] == 1} "no merged line for X1"
+    check {[string match {*w=2.1e-05 *} [lindex $long 0]]} "X1 is not 21 um wide: [lindex $long 0]"
+    check {[string match {*ng=3*} [lindex $long 0]]} "X1 has not 3 fingers: [lindex $long 0]"
+    check {[string match {*as=7.14e-12 *} [lindex $long 0]]} "X1 source area is not summed: [lindex $long 0]"
+    check {[regexp -line {^X4 D G S VSS .*w=7u l=0.45u} $text]} "the shorter device X4 was merged"
+    check {[regexp -line {^X5 } $text] && [regexp -line {^X6 } $text]} "an HBT unit was merged or lost"
+    check {![regexp -line {^X(0|2|3|7|9) } $text]} "a dummy or merged unit is still listed"
+    check {[regexp -line {^Cw0 D S } $text]} "the coupling capacitor was lost"
+}
+
+test merge_garbled_or_cut {
+    global cases
+    must_fail {merge::netlist [case_text [file join $cases merge garbled.spice]]} {not a number} "a garbled width"
+    must_fail {merge::netlist [case_text [file join $cases merge no_ends.spice]]} {\.ends} "a netlist without .ends"
+    lassign [run_script tcl/merge_extracted.tcl [list [file join $cases merge missing.spice] [file join $::scratch merged.spice]] {}] status output
+    check {$status != 0} "a missing netlist did not fail: $output"
 }
 
 # Summary

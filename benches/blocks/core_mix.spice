@@ -1,7 +1,6 @@
 Core conversion with bench stand-ins for the limiter and bias
 
 * estimated wire loads
-.include ../../spice/wires/core.spice
 .include ../../spice/wires/if_buffer.spice
 
 .param rf_dc = {vdd - 1.2}
@@ -44,7 +43,6 @@ vt0 t0 0 0
 
 xcore vcc_core 0 vdig lo rfp rfn outp outn vbn ibp ibd t5 t4 t3 t2 t1 t0 core
 xbuf vcc 0 outp outn ifp ifn vbn if_buffer
-xwires_core rfp rfn outp outn 0 wires_core
 xwires_buf ifp ifn 0 wires_if_buffer
 
 * baseband filter input

@@ -1,7 +1,6 @@
 Trim DAC steps at DC through the core and IF buffer
 
 * estimated wire loads
-.include ../../spice/wires/core.spice
 .include ../../spice/wires/if_buffer.spice
 
 .param rf_dc = {vdd - 1.2}
@@ -40,7 +39,6 @@ bt0 t0 0 V = (v(code) < 0.5 || v(code) > 2.5) ? {vdig} : 0
 
 xcore vcc_core 0 vdig lo rfp rfn outp outn vbn ibp ibd t5 t4 t3 t2 t1 t0 core
 xbuf vcc 0 outp outn ifp ifn vbn if_buffer
-xwires_core rfp rfn outp outn 0 wires_core
 xwires_buf ifp ifn 0 wires_if_buffer
 
 * baseband filter input

@@ -1,0 +1,21 @@
+Priham untrimmed IF offset, middle code, LO on, RF port terminated
+
+.include ../../spice/priham.spice
+.param vcc_v={vdd} trim_code=32
+.param lo_amp=0.3 rf_amp=0 rf_freq=2.441e9 rf_phase=0
+.include ../fixture.spice
+
+* KLU runs the extracted core 1.5 times faster; .noise keeps the default solver
+.options klu
+
+.control
+save v(ifp) v(ifn)
+
+* settle 80 ns from the operating point, then 24 whole LO periods
+tran 20p 100n 80.33n 20p
+meas tran offset avg v(ifp,ifn) from=80.33n to=100n
+let offset_mv = offset*1e3
+echo "offset_mv = $&offset_mv"
+.endc
+
+.end
