@@ -31,15 +31,15 @@ build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	@grep -q 'IS MISSING' $@ && { echo "$@: missing symbol"; rm -f $@; exit 1; } || true
 
 # whole circuit at typical, printing its gain
-sim: netlist
+sim: netlist extracted
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
 
 # one bench at one corner: make bench BENCH=vce CORNER=slow
-bench: netlist
+bench: netlist extracted
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # each bench by name: make vce CORNER=fast
-$(BENCHES): netlist
+$(BENCHES): netlist extracted
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # the core alone with bench stand-ins, outside CI
@@ -47,12 +47,12 @@ core_mix: netlist
 	$(SIGNOFF) sim benches/blocks/blocks.toml $@ --corner $(CORNER)
 
 # each block's shortest bench at the crossings of the ranges, outside CI
-crossings: netlist layout
+crossings: netlist extracted
 	$(SIGNOFF) sim benches/crossings/crossings.toml lo_shape stability dac_step buffer_gain conversion \
 	    --corner $(CROSSINGS) -j 4 --out build/crossings
 
 # untrimmed offset over 200 fixed-seed samples, outside CI
-offset-spread: netlist layout
+offset-spread: netlist extracted
 	$(SIGNOFF) sim benches/spread/spread.toml offset_spread --samples 200 -j 6 --out build/offset_spread
 
 # the core's layout, drawn by its Magic script
@@ -82,7 +82,7 @@ plots: layout
 check:
 	tclsh tests/run.tcl
 
-signoff: netlist
+signoff: netlist extracted
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

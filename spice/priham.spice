@@ -21,12 +21,13 @@ xrtap_n RFB RFN VSS rppd w=1e-6 l=8e-6 b=0 m=1
 
 * RF common-mode neutralisation
 * The pairs' emitters swing with the LO and pull the RF bases along through
-* Cbe (22 mV of LO at the pins with a floating source), which raises c0 and
-* makes it depend on the source's common-mode impedance. 30 fF from the
-* antiphase LO on each pin cancels that current (sized for the same IF
-* offset with a floating and with a centre-tapped source, rf_cm bench).
-xcn_p LOB RFP cap_cmim w=4.4e-6 l=4.4e-6 m=1
-xcn_n LOB RFN cap_cmim w=4.4e-6 l=4.4e-6 m=1
+* Cbe, and the drawn array adds 39 fF from the LO tracks to each RF track.
+* With a floating source that common mode raises c0 and makes every offset
+* depend on the source's common-mode impedance. 84 fF from the antiphase LO
+* on each pin cancels both (sized for the same IF offset with a floating and
+* with a centre-tapped source, rf_cm bench on the extracted core).
+xcn_p LOB RFP cap_cmim w=7.5e-6 l=7.5e-6 m=1
+xcn_n LOB RFN cap_cmim w=7.5e-6 l=7.5e-6 m=1
 
 * estimated wire loads of the undrawn blocks (the core is drawn and extracted)
 xwire_lo LO RFB VSS wires_lo_limiter

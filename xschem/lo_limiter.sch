@@ -127,12 +127,12 @@ T {3 pF bypass keeps RCOMP out of the pole, 6 ns} 1040 -670 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 920 -560 0 0 {name=RS w=2e-6 l=3.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 920 -590 0 0 {name=l80 sig_type=std_logic lab=M1}
 C {devices/lab_pin.sym} 920 -530 0 0 {name=l81 sig_type=std_logic lab=M2}
-T {502 ohm + 98 ohm into 0.2 pF and the base load: tau near 200 ps} 940 -570 0 0 0.2 0.2 {}
+T {502 ohm + 98 ohm into 53 fF, the drawn core's 177 fF of LO wiring and the base load: tau near 200 ps} 940 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 920 -460 0 0 {name=RST w=10e-6 l=0.6e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 920 -490 0 0 {name=l82 sig_type=std_logic lab=M2}
 C {devices/lab_pin.sym} 920 -430 0 0 {name=l83 sig_type=std_logic lab=LO}
 T {rhigh part cancels the base load C rising with temperature (c0 flat)} 940 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1020 -370 0 0 {name=CS model=cap_cmim spiceprefix=X w=11.6e-6 l=11.6e-6 m=1}
+C {sg13g2_pr/cap_cmim.sym} 1020 -370 0 0 {name=CS model=cap_cmim spiceprefix=X w=6.0e-6 l=6.0e-6 m=1}
 C {devices/lab_pin.sym} 1020 -400 0 0 {name=l84 sig_type=std_logic lab=LO}
 C {devices/lab_pin.sym} 1020 -340 0 0 {name=l85 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 1180 -760 0 0 {name=QDF1 model=npn13G2 spiceprefix=X Nx=3}
@@ -169,10 +169,10 @@ T {replica of RS and RST} 940 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 920 -60 0 0 {name=RST2 w=10e-6 l=0.6e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 920 -90 0 0 {name=l108 sig_type=std_logic lab=Q2}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l109 sig_type=std_logic lab=LOB}
-C {sg13g2_pr/cap_cmim.sym} 1020 30 0 0 {name=CS2 model=cap_cmim spiceprefix=X w=16.1e-6 l=16.1e-6 m=1}
+C {sg13g2_pr/cap_cmim.sym} 1020 30 0 0 {name=CS2 model=cap_cmim spiceprefix=X w=13.66e-6 l=13.66e-6 m=1}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l110 sig_type=std_logic lab=LOB}
 C {devices/lab_pin.sym} 1020 60 0 0 {name=l111 sig_type=std_logic lab=VSS}
-T {0.38 pF: CS plus the base load less the 60 fF of neutralising caps on LOB, so QF2 sees what QF1 sees} 1040 20 0 0 0.2 0.2 {}
+T {0.28 pF: what QF1 drives on the LO node less the 168 fF of neutralising caps on LOB, so QF2 sees what QF1 sees} 1040 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 920 40 0 0 {name=RLPF w=0.5e-6 l=2.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 920 10 0 0 {name=l112 sig_type=std_logic lab=E1}
 C {devices/lab_pin.sym} 920 70 0 0 {name=l113 sig_type=std_logic lab=RFB}

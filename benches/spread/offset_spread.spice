@@ -13,8 +13,8 @@ save v(ifp) v(ifn)
 
 * settle 80 ns from the operating point, then 24 whole LO periods
 tran 20p 100n 80.33n 20p
-meas tran offset avg v(ifp,ifn) from=80.33n to=100n
-let offset_mv = offset*1e3
+linearize v(ifp) v(ifn)
+let offset_mv = mean(v(ifp) - v(ifn))*1e3
 echo "offset_mv = $&offset_mv"
 .endc
 
