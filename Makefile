@@ -58,10 +58,11 @@ offset-spread: netlist extracted
 # the core's layout, drawn by its Magic script
 layout: build/layout/core.gds
 
-build/layout/%.gds: layout/%.tcl layout/pcells.py
+build/layout/%.gds: layout/%.tcl layout/common.tcl layout/pcells.py
 	@mkdir -p build/layout/devices
 	@rm -f $@
-	$(MAGIC) $< </dev/null > build/layout/$*.log 2>&1 \
+	@echo "magic $<"
+	@$(MAGIC) $< </dev/null > build/layout/$*.log 2>&1 \
 	    || { echo "$@: magic failed, see build/layout/$*.log"; exit 1; }
 	@test -s $@ || { echo "$@: not written, see build/layout/$*.log"; exit 1; }
 

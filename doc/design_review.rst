@@ -5,7 +5,7 @@ The plan was reviewed before design work by reading the specification and
 the plan, with hand calculation from the kit's model cards. Each finding
 below was fixed in the plan before the first circuit; the last column names
 the run or test that shows the fix in this project. A second review of the
-plan added the cases at the end of the table.
+plan added the case at the end of the table (P2.1).
 
 .. list-table::
    :header-rows: 1
@@ -78,7 +78,7 @@ plan added the cases at the end of the table.
      - margin
      - LO at +3 dB and a -30 dBm RF tone, four RF phases.
      - vce bench
-   * - 10
+   * - P2.1
      - The LO swings the pair emitters, which pull the RF bases along
        through Cbe when the source floats, so the drive and c0 depend on
        the source's common-mode impedance. A sample trimmed on one
@@ -93,3 +93,55 @@ plan added the cases at the end of the table.
        minus the RF-base common mode when it is built.
      - rf_cm bench (own row rf_cm_offset_shift, at most 1.2 mV for a
        3 mV pair offset, every corner)
+
+Review of the whole circuit
+---------------------------
+
+The landed circuit was reviewed from its netlists, benches and notes and
+from a clean-clone CI run. The findings below were mended in the schematic
+before the core was drawn, except where the table says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 10
+     - The untrimmed offset had a sigma of 15.8 mV over 20 samples, and
+       codes 0 to 63 reached about +-47 mV, 2.6 sigma on the negative
+       side, so some parts could not be trimmed.
+     - yield (offset_trimmed)
+     - DAC step of 2.6 mV, full scale +-82.4 mV at tt. The larger drive
+       lowered the sigma to 9.9 mV, so the range is 8.3 sigma. The sigma's
+       breakdown by source is in the design notes.
+     - trim bench (20 samples, CI); ``make offset-spread`` (200 samples);
+       core.toml row dac_full_scale on the extracted core
+   * - 11
+     - The lo_shape block run drove a stand-in core and overstated the
+       drive; the whole circuit had c0/c2 near 2.35 and missed the stretch
+       noise figure.
+     - nf_dsb_stretch, gain margin
+     - lo_shape drives the whole circuit. Three recorded attempts at a
+       larger drive; the second is kept (a = 2.2 at tt). The stretch row
+       stays listed with its best figure.
+     - lo_shape at every corner; noise bench
+   * - 12
+     - CI took 27.8 min and 213 CPU-minutes before the extracted core, the
+       faults and the model.
+     - CI limit
+     - DAC bits as one device each, a 0.2 us least-squares conversion
+       record, KLU for the transients, and a merged extraction of the drawn
+       core.
+     - CI log; README table of CPU-minutes per bench; conversion_record
+   * - 13
+     - The neutralising capacitors were 4.4 x 4.4 um in the top level but
+       38 fF in the design notes, and block-run figures made with
+       stand-ins were not marked.
+     - documents
+     - Notes corrected. The capacitors are now 7.5 x 7.5 um (84 fF) for the
+       drawn core's LO coupling. Stand-in figures say so in the README.
+     - reading; rf_cm bench on the extracted core

@@ -1,50 +1,14 @@
 # Loads, bleed mirror and capacitors
 
-# Draw a generator device into a cell of our own name
-proc loads_device {name type check args} {
-    if {[lsearch [cellname list allcells] $name] >= 0} {return}
-    set params [dict merge [sg13g2::${type}_defaults] $args]
-    if {$check} {catch {set params [sg13g2::${type}_check $params]}}
-    set saved_units [units]
-    units internal
-    set saved_box [box values]
-    cellname create $name
-    pushstack $name
-    sg13g2::${type}_draw $params
-    property library sg13g2
-    property gencell $type
-    property parameters $params
-    popstack
-    box values {*}$saved_box
-    units {*}$saved_units
-}
-
-# Paint a rectangle in microns
-proc loads_paint {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# Place a cell by the lower left of its bounding box
-proc loads_place {cell x y} {
-    box values $x $y $x $y
-    getcell $cell
-}
-
-# Label a metal3 pad as a port
-proc loads_pad {name x1 y1 x2 y2} {
-    loads_paint metal3 $x1 $y1 $x2 $y2
-    label $name center metal3
-    port make
-}
+source layout/common.tcl
 
 # Stack vias from a metal5 or metal6 area down to metal3
 proc loads_stack {from x1 y1 x2 y2} {
     set contacts {via3 via4}
     if {$from eq "metal6"} {lappend contacts via5}
-    foreach layer {metal3 metal4 metal5} {loads_paint $layer $x1 $y1 $x2 $y2}
+    foreach layer {metal3 metal4 metal5} {layout_paint $layer $x1 $y1 $x2 $y2}
     foreach layer $contacts {
-        loads_paint $layer [expr {$x1 + 0.5}] [expr {$y1 + 0.5}] [expr {$x2 - 0.5}] [expr {$y2 - 0.5}]
+        layout_paint $layer [expr {$x1 + 0.5}] [expr {$y1 + 0.5}] [expr {$x2 - 0.5}] [expr {$y2 - 0.5}]
     }
 }
 
@@ -79,12 +43,12 @@ proc loads_column {c} {
 proc loads_link {layer a b y1 y2 head} {
     set xa [loads_column $a]
     set xb [loads_column $b]
-    loads_paint $layer [expr {$xa - 0.3}] $y1 [expr {$xb + 0.3}] $y2
+    layout_paint $layer [expr {$xa - 0.3}] $y1 [expr {$xb + 0.3}] $y2
     foreach x [list $xa $xb] {
         if {$head > $y2} {
-            loads_paint $layer [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $head
+            layout_paint $layer [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $head
         } else {
-            loads_paint $layer [expr {$x - 0.3}] $head [expr {$x + 0.3}] $y2
+            layout_paint $layer [expr {$x - 0.3}] $head [expr {$x + 0.3}] $y2
         }
     }
 }
@@ -93,10 +57,10 @@ proc loads_build {} {
     # Build the devices
     # The 60 um CIF exceeds the generator's 30 um limit, so its check is skipped.
     puts "loads: building devices"
-    loads_device loads_rsil rsil 1 w 1 l 18.25 bar 0 guard 0
-    loads_device loads_pmos sg13_hv_pmos 1 w 5 l 1 nf 46 m 1 guard 0 viagate 0
-    loads_device loads_cap_ccm cap_cmim 1 w 26 l 26
-    loads_device loads_cap_cif cap_cmim 0 w 60 l 60
+    layout_device loads_rsil rsil 1 w 1 l 18.25 bar 0 guard 0
+    layout_device loads_pmos sg13_hv_pmos 1 w 5 l 1 nf 46 m 1 guard 0 viagate 0
+    layout_device loads_cap_ccm cap_cmim 1 w 26 l 26
+    layout_device loads_cap_cif cap_cmim 0 w 60 l 60
 
     cellname create loads
     load loads
@@ -106,7 +70,7 @@ proc loads_build {} {
 
     # Place the bleed PMOS row, 46 fingers of 5 um
     set pmos_y 10.0
-    loads_place loads_pmos [expr {$axis - 32.51}] [expr {$pmos_y - 3.12}]
+    layout_place loads_pmos [expr {$axis - 32.51}] [expr {$pmos_y - 3.12}]
 
     # Set the heights of the buses around the row
     set outp_low 3.5
@@ -129,66 +93,66 @@ proc loads_build {} {
         set x2 [expr {$x + 0.18}]
         switch [loads_strip_net $t] {
             OUTP {
-                loads_paint metal2 $x1 $outp_low $x2 $strip_bottom
-                loads_paint via2 $x1 $outp_low $x2 $outp_high
+                layout_paint metal2 $x1 $outp_low $x2 $strip_bottom
+                layout_paint via2 $x1 $outp_low $x2 $outp_high
             }
             OUTN {
-                loads_paint metal2 $x1 $outn_low $x2 $strip_bottom
-                loads_paint via2 $x1 $outn_low $x2 $outn_high
+                layout_paint metal2 $x1 $outn_low $x2 $strip_bottom
+                layout_paint via2 $x1 $outn_low $x2 $outn_high
             }
             VCC {
-                loads_paint metal2 $x1 $strip_top $x2 $vcc_high
-                loads_paint via2 $x1 $vcc_low $x2 $vcc_high
+                layout_paint metal2 $x1 $strip_top $x2 $vcc_high
+                layout_paint via2 $x1 $vcc_low $x2 $vcc_high
             }
             IBP {
-                loads_paint metal2 $x1 $strip_top $x2 $ibp_high
-                loads_paint via1 $x1 $gate_low $x2 $gate_high
-                loads_paint via2 $x1 $ibp_low $x2 $ibp_high
+                layout_paint metal2 $x1 $strip_top $x2 $ibp_high
+                layout_paint via1 $x1 $gate_low $x2 $gate_high
+                layout_paint via2 $x1 $ibp_low $x2 $ibp_high
             }
         }
     }
 
     # Strap the 44 active gates
-    loads_paint metal1 [expr {[loads_gate 1] - 0.48}] $gate_low [expr {[loads_gate 44] + 0.48}] $gate_high
+    layout_paint metal1 [expr {[loads_gate 1] - 0.48}] $gate_low [expr {[loads_gate 44] + 0.48}] $gate_high
 
     # Tie the dummy gates to their outer strips
     foreach {t g} {0 0 46 45} {
         set x [loads_strip $t]
         set xg [loads_gate $g]
-        loads_paint metal1 [expr {$x - 0.15}] [expr {$pmos_y + 2.43}] [expr {$x + 0.15}] $gate_high
-        loads_paint metal1 [expr {min($x, $xg) - 0.15}] $gate_low [expr {max($x, $xg) + 0.15}] $gate_high
-        loads_paint metal1 [expr {$xg - 0.48}] $gate_low [expr {$xg + 0.48}] $gate_high
+        layout_paint metal1 [expr {$x - 0.15}] [expr {$pmos_y + 2.43}] [expr {$x + 0.15}] $gate_high
+        layout_paint metal1 [expr {min($x, $xg) - 0.15}] $gate_low [expr {max($x, $xg) + 0.15}] $gate_high
+        layout_paint metal1 [expr {$xg - 0.48}] $gate_low [expr {$xg + 0.48}] $gate_high
     }
 
     # Tap the n-well to VCC on both sides and under the row
     # The strip under the row keeps every finger within 20 um of a tap (LU.a).
-    loads_paint nwell [expr {$axis - 36.0}] [expr {$pmos_y - 5.0}] [expr {$axis + 36.0}] [expr {$pmos_y + 3.12}]
-    loads_paint hvnsd [expr {$axis - 35.0}] [expr {$pmos_y - 4.3}] [expr {$axis + 35.0}] [expr {$pmos_y - 3.5}]
-    loads_paint hvnsc [expr {$axis - 34.8}] [expr {$pmos_y - 4.1}] [expr {$axis + 34.8}] [expr {$pmos_y - 3.7}]
-    loads_paint metal1 [expr {$axis - 35.0}] [expr {$pmos_y - 4.3}] [expr {$axis + 35.0}] [expr {$pmos_y - 3.5}]
+    layout_paint nwell [expr {$axis - 36.0}] [expr {$pmos_y - 5.0}] [expr {$axis + 36.0}] [expr {$pmos_y + 3.12}]
+    layout_paint hvnsd [expr {$axis - 35.0}] [expr {$pmos_y - 4.3}] [expr {$axis + 35.0}] [expr {$pmos_y - 3.5}]
+    layout_paint hvnsc [expr {$axis - 34.8}] [expr {$pmos_y - 4.1}] [expr {$axis + 34.8}] [expr {$pmos_y - 3.7}]
+    layout_paint metal1 [expr {$axis - 35.0}] [expr {$pmos_y - 4.3}] [expr {$axis + 35.0}] [expr {$pmos_y - 3.5}]
     foreach x [list [expr {$axis - 35.0}] [expr {$axis + 34.0}]] {
-        loads_paint hvnsd $x [expr {$pmos_y - 4.3}] [expr {$x + 1.0}] [expr {$pmos_y + 2.5}]
-        loads_paint hvnsc [expr {$x + 0.2}] [expr {$pmos_y - 3.7}] [expr {$x + 0.8}] [expr {$pmos_y + 2.3}]
-        loads_paint metal1 $x [expr {$pmos_y - 4.3}] [expr {$x + 1.0}] [expr {$pmos_y + 2.5}]
-        loads_paint via1 $x [expr {$pmos_y + 1.5}] [expr {$x + 1.0}] [expr {$pmos_y + 2.5}]
-        loads_paint metal2 $x [expr {$pmos_y + 1.5}] [expr {$x + 1.0}] $vcc_high
-        loads_paint via2 $x $vcc_low [expr {$x + 1.0}] $vcc_high
+        layout_paint hvnsd $x [expr {$pmos_y - 4.3}] [expr {$x + 1.0}] [expr {$pmos_y + 2.5}]
+        layout_paint hvnsc [expr {$x + 0.2}] [expr {$pmos_y - 3.7}] [expr {$x + 0.8}] [expr {$pmos_y + 2.3}]
+        layout_paint metal1 $x [expr {$pmos_y - 4.3}] [expr {$x + 1.0}] [expr {$pmos_y + 2.5}]
+        layout_paint via1 $x [expr {$pmos_y + 1.5}] [expr {$x + 1.0}] [expr {$pmos_y + 2.5}]
+        layout_paint metal2 $x [expr {$pmos_y + 1.5}] [expr {$x + 1.0}] $vcc_high
+        layout_paint via2 $x $vcc_low [expr {$x + 1.0}] $vcc_high
     }
 
     # Run the drain buses, the IBP line and the VCC bus
     set outp_x [expr {$axis - 38.0}]
     set outn_x [expr {$axis + 38.0}]
-    loads_paint metal3 [expr {$outp_x - 1.0}] $outp_low [expr {[loads_strip 43] + 0.5}] $outp_high
-    loads_paint via2 [expr {$outp_x - 1.0}] $outp_low [expr {$outp_x + 1.0}] $outp_high
-    loads_paint metal3 [expr {[loads_strip 3] - 0.5}] $outn_low [expr {$outn_x + 1.0}] $outn_high
-    loads_paint via2 [expr {$outn_x - 1.0}] $outn_low [expr {$outn_x + 1.0}] $outn_high
-    loads_paint metal3 0.0 $ibp_low [expr {[loads_strip 23] + 0.5}] $ibp_high
-    loads_paint metal3 [expr {$axis - 35.0}] $vcc_low [expr {$axis + 35.0}] $vcc_high
+    layout_paint metal3 [expr {$outp_x - 1.0}] $outp_low [expr {[loads_strip 43] + 0.5}] $outp_high
+    layout_paint via2 [expr {$outp_x - 1.0}] $outp_low [expr {$outp_x + 1.0}] $outp_high
+    layout_paint metal3 [expr {[loads_strip 3] - 0.5}] $outn_low [expr {$outn_x + 1.0}] $outn_high
+    layout_paint via2 [expr {$outn_x - 1.0}] $outn_low [expr {$outn_x + 1.0}] $outn_high
+    layout_paint metal3 0.0 $ibp_low [expr {[loads_strip 23] + 0.5}] $ibp_high
+    layout_paint metal3 [expr {$axis - 35.0}] $vcc_low [expr {$axis + 35.0}] $vcc_high
 
     # Place the rsil segments, RL_P on odd columns and RL_N on even ones
     set res_bottom 20.5
     for {set c 0} {$c < 18} {incr c} {
-        loads_place loads_rsil [expr {[loads_column $c] - 0.5}] $res_bottom
+        layout_place loads_rsil [expr {[loads_column $c] - 0.5}] $res_bottom
     }
     set low_m1 [expr {$res_bottom + 0.255}]
     set low_m2 [expr {$res_bottom + 0.295}]
@@ -214,58 +178,58 @@ proc loads_build {} {
     # Connect the chain ends, OUTP at column 1, OUTN at 16, VCC at 2 and 15
     foreach {c x} [list 1 $outp_x 16 $outn_x] {
         set xc [loads_column $c]
-        loads_paint metal2 [expr {$xc - 0.3}] 18.0 [expr {$xc + 0.3}] $low_m2
-        loads_paint via2 [expr {$xc - 0.3}] 18.0 [expr {$xc + 0.3}] 19.4
-        loads_paint metal3 [expr {min($xc, $x) - 1.0}] 18.0 [expr {max($xc, $x) + 1.0}] 19.4
-        loads_paint via2 [expr {$x - 1.0}] 18.0 [expr {$x + 1.0}] 19.4
+        layout_paint metal2 [expr {$xc - 0.3}] 18.0 [expr {$xc + 0.3}] $low_m2
+        layout_paint via2 [expr {$xc - 0.3}] 18.0 [expr {$xc + 0.3}] 19.4
+        layout_paint metal3 [expr {min($xc, $x) - 1.0}] 18.0 [expr {max($xc, $x) + 1.0}] 19.4
+        layout_paint via2 [expr {$x - 1.0}] 18.0 [expr {$x + 1.0}] 19.4
     }
     foreach c {2 15} {
         set xc [loads_column $c]
-        loads_paint metal2 [expr {$xc - 0.3}] $vcc_low [expr {$xc + 0.3}] $low_m2
-        loads_paint via2 [expr {$xc - 0.3}] $vcc_low [expr {$xc + 0.3}] $vcc_high
+        layout_paint metal2 [expr {$xc - 0.3}] $vcc_low [expr {$xc + 0.3}] $low_m2
+        layout_paint via2 [expr {$xc - 0.3}] $vcc_low [expr {$xc + 0.3}] $vcc_high
     }
 
     # Tie the substrate beside the array and the dummies to VSS
     set vss_low 42.4
     set vss_high 43.2
     foreach x [list [expr {$axis - 24.5}] [expr {$axis + 23.5}]] {
-        loads_paint psd $x 19.5 [expr {$x + 1.0}] $vss_high
-        loads_paint psc [expr {$x + 0.2}] 19.7 [expr {$x + 0.8}] [expr {$vss_high - 0.2}]
-        loads_paint metal1 $x 19.5 [expr {$x + 1.0}] $vss_high
+        layout_paint psd $x 19.5 [expr {$x + 1.0}] $vss_high
+        layout_paint psc [expr {$x + 0.2}] 19.7 [expr {$x + 0.8}] [expr {$vss_high - 0.2}]
+        layout_paint metal1 $x 19.5 [expr {$x + 1.0}] $vss_high
     }
-    loads_paint metal1 [expr {$axis - 24.5}] $vss_low [expr {$axis + 24.5}] $vss_high
+    layout_paint metal1 [expr {$axis - 24.5}] $vss_low [expr {$axis + 24.5}] $vss_high
     set x0 [loads_column 0]
     set x17 [loads_column 17]
-    loads_paint metal1 [expr {$axis - 24.5}] [expr {$res_bottom - 0.2}] [expr {$x0 + 0.48}] $low_m1
-    loads_paint metal1 [expr {$x17 - 0.48}] [expr {$res_bottom - 0.2}] [expr {$axis + 24.5}] $low_m1
+    layout_paint metal1 [expr {$axis - 24.5}] [expr {$res_bottom - 0.2}] [expr {$x0 + 0.48}] $low_m1
+    layout_paint metal1 [expr {$x17 - 0.48}] [expr {$res_bottom - 0.2}] [expr {$axis + 24.5}] $low_m1
     foreach x [list $x0 $x17] {
-        loads_paint metal1 [expr {$x - 0.3}] $high_m1 [expr {$x + 0.3}] $vss_high
+        layout_paint metal1 [expr {$x - 0.3}] $high_m1 [expr {$x + 0.3}] $vss_high
     }
 
     # Place CCM_P, CIF and CCM_N with their bottoms aligned
     set cap_bottom 53.0
-    loads_place loads_cap_ccm [expr {$axis - 60.8}] $cap_bottom
-    loads_place loads_cap_ccm [expr {$axis + 33.6}] $cap_bottom
-    loads_place loads_cap_cif [expr {$axis - 30.6}] $cap_bottom
+    layout_place loads_cap_ccm [expr {$axis - 60.8}] $cap_bottom
+    layout_place loads_cap_ccm [expr {$axis + 33.6}] $cap_bottom
+    layout_place loads_cap_cif [expr {$axis - 30.6}] $cap_bottom
 
     # Stack the bottom plates of CCM_P (OUTP), CCM_N and CIF (OUTN) down to metal3
     foreach x [list [expr {$axis - 45.0}] [expr {$axis + 41.0}] [expr {$axis + 20.0}]] {
-        loads_paint metal5 $x 47.0 [expr {$x + 4.0}] $cap_bottom
+        layout_paint metal5 $x 47.0 [expr {$x + 4.0}] $cap_bottom
         loads_stack metal5 $x 47.0 [expr {$x + 4.0}] 50.0
     }
 
     # Stack the top plate of CIF (OUTP) down through TopVia1
     set x [expr {$axis - 24.0}]
-    loads_paint metal6 $x 47.0 [expr {$x + 4.0}] [expr {$cap_bottom + 1.5}]
+    layout_paint metal6 $x 47.0 [expr {$x + 4.0}] [expr {$cap_bottom + 1.5}]
     loads_stack metal6 $x 47.0 [expr {$x + 4.0}] 50.0
 
     # Run OUTP and OUTN on metal2 from the pads to the capacitor stacks
-    loads_paint metal3 [expr {$axis - 45.0}] 47.0 [expr {$axis - 20.0}] 50.0
-    loads_paint metal3 [expr {$axis + 20.0}] 47.0 [expr {$axis + 45.0}] 50.0
+    layout_paint metal3 [expr {$axis - 45.0}] 47.0 [expr {$axis - 20.0}] 50.0
+    layout_paint metal3 [expr {$axis + 20.0}] 47.0 [expr {$axis + 45.0}] 50.0
     foreach x [list $outp_x $outn_x] {
-        loads_paint metal2 [expr {$x - 1.0}] 0.0 [expr {$x + 1.0}] 50.0
-        loads_paint via2 [expr {$x - 1.0}] 0.2 [expr {$x + 1.0}] 1.8
-        loads_paint via2 [expr {$x - 1.0}] 47.5 [expr {$x + 1.0}] 49.5
+        layout_paint metal2 [expr {$x - 1.0}] 0.0 [expr {$x + 1.0}] 50.0
+        layout_paint via2 [expr {$x - 1.0}] 0.2 [expr {$x + 1.0}] 1.8
+        layout_paint via2 [expr {$x - 1.0}] 47.5 [expr {$x + 1.0}] 49.5
     }
 
     # Take the top plates of CCM_P and CCM_N up to the VCC bar
@@ -274,21 +238,21 @@ proc loads_build {} {
     set top_low 115.5
     set top_high 117.5
     foreach x [list [expr {$axis - 49.2}] [expr {$axis + 45.2}]] {
-        loads_paint metal6 $x [expr {$cap_bottom + 26.0}] [expr {$x + 4.0}] $top_high
+        layout_paint metal6 $x [expr {$cap_bottom + 26.0}] [expr {$x + 4.0}] $top_high
         loads_stack metal6 $x [expr {$top_low - 0.5}] [expr {$x + 4.0}] $top_high
     }
-    loads_paint metal3 0.0 $top_low $width $top_high
-    loads_paint metal3 [expr {$axis - 2.0}] $vcc_low [expr {$axis + 2.0}] $top_high
+    layout_paint metal3 0.0 $top_low $width $top_high
+    layout_paint metal3 [expr {$axis - 2.0}] $vcc_low [expr {$axis + 2.0}] $top_high
 
     # Draw the pads
-    loads_pad OUTP [expr {$outp_x - 1.0}] 0.0 [expr {$outp_x + 1.0}] 2.0
-    loads_pad OUTN [expr {$outn_x - 1.0}] 0.0 [expr {$outn_x + 1.0}] 2.0
-    loads_pad IBP 0.0 [expr {$ibp_low - 0.5}] 2.0 [expr {$ibp_high + 0.5}]
-    loads_paint via1 [expr {$axis - 24.5}] $vss_low [expr {$axis - 23.5}] $vss_high
-    loads_paint via2 [expr {$axis - 24.5}] $vss_low [expr {$axis - 23.5}] $vss_high
-    loads_paint metal3 0.0 $vss_low [expr {$axis - 23.5}] $vss_high
-    loads_pad VSS 0.0 [expr {$vss_low - 0.6}] 2.0 [expr {$vss_high + 0.6}]
-    loads_pad VCC [expr {$axis - 1.5}] $top_low [expr {$axis + 1.5}] [expr {$top_high + 1.0}]
+    layout_pad OUTP [expr {$outp_x - 1.0}] 0.0 [expr {$outp_x + 1.0}] 2.0
+    layout_pad OUTN [expr {$outn_x - 1.0}] 0.0 [expr {$outn_x + 1.0}] 2.0
+    layout_pad IBP 0.0 [expr {$ibp_low - 0.5}] 2.0 [expr {$ibp_high + 0.5}]
+    layout_paint via1 [expr {$axis - 24.5}] $vss_low [expr {$axis - 23.5}] $vss_high
+    layout_paint via2 [expr {$axis - 24.5}] $vss_low [expr {$axis - 23.5}] $vss_high
+    layout_paint metal3 0.0 $vss_low [expr {$axis - 23.5}] $vss_high
+    layout_pad VSS 0.0 [expr {$vss_low - 0.6}] 2.0 [expr {$vss_high + 0.6}]
+    layout_pad VCC [expr {$axis - 1.5}] $top_low [expr {$axis + 1.5}] [expr {$top_high + 1.0}]
 
     # Save every cell and write the GDS
     puts "loads: saving"

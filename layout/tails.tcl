@@ -1,42 +1,6 @@
 # Tail current sources
 
-# Draw a generator device into a cell of our own name
-proc tails_device {name type args} {
-    if {[lsearch [cellname list allcells] $name] >= 0} {return}
-    set params [dict merge [sg13g2::${type}_defaults] $args]
-    catch {set params [sg13g2::${type}_check $params]}
-    set saved_units [units]
-    units internal
-    set saved_box [box values]
-    cellname create $name
-    pushstack $name
-    sg13g2::${type}_draw $params
-    property library sg13g2
-    property gencell $type
-    property parameters $params
-    popstack
-    box values {*}$saved_box
-    units {*}$saved_units
-}
-
-# Paint a rectangle in microns
-proc tails_paint {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# Place a cell by the lower left of its bounding box
-proc tails_place {cell x y} {
-    box values $x $y $x $y
-    getcell $cell
-}
-
-# Label a metal3 pad as a port
-proc tails_pad {name x1 y1 x2 y2} {
-    tails_paint metal3 $x1 $y1 $x2 $y2
-    label $name center metal3
-    port make
-}
+source layout/common.tcl
 
 # Give the centre of resistor column c (0 and 13 are dummies)
 proc tails_column {c} {
@@ -66,7 +30,7 @@ layout.write('$npn_gds', options)" 2>@1
     gds read $npn_gds
 
     # Build one 18 um rsil segment, four per resistor
-    tails_device tails_rsil rsil w 5 l 18 bar 0 guard 0
+    layout_device tails_rsil rsil 1 w 5 l 18 bar 0 guard 0
 
     # Find the npn13G2 origin within its bounding box
     load tails_npn
@@ -87,7 +51,7 @@ layout.write('$npn_gds', options)" 2>@1
     }
     foreach {row bottom ends} $rows {
         for {set c 0} {$c < 14} {incr c} {
-            tails_place tails_rsil [expr {[tails_column $c] - 2.5}] $bottom
+            layout_place tails_rsil [expr {[tails_column $c] - 2.5}] $bottom
         }
         set head_low_top($row) [expr {$bottom + 0.255}]
         set head_high($row) [expr {$bottom + 18.445}]
@@ -102,9 +66,9 @@ layout.write('$npn_gds', options)" 2>@1
                 set x1 [expr {[tails_column $p] - 2.48}]
                 set x2 [expr {[tails_column $q] + 2.48}]
                 if {$side eq "low"} {
-                    tails_paint metal1 $x1 [expr {$bottom - 1.5}] $x2 $head_low_top($row)
+                    layout_paint metal1 $x1 [expr {$bottom - 1.5}] $x2 $head_low_top($row)
                 } else {
-                    tails_paint metal1 $x1 $head_high($row) $x2 [expr {$head_high_top($row) + 1.0}]
+                    layout_paint metal1 $x1 $head_high($row) $x2 [expr {$head_high_top($row) + 1.0}]
                 }
             }
         }
@@ -121,28 +85,28 @@ layout.write('$npn_gds', options)" 2>@1
     # of the lower row, leaving the A and B paths about 0.1 mV apart.
     set bars {lower 23.8 26.8 upper 49.8 52.8}
     foreach {row low high} $bars {
-        tails_paint metal1 0.5 $low [expr {$width - 0.5}] $high
-        tails_paint psd 3.0 [expr {$low + 0.2}] [expr {$width - 3.0}] [expr {$high - 0.2}]
-        tails_paint psc 3.2 [expr {$low + 0.4}] [expr {$width - 3.2}] [expr {$high - 0.4}]
+        layout_paint metal1 0.5 $low [expr {$width - 0.5}] $high
+        layout_paint psd 3.0 [expr {$low + 0.2}] [expr {$width - 3.0}] [expr {$high - 0.2}]
+        layout_paint psc 3.2 [expr {$low + 0.4}] [expr {$width - 3.2}] [expr {$high - 0.4}]
         foreach c $vss_ends($row) {
             set x [tails_column $c]
-            tails_paint metal1 [expr {$x - 1.0}] $head_high($row) [expr {$x + 1.0}] $low
+            layout_paint metal1 [expr {$x - 1.0}] $head_high($row) [expr {$x + 1.0}] $low
         }
-        tails_paint via1 [expr {$axis - 3.8}] [expr {$low + 0.2}] [expr {$axis + 3.8}] [expr {$high - 0.2}]
-        tails_paint via2 [expr {$axis - 3.8}] [expr {$low + 0.2}] [expr {$axis + 3.8}] [expr {$high - 0.2}]
+        layout_paint via1 [expr {$axis - 3.8}] [expr {$low + 0.2}] [expr {$axis + 3.8}] [expr {$high - 0.2}]
+        layout_paint via2 [expr {$axis - 3.8}] [expr {$low + 0.2}] [expr {$axis + 3.8}] [expr {$high - 0.2}]
     }
-    tails_paint metal3 [expr {$axis - 4.0}] 0.0 [expr {$axis + 4.0}] 52.8
+    layout_paint metal3 [expr {$axis - 4.0}] 0.0 [expr {$axis + 4.0}] 52.8
 
     # Tie the dummy ends and the lower row's low dummy heads to side straps
     set strap_low 2.0
-    tails_paint metal1 0.0 $strap_low 1.5 52.8
-    tails_paint metal1 [expr {$width - 1.5}] $strap_low $width 52.8
+    layout_paint metal1 0.0 $strap_low 1.5 52.8
+    layout_paint metal1 [expr {$width - 1.5}] $strap_low $width 52.8
     set x0 [tails_column 0]
     set x13 [tails_column 13]
-    tails_paint metal1 0.0 $strap_low [expr {$x0 + 2.48}] $head_low_top(lower)
-    tails_paint metal1 [expr {$x13 - 2.48}] $strap_low $width $head_low_top(lower)
+    layout_paint metal1 0.0 $strap_low [expr {$x0 + 2.48}] $head_low_top(lower)
+    layout_paint metal1 [expr {$x13 - 2.48}] $strap_low $width $head_low_top(lower)
     foreach x [list $x0 $x13] {
-        tails_paint metal1 [expr {$x - 1.0}] 26.8 [expr {$x + 1.0}] $head_low_top(upper)
+        layout_paint metal1 [expr {$x - 1.0}] 26.8 [expr {$x + 1.0}] $head_low_top(upper)
     }
 
     # Lift the emitter ends on metal2 across the bar to a via2
@@ -151,24 +115,24 @@ layout.write('$npn_gds', options)" 2>@1
     foreach {row via_low} {lower 27.2 upper 53.2} {
         foreach c $emitter_ends($row) {
             set x [tails_column $c]
-            tails_paint metal2 [expr {$x - 1.0}] $head_m2_high($row) [expr {$x + 1.0}] [expr {$via_low + 1.0}]
-            tails_paint via2 [expr {$x - 1.0}] $via_low [expr {$x + 1.0}] [expr {$via_low + 1.0}]
+            layout_paint metal2 [expr {$x - 1.0}] $head_m2_high($row) [expr {$x + 1.0}] [expr {$via_low + 1.0}]
+            layout_paint via2 [expr {$x - 1.0}] $via_low [expr {$x + 1.0}] [expr {$via_low + 1.0}]
         }
     }
     foreach {from to} {1 2 12 11 8 8} {
         set x1 [tails_column $from]
         set x2 [tails_column $to]
-        tails_paint metal3 [expr {min($x1, $x2) - 1.0}] 27.2 [expr {max($x1, $x2) + 1.0}] 28.7
-        tails_paint metal3 [expr {$x2 - 1.0}] 27.2 [expr {$x2 + 1.0}] 56.5
+        layout_paint metal3 [expr {min($x1, $x2) - 1.0}] 27.2 [expr {max($x1, $x2) + 1.0}] 28.7
+        layout_paint metal3 [expr {$x2 - 1.0}] 27.2 [expr {$x2 + 1.0}] 56.5
     }
 
     # Tie the substrate beside the transistor rows
     set row_low 63.0
     set row_high 74.5
     foreach x [list 2.5 [expr {$width - 3.5}]] {
-        tails_paint psd $x 50.0 [expr {$x + 1.0}] [expr {$row_high + 3.0}]
-        tails_paint psc [expr {$x + 0.2}] 53.0 [expr {$x + 0.8}] [expr {$row_high + 2.8}]
-        tails_paint metal1 $x 49.8 [expr {$x + 1.0}] [expr {$row_high + 3.0}]
+        layout_paint psd $x 50.0 [expr {$x + 1.0}] [expr {$row_high + 3.0}]
+        layout_paint psc [expr {$x + 0.2}] 53.0 [expr {$x + 0.8}] [expr {$row_high + 2.8}]
+        layout_paint metal1 $x 49.8 [expr {$x + 1.0}] [expr {$row_high + 3.0}]
     }
 
     # Place the transistors, A B A over B A B
@@ -188,36 +152,36 @@ layout.write('$npn_gds', options)" 2>@1
     foreach {name row column emitter_x collector_x target} $devices {
         set y [expr {$row == 1 ? $row_high : $row_low}]
         set x [expr {$axis + $column - 8.325}]
-        tails_place tails_npn [expr {$x - $npn_dx}] [expr {$y - $npn_dy}]
+        layout_place tails_npn [expr {$x - $npn_dx}] [expr {$y - $npn_dy}]
 
         # Drop the base to the VBN bus under the row
         set bx [expr {$axis + $column}]
-        tails_paint metal1 [expr {$bx - 0.5}] [expr {$y - 4.8}] [expr {$bx + 0.5}] [expr {$y - 1.02}]
-        tails_paint via1 [expr {$bx - 0.5}] [expr {$y - 4.7}] [expr {$bx + 0.5}] [expr {$y - 4.0}]
+        layout_paint metal1 [expr {$bx - 0.5}] [expr {$y - 4.8}] [expr {$bx + 0.5}] [expr {$y - 1.02}]
+        layout_paint via1 [expr {$bx - 0.5}] [expr {$y - 4.7}] [expr {$bx + 0.5}] [expr {$y - 4.0}]
 
         # Lift the collector to a via stack above the device
         set cx [expr {$axis + $collector_x}]
-        tails_paint metal1 [expr {$cx - 0.5}] [expr {$y + 1.02}] [expr {$cx + 0.5}] [expr {$y + 4.6}]
-        tails_paint via1 [expr {$cx - 0.5}] [expr {$y + 4.1}] [expr {$cx + 0.5}] [expr {$y + 4.6}]
-        tails_paint via2 [expr {$cx - 0.5}] [expr {$y + 4.1}] [expr {$cx + 0.5}] [expr {$y + 4.6}]
+        layout_paint metal1 [expr {$cx - 0.5}] [expr {$y + 1.02}] [expr {$cx + 0.5}] [expr {$y + 4.6}]
+        layout_paint via1 [expr {$cx - 0.5}] [expr {$y + 4.1}] [expr {$cx + 0.5}] [expr {$y + 4.6}]
+        layout_paint via2 [expr {$cx - 0.5}] [expr {$y + 4.1}] [expr {$cx + 0.5}] [expr {$y + 4.6}]
         set collector($name) $cx
 
         # Bring the emitter down to its resistor column, jogging over
         set ex [expr {$axis + $emitter_x}]
         set tx [tails_column $target]
-        tails_paint via2 [expr {$ex - 1.0}] [expr {$y - 0.5}] [expr {$ex + 1.0}] [expr {$y + 0.5}]
-        tails_paint metal3 [expr {$ex - 1.0}] $jog_low [expr {$ex + 1.0}] [expr {$y + 0.5}]
-        tails_paint metal3 [expr {min($ex, $tx) - 1.0}] $jog_low [expr {max($ex, $tx) + 1.0}] $jog_high
+        layout_paint via2 [expr {$ex - 1.0}] [expr {$y - 0.5}] [expr {$ex + 1.0}] [expr {$y + 0.5}]
+        layout_paint metal3 [expr {$ex - 1.0}] $jog_low [expr {$ex + 1.0}] [expr {$y + 0.5}]
+        layout_paint metal3 [expr {min($ex, $tx) - 1.0}] $jog_low [expr {max($ex, $tx) + 1.0}] $jog_high
         if {$row == 1} {
-            tails_paint metal3 [expr {$tx - 1.0}] 53.2 [expr {$tx + 1.0}] $jog_high
+            layout_paint metal3 [expr {$tx - 1.0}] 53.2 [expr {$tx + 1.0}] $jog_high
         }
     }
 
     # Run the VBN buses under both rows and join them on the left
     foreach y [list $row_low $row_high] {
-        tails_paint metal2 0.0 [expr {$y - 4.8}] [expr {$axis + 34.0}] [expr {$y - 3.9}]
+        layout_paint metal2 0.0 [expr {$y - 4.8}] [expr {$axis + 34.0}] [expr {$y - 3.9}]
     }
-    tails_paint metal2 7.5 [expr {$row_low - 4.8}] 8.5 [expr {$row_high - 3.9}]
+    layout_paint metal2 7.5 [expr {$row_low - 4.8}] 8.5 [expr {$row_high - 3.9}]
 
     # Take the collector lines up to the TAILA and TAILB buses
     set taila_low [expr {$row_high + 5.4}]
@@ -228,25 +192,25 @@ layout.write('$npn_gds', options)" 2>@1
         set x $collector($name)
         set row_y [expr {$name in {QA0 QB0 QA1} ? $row_high : $row_low}]
         set bus_low [expr {$bus eq "a" ? $taila_low : $tailb_low}]
-        tails_paint metal3 [expr {$x - 0.5}] [expr {$row_y + 4.1}] [expr {$x + 0.5}] [expr {$bus_low + 1.5}]
-        tails_paint via2 [expr {$x - 0.5}] $bus_low [expr {$x + 0.5}] [expr {$bus_low + 1.5}]
+        layout_paint metal3 [expr {$x - 0.5}] [expr {$row_y + 4.1}] [expr {$x + 0.5}] [expr {$bus_low + 1.5}]
+        layout_paint via2 [expr {$x - 0.5}] $bus_low [expr {$x + 0.5}] [expr {$bus_low + 1.5}]
     }
-    tails_paint metal2 [expr {$axis - 27.5}] $taila_low [expr {$axis + 27.5}] [expr {$taila_low + 1.5}]
-    tails_paint metal2 [expr {$axis - 24.5}] $tailb_low [expr {$axis + 24.5}] [expr {$tailb_low + 1.5}]
+    layout_paint metal2 [expr {$axis - 27.5}] $taila_low [expr {$axis + 27.5}] [expr {$taila_low + 1.5}]
+    layout_paint metal2 [expr {$axis - 24.5}] $tailb_low [expr {$axis + 24.5}] [expr {$tailb_low + 1.5}]
 
     # Draw the TAILA and TAILB pads on the top edge
-    tails_paint metal3 [expr {$axis - 11.0}] $taila_low [expr {$axis - 9.0}] $top
-    tails_paint via2 [expr {$axis - 11.0}] $taila_low [expr {$axis - 9.0}] [expr {$taila_low + 1.5}]
-    tails_paint metal3 [expr {$axis + 9.0}] $tailb_low [expr {$axis + 11.0}] $top
-    tails_paint via2 [expr {$axis + 9.0}] $tailb_low [expr {$axis + 11.0}] [expr {$tailb_low + 1.5}]
-    tails_pad TAILA [expr {$axis - 11.0}] $pad_low [expr {$axis - 9.0}] $top
-    tails_pad TAILB [expr {$axis + 9.0}] $pad_low [expr {$axis + 11.0}] $top
+    layout_paint metal3 [expr {$axis - 11.0}] $taila_low [expr {$axis - 9.0}] $top
+    layout_paint via2 [expr {$axis - 11.0}] $taila_low [expr {$axis - 9.0}] [expr {$taila_low + 1.5}]
+    layout_paint metal3 [expr {$axis + 9.0}] $tailb_low [expr {$axis + 11.0}] $top
+    layout_paint via2 [expr {$axis + 9.0}] $tailb_low [expr {$axis + 11.0}] [expr {$tailb_low + 1.5}]
+    layout_pad TAILA [expr {$axis - 11.0}] $pad_low [expr {$axis - 9.0}] $top
+    layout_pad TAILB [expr {$axis + 9.0}] $pad_low [expr {$axis + 11.0}] $top
 
     # Draw the VBN pad on the left edge and the VSS pad on the bottom edge
     set vbn_y [expr {$row_low - 4.35}]
-    tails_paint via2 0.2 [expr {$row_low - 4.8}] 1.8 [expr {$row_low - 3.9}]
-    tails_pad VBN 0.0 [expr {$vbn_y - 1.0}] 2.0 [expr {$vbn_y + 1.0}]
-    tails_pad VSS [expr {$axis - 3.0}] 0.0 [expr {$axis + 3.0}] 2.0
+    layout_paint via2 0.2 [expr {$row_low - 4.8}] 1.8 [expr {$row_low - 3.9}]
+    layout_pad VBN 0.0 [expr {$vbn_y - 1.0}] 2.0 [expr {$vbn_y + 1.0}]
+    layout_pad VSS [expr {$axis - 3.0}] 0.0 [expr {$axis + 3.0}] 2.0
 
     # Save every cell and write the GDS
     puts "tails: saving"

@@ -12,45 +12,38 @@ Priham is the receive mixer of a wearable patch's 2.4 GHz body-area radio, built
           | 200 ps pole  |   |          |  tails   2 x 1.5 mA     OUTN ---+--> if_buffer --> IFN
           +--------------+   | 2 x 2 k  |  loads   rsil + PMOS bleed,   |
                  ^           +--taps--> |          IF filter capacitor  |
- RFP, RFN -------|------------------->  |  trim_dac 63 x 0.8 uA <-------+-- TRIM[5:0] (VDIG)
+ RFP, RFN -------|------------------->  |  trim_dac 63 x 1.42 uA <------+-- TRIM[5:0] (VDIG)
                  |                      +-------------------------------+
  IREF ---> bias (mirror master, base-current helper): VBN, IBP, IBD to every block
- LOB (antiphase LO) ---> 30 fF to each RF pin, cancelling the LO that the pair emitters couple into the RF bases
+ LOB (antiphase LO) ---> 84 fF to each RF pin, cancelling the LO that the pair emitters and the array's tracks couple into the RF bases
 ```
 
 ## Results
 
-Every figure below comes from the schematic (transistors, estimated wire loads), run with `signoff sim signoff/priham.toml BENCH --corner CORNER` or by CI's `signoff run`. The core is not drawn yet, so no figure comes from an extracted layout, and the Verilog-A model is not built yet.
+Every figure below comes from the whole circuit with the core extracted from its layout and the other blocks (limiter, bias, IF buffer) as schematics, run with `signoff run signoff/priham.toml`. The run is the clean pass of every row that `signoff run signoff/priham.toml --only faults` made on this design (report in build/signoff/priham/faults/clean-spec/run). signoff's tables label these rows "schematic", because three of the four blocks still are. The Verilog-A model is not built yet.
 
 | row of the specification | limit | tt | slow | fast | from | run |
 |---|---|---|---|---|---|---|
-| conversion gain, transistors at typical | at least 13 dB | 14.15 dB | | | schematic | CI, conversion |
-| conversion gain, every corner (extracted core once drawn) | at least 10 dB | 14.15 dB | 13.81 dB | 13.87 dB | schematic (core not drawn yet) | CI, conversion |
-| gain change, LO 3 dB below to 3 dB above nominal | at most 1.5 dB | 0.077 dB | 0.086 dB | 0.040 dB | schematic | CI, lo_drive |
-| DSB noise figure, estimate from .noise | at most 14 dB (stretch 11 dB) | 11.97 dB | 12.39 dB | 12.19 dB | schematic, estimate from .noise | CI, noise |
-| offset after trim, 20 mismatch samples, 2.5 to 2.9 V and -20 to 85 C | at most 4 mV | 1.45 mV (worst sample) | | | schematic | CI, trim |
-| offset before trim, 20 mismatch samples | reported | 1.40 to 39.6 mV | | | schematic | CI, trim |
+| conversion gain, transistors at typical | at least 13 dB | 14.36 dB | | | extracted core | conversion |
+| conversion gain, every corner, extracted core | at least 10 dB | 14.36 dB | 14.53 dB | 13.85 dB | extracted core | conversion |
+| gain change, LO 3 dB below to 3 dB above nominal | at most 1.5 dB | 0.050 dB | 0.055 dB | 0.030 dB | extracted core | lo_drive |
+| DSB noise figure, estimate from .noise | at most 14 dB (stretch 11 dB) | 11.53 dB | 11.32 dB | 12.17 dB | extracted core, estimate from .noise | noise |
+| offset after trim, 20 mismatch samples, 2.5 to 2.9 V and -20 to 85 C | at most 4 mV | 1.93 mV (worst sample) | | | extracted core | trim |
+| offset before trim, 20 mismatch samples | reported | 0.14 to 22.85 mV | | | extracted core | trim |
 | IIP2 on the model | at least +30 dBm (stretch +40 dBm) | not built | | | | pending |
-| supply current at typical | at most 9 mA | 6.94 mA | | | schematic | CI, supply |
-| largest Vce of any HBT, LO +3 dB, 2.5 and 2.9 V, -20 and 85 C | at most 1.4 V | 1.314 V | 1.315 V | 1.304 V | schematic | CI, vce |
+| supply current at typical | at most 9 mA | 6.88 mA | | | extracted core | supply |
+| largest Vce of any HBT, LO +3 dB, 2.5 and 2.9 V, -20 and 85 C | at most 1.4 V | 1.317 V | 1.318 V | 1.308 V | extracted core | vce |
 | model against transistors, conversion gain | within 1 dB | not built | | | | pending |
-| phase margin of the base-current helper loop | at least 45 deg | 85.1 deg | 85.6 deg | 84.0 deg | schematic | CI, stability |
-| offset shift between a floating and a centre-tapped RF source, 3 mV pair offset (the project's own row) | at most 1.2 mV | 0.23 mV | 1.03 mV | 0.61 mV | schematic | CI, rf_cm |
+| phase margin of the base-current helper loop | at least 45 deg | 85.1 deg | 85.6 deg | 84.0 deg | schematic (bias block) | stability |
+| offset shift between a floating and a centre-tapped RF source, 3 mV pair offset (the project's own row) | at most 1.2 mV | 0.22 mV | 0.47 mV | 0.11 mV | extracted core | rf_cm |
 
-The first CI run of the whole circuit lost one of the noise bench's 32 frozen-LO points at the fast corner. The bench was mended (see doc/design_notes.md), and the noise figures above come from the CI run after that mend, which gave the same values as `make noise` at each corner. Whatever is not met or not built yet is listed in signoff/pending, which CI prints; `signoff run` ends in SIGNOFF OPEN while those rows stand.
+The drawn core alone passes `signoff run signoff/core.toml` (SIGNOFF PASS): zero DRC errors, an LVS match, and its own row, the DAC's full-scale step at DC on the extracted core, at least 60 mV, with 76 to 112 mV at the three corners. Both planted faults are caught: rf_antiphase (pair B's RF device on RFP, in schematic and layout) gives -64.5 dB on gain_typical, and base_strap (one unit's base on the RFN track) fails LVS.
 
-The last two CI runs took 23 to 24 minutes on 8 cores and 176 to 183 CPU-minutes, so a 2-core machine needs about 95 minutes. The times below are each bench's runs in the first of those two, read from their run folders.
+The noise bench also prints the conversion gain of its frozen LO points, referred to the source EMF: 14.27 dB at tt. The conversion transient gives 13.80 dB referred to the EMF (14.36 dB to the pins, whose 2.441 GHz amplitude is 0.838 mV for the 0.894 mV EMF). The two agreed within 0.02 dB on the first landing's schematic. The gap of 0.47 dB came with the drawn core's RF-pin capacitance, which the 1 MHz frozen analysis does not load, so the noise estimate may be optimistic by up to that much.
 
-| bench | runs | CPU-minutes | longest run |
-|---|---|---|---|
-| trim | 20 samples | 115.1 | 6.4 min |
-| conversion | 3 corners | 25.2 | 8.7 min |
-| vce | 12 (3 corners, 4 supply and temperature points) | 20.4 | 2.4 min |
-| lo_drive | 3 corners | 6.5 | 2.3 min |
-| rf_cm | 3 corners | 4.8 | 1.7 min |
-| noise | 3 corners | 4.1 | 1.7 min |
-| supply | 1 | 0.4 | 0.4 min |
-| stability | 3 corners | under 0.1 | under 0.1 min |
+The stretch noise figure of 11 dB is not met at tt or fast after three recorded attempts at a larger drive (design notes), and stays in signoff/pending with its best figures. Whatever is not met or not built yet is listed in signoff/pending, which CI prints; `signoff run` ends in SIGNOFF OPEN while those rows stand.
+
+CI_TIMES_PLACEHOLDER
 
 ## Set-up
 
@@ -61,9 +54,14 @@ On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT` and the tools below
 | `make sim` | netlists every schematic with xschem and runs the whole circuit at typical, printing its conversion gain |
 | `make check` | runs the product Tcl tests (the test command; it ends with `N passed, N failed`) |
 | `make BENCH CORNER=slow` | runs one bench at one corner (benches are listed below) |
+| `make layout` | draws the core with Magic (build/layout/core.gds) |
+| `make extracted` | extracts the drawn core with `signoff extract` and merges its parallel MOS units (build/layout/core_merged.spice), the netlist that every bench simulates |
 | `make signoff` | runs the whole sign-off, every bench at every corner |
+| `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI |
+| `make offset-spread` | runs the untrimmed offset on 200 fixed-seed samples, outside CI |
+| `make plots` | draws doc/core_layout.png from the core's GDS |
 
-The project needs ngspice 45, xschem, tclsh 8.6 with tcllib, GNU make and `signoff`, the sign-off command installed on this machine. `signoff run signoff/priham.toml` judges every row of the specification; its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, signoff/pending, which CI prints. `.ci/run` installs the Debian packages it uses, builds the netlists, runs `make check` and then `signoff run` on every configuration in signoff/.
+The project needs ngspice 45, xschem, Magic, Netgen, KLayout's Python module (in `$PYTHON_EXE`), tclsh 8.6 with tcllib, GNU make and `signoff`, the sign-off command installed on this machine. `signoff run signoff/priham.toml` judges every row of the specification, and `signoff run signoff/core.toml` judges the drawn core alone (DRC, LVS and its own row). The last line of each is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, signoff/pending, which CI prints. `.ci/run` installs the Debian packages it uses, builds the netlists, draws and extracts the core, runs `make check` and then `signoff run` on every configuration in signoff/.
 
 ## Ports
 
@@ -84,47 +82,83 @@ The project needs ngspice 45, xschem, tclsh 8.6 with tcllib, GNU make and `signo
 |---|---|
 | xschem/ | leaf cells and their symbols: lo_limiter, bias, core (pairs, tails, loads, trim_dac), if_buffer |
 | spice/ | the hand-written top level priham.spice and one estimated wire-load file per undrawn block |
+| layout/ | one Magic Tcl script per drawn block (pairs, tails, loads, trim_dac) and core.tcl, which places and wires them; pcells.py writes the kit's KLayout PCells to GDS, plot.py draws the layout picture |
 | benches/ | ngspice decks, one per bench, and the shared fixture (sources and the baseband filter load) |
-| tcl/ | measurements and scripts: offset, noise folding, worst-case pick, production trim, Vce listing |
-| tests/ | the Tcl tests and their inputs (tests/cases) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes and the design review |
+| tcl/ | measurements and scripts: offset, noise folding, worst-case pick, production trim, Vce listing, merging of the extracted netlist |
+| tests/ | the Tcl tests and their inputs (tests/cases), and the planted faults (tests/faults) |
+| signoff/ | the sign-off configurations (priham.toml for the rows, core.toml for the drawn core), the locked limits and the pending list |
+| doc/ | design notes, the design review and the layout picture |
 
 ## Benches
 
-Every bench is a plain ngspice deck (or a Tcl command) named in signoff/priham.toml, and `make NAME CORNER=tt` runs one of them. The RF comes from a floating 100 ohm differential source, the LO from 100 ohm differential, IREF from the PTAT-over-rsil reference current, and IFP and IFN drive the baseband filter input.
+Every bench is a plain ngspice deck (or a Tcl command) named in signoff/priham.toml, and `make NAME CORNER=tt` runs one of them. The RF comes from a floating 100 ohm differential source, the LO from 100 ohm differential, IREF from the PTAT-over-rsil reference current, and IFP and IFN drive the baseband filter input. The core is simulated from its extracted layout in every bench, and the transients use KLU.
 
 | bench | method | figures |
 |---|---|---|
-| conversion | -60 dBm tone at 2.441 GHz, nominal LO; coherent Fourier of the IF and of the RF pin voltage over 1 us after 0.1 us | gain_db, lo_rf_dc_mv |
+| conversion | -60 dBm tone at 2.441 GHz, nominal LO; least-squares fit of DC and the 1 MHz IF over 0.2 us after 0.1 us, and coherent Fourier of the RF pin voltage | gain_db, lo_rf_dc_mv |
 | lo_drive | LO 3 dB below, at and 3 dB above nominal; the tone sits 20 MHz above 2LO so that one coherent IF period is 50 ns | gain_change_db |
-| noise | 32 frozen LO phases, .noise and .ac at 1 MHz each, folded in tcl/noise_post.tcl | nf_dsb_db (estimate from .noise) |
+| noise | 32 frozen LO phases, .noise and .ac at 1 MHz each, folded in tcl/noise_post.tcl | nf_dsb_db (estimate from .noise), frozen_gain_db |
 | noise_shares | one .noise at the balanced LO phase, grouped by block in tcl/noise_shares.tcl | tap_share_pct, source_share_pct |
 | trim | production trim on each mismatch sample (tcl/trim_bench.tcl) | offset_before_mv, offset_after_mv, trim_code |
 | supply | transient with the LO on, mean over 24 LO periods | current_ma |
 | vce | LO 3 dB above nominal, -30 dBm tone on 2LO at four phases; every HBT's largest Vce and Vbc (tcl/vce_post.tcl writes hbt_listing.txt) | vce_max_v, vbc_max_v |
 | stability | loop gain of the base-current helper loop by Middlebrook's method, and VBN settling at power-up | phase_margin_deg |
 | rf_cm | IF offset for a 3 mV pair offset with a floating source and with each pin at 50 ohm to AC ground, code kept | offset_shift_mv |
-| lo_shape | limiter and bias with a stand-in core load at -20, 27 and 85 C | a, c2, c0 of the drive |
+| lo_shape | whole circuit, drive taken as the LO node less the RF bases' common mode, at 27, -20 and 85 C | a, c2, c0 of the drive |
 | buffer_gain | IF buffer into its load at 1 MHz | gain_db |
 | dac_step | core at DC, codes 000000, 011111, 100000 and 111111 | full_scale_mv, lsb_mv |
+| conversion_record | the conversion bench's least-squares fit over 0.2, 0.3 and 0.4 us from 100, 150 and 200 ns against a coherent 1 us record | gain_1us_db and each fit's error |
 | core_mix | the core alone with bench stand-ins (benches/blocks/blocks.toml, outside CI) | gain_db |
+| dac (core.toml) | the drawn core alone at DC, codes 000000 and 111111, with bench stand-ins for the bias | full_scale_mv |
+| offset_spread (benches/spread) | untrimmed offset at the middle code after 80 ns, 2.7 V, 27 C | offset_mv |
+| unit_vbe (benches/spread) | 96 npn13G2 units at 62 uA in one sample | unit_vbe_sigma_mv |
 
 ## Block runs
 
-`signoff run` runs only the benches that a row of the specification uses, so the block runs below are make targets and were run by hand, each with `make NAME CORNER=tt` on the schematic.
+`signoff run` runs only the benches that a row of the specification uses, so the block runs below are make targets. Each was run once with `signoff sim signoff/priham.toml NAME --corner tt` on the final circuit, with the core extracted (run folder build/runs/blocks_tt).
 
 | run | figure at tt |
 |---|---|
-| lo_shape | drive a = 2.23, c2 = 0.209, c0 = 0.358, 0.359 and 0.358 at 27, -20 and 85 C (stand-in core load) |
+| lo_shape | drive a = 2.33 (fundamental 120 mV), peak 2.54, c2 = 0.208, c0 = 0.321 at 27 C; c0 within 0.57 % over -20, 27 and 85 C |
 | buffer_gain | -0.44 dB into 10 kohm and 2 pF per side, 0.78 mA |
-| dac_step | full scale -46.4 mV, 1.47 mV per step, 0.45 V least unit drain voltage |
-| noise_shares | centre-tap resistors 1.0 % and the 100 ohm source 46 % of the IF noise at the balanced LO phase |
-| stability | VBN settles 130 ns after a 200 ns supply ramp |
+| dac_step | full scale 87.6 mV, 2.78 mV per step, middle step 0.02 % off, 0.47 V least unit drain voltage |
+| noise_shares | centre-tap resistors 1.0 % and the 100 ohm source 45 % of the IF noise at the balanced LO phase |
+| stability | phase margin 85.1 degrees; VBN settles 130 ns after a 200 ns supply ramp |
+
+## Crossings
+
+Each block's shortest bench ran once at the crossings of the specification's ranges, with `make crossings` (benches/crossings/crossings.toml, extracted core, run folder build/crossings). Every block works at every crossing, so no crossing needed a row of its own.
+
+| block (bench) | slow, cold, 2.5 V | fast, hot, 2.5 V | slow devices, fast passives, 2.5 V, -20 C | fast devices, slow passives, 2.9 V, 85 C | judged against | met |
+|---|---|---|---|---|---|---|
+| limiter (lo_shape) | a = 2.02, c2 = 0.215 | a = 2.67, c2 = 0.194 | a = 2.40, c2 = 0.202 | a = 2.26, c2 = 0.212 | c2 of 0.18 or more, c0 within 2 % over temperature | yes |
+| bias (stability) | 85.6 deg, 150 ns | 84.0 deg, 127 ns | 84.3 deg, 151 ns | 85.4 deg, 109 ns | bias_stability, 45 degrees | yes |
+| core at DC (dac_step) | full scale 72.3 mV, drain 0.30 V, tail 0.49 V | 105.4 mV, 0.43 V, 0.61 V | 73.6 mV, 0.29 V, 0.48 V | 104.4 mV, 0.65 V, 1.02 V | 4.5 sigma of the untrimmed offset; tail of 0.35 V or more | yes |
+| buffer (buffer_gain) | -0.45 dB | -0.44 dB | -0.40 dB | -0.50 dB | gain budget of the conversion rows | yes |
+| whole circuit (conversion) | 14.53 dB | 13.82 dB | 14.18 dB | 14.35 dB | gain_corners, 10 dB | yes |
 
 ## Trim
 
 The production trim is `tcl/trim_bench.tcl`, run on every mismatch sample. At 27 C and 2.7 V, with the LO on and the RF port terminated, it sets TRIM[5:0] by successive approximation on the sign of the IF offset (six steps from the middle code), measures the two neighbouring codes and keeps the code with the smallest offset. It then measures the offset with that code at 2.5, 2.7 and 2.9 V and at -20, 27 and 85 C, and reports the largest. The offset is the mean of v(IFP) - v(IFN) over whole LO periods.
+
+One step of the code moves the IF offset by 2.78 mV at tt and the full scale is +-87.6 mV (dac_step, extracted core), which shrinks with temperature like every offset term (+-72.3 mV at the slow crossing). `make offset-spread` gave an untrimmed offset of mean +0.06 mV and sigma 9.9 mV over 200 fixed-seed samples, from -25.7 to +27.8 mV (extracted core, tt, run folder build/offset_spread), so the range covers 8.9 sigma about zero on either side. The design notes break the sigma down by source.
+
+## Layout
+
+The core (pairs, tails, loads and trim DAC) is drawn by layout/core.tcl from the four block scripts, 220 x 320 um. It passes the kit's DRC and matches its schematic in LVS (signoff/core.toml).
+
+![Core layout](doc/core_layout.png)
+
+| block | arrangement |
+|---|---|
+| pairs | 96 npn13G2 units in a 12 x 8 common-centroid array inside a ring of 44 dummies; each device has 3 units in every row and 2 in every column and its centroid at the centre; the RF, output and tail buses twist at the array's axis |
+| tails | three Nx=10 transistors a side in two rows (A B A over B A B), their degeneration resistors as four segments each with end dummies |
+| loads | the two rsil loads as eight interleaved segments each with end dummies; the bleed transistors as 46 fingers of one device, P and N alternating in pairs, the diode at the centre |
+| trim DAC | 72 units of 7u/4u (the master's 9 and bit k's 2^k) in a 13 x 7 array with dummies, every bit centred |
+
+The extracted capacitance of each pair of nets matches within 0.5 % in the array (RFP 32.62 and RFN 32.77 fF, OUTP 33.01 and OUTN 33.04 fF, TAILA 29.20 and TAILB 29.15 fF, block extraction). The array's tracks add 177 fF to the LO node and 39 fF from LO to each RF pin, which the shaping and neutralising capacitors in the limiter and the top level allow for. The benches simulate Magic's extraction with the DAC's and bleeds' parallel units merged into one device each and the shorted dummies dropped (tcl/merge_extracted.tcl), which gives the same gain as the unmerged netlist to 0.0001 dB in 2.5 instead of 6.0 minutes (conversion, tt, before KLU).
+
+
 
 ## Noise
 

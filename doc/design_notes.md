@@ -18,7 +18,7 @@ Fix: RFB is now low-pass filtered from E1, the emitter of the follower that driv
 
 With the LO running, the RF pins carried 22 mV of LO fundamental (a floating source, schematic, tt, `build/diag` run of the conversion fixture), against 91 mV at the LO node. The pair emitters swing with the LO and drive the RF bases through the RF devices' Cbe, and a floating source gives the bases nothing to hold them. The effective drive then has c0 of 0.52 instead of 0.38, which raised the noise figure (c0/c2 of 2.4) and made every offset depend on the source's common-mode impedance.
 
-Fix: a 38 fF cmim from the antiphase LO (LOB, the replica pole's node, now a port of lo_limiter) to each RF pin cancels the current that Cbe injects. c0 fell to 0.38 and c2 rose to 0.21 in the same run. The replica pole's capacitor was made smaller by the 77 fF that LOB now drives.
+Fix: a cmim of 4.4 x 4.4 um (about 30 fF) from the antiphase LO (LOB, the replica pole's node, now a port of lo_limiter) to each RF pin cancels the current that Cbe injects. c0 fell to 0.38 and c2 rose to 0.21 in the same run. The replica pole's capacitor was made smaller by what LOB now drives. An earlier version of this note gave 38 fF, but every committed top level used 4.4 x 4.4 um. The capacitors were resized for the drawn core (see below).
 
 ## IF buffer sinks above 1.4 V
 
@@ -46,3 +46,53 @@ These failures were met while the blocks were designed with bench stand-ins (blo
 - The buffer at 100u/1u lost 0.67 dB (buffer_gain). At 300u/0.5u, body on source in its isolated p-well, it loses 0.44 dB.
 - In ngspice control lines `<` and `>` redirect instead of comparing, which once gave a wrong `dac_drain_min_v` and wrote a stray file. The benches use `lt` and `gt`.
 - Two xschem labels on one point gave netlist exit code 10 with no message under `-q`. The Makefile now keeps xschem's log in build/spice/CELL.log.
+
+## Trim range too narrow for the spread
+
+The first landing's 20 trim samples gave an untrimmed offset of mean -6.1 mV and sigma 15.8 mV (schematic, CI), while codes 0 to 63 reached about +-47 mV, which is 2.6 sigma on the negative side. Fix: each DAC unit is 7u/4u at 1.42 uA (the master is 9 unit widths at 12.8 uA), so one step is 2.6 mV and the full scale +-82.4 mV at tt, -68.4 mV at slow (dac_step, schematic). Each bit is now one kit MOS of 2^k unit widths and 2^k fingers in the schematic. With one finger the wide devices came out 0.38 LSB off at the middle code (narrow-width effect), and with 2^k fingers the error is 0.02 LSB.
+
+The untrimmed offset over 200 fixed-seed samples (`make offset-spread`, extracted core, tt, middle code) has a mean of +0.06 mV and a sigma of 9.9 mV, from -25.7 to +27.8 mV. The trim range is therefore 8.3 sigma about zero on either side. The sigma breaks down as follows, worked from the kit's mismatch parameters.
+
+| source | kit parameter | offset sigma at the IF output |
+|---|---|---|
+| pairs | 10 % area per npn13G2 instance; 2.81 mV of Vbe per unit at 62 uA (unit_vbe run), so 1.15 mV for dA - dB | 9.7 mV, at 8.4 V/V from a pair offset to the IF (rf_cm bench, tt) |
+| buffer | 10 % area of each Nx=8 sink with 126 ohm of rsil degeneration, follower Vt 7 mV um | 1.9 mV |
+| loads | rsil 1.2 % um and 0.01 um of width, 146 um x 1 um | 1.6 mV |
+| bleed | sg13_hv_pmos Vt 4.5 mV um, 105 um x 1 um at 0.5 V overdrive | 1.2 mV |
+| DAC | sg13_hv_nmos Vt 7 mV um, 63 units of 28 um2 at the middle code | 0.2 mV |
+| bias, tails, limiter | common to both pairs | cancels to first order |
+
+The sum in quadrature is 10.1 mV, against 9.9 mV measured over the 200 samples, whose own uncertainty is about 5 %. The pairs are 94 % of the variance. The offset sigma fell from 15.8 to 9.9 mV because the larger drive lowered c0 (see below).
+
+## LO drive measured in the whole circuit, and three attempts at a larger one
+
+The lo_shape block run drove a stand-in core and reported a = 2.23, while the whole circuit carried less. The run now drives the whole circuit through the bench fixture and measures the drive as the LO node less the RF bases' common mode. With the first landing's limiter it gives a = 1.86 at tt (96 mV of fundamental), c2 = 0.211 and c0 = 0.402 (schematic).
+
+Three attempts aimed at nf_dsb_stretch followed. Every figure below comes from the schematic with the core not yet extracted. NF is the estimate from .noise, and the gain is from the frozen-LO transfer (referred to the source EMF) unless it says so.
+
+| attempt | change | a at tt, slow, fast | NF at tt, slow, fast | gain at tt, slow, fast | largest Vce | trimmed offset |
+|---|---|---|---|---|---|---|
+| first landing | stage-2 loads 400 ohm, common drop 100 ohm | 1.86 at tt | 11.97, 12.39, 12.19 dB | 14.15, 13.81, 13.87 dB (conversion) | 1.315 V | 1.45 mV, 20 samples |
+| 1 | loads 556 ohm, common drop 20 ohm | 2.57, not run, 3.09 | 11.25, 10.82, 12.20 dB | 13.93, 14.37, 12.98 dB (1 us conversion) | 1.319 V (slow, 2.9 V, 85 C) | 1.79 mV, 8 samples |
+| 2 | loads 480 ohm, common drop 60 ohm | 2.23, 1.86, 2.68 | 11.38, 11.31, 12.04 dB | 14.11, 13.97, 13.76 dB | not run alone | not run alone |
+| 3 | loads 400 ohm, shaping resistor 502 to 350 ohm | 2.21, 1.87, 2.60 | 11.72, 11.56, 12.47 dB | 13.71, 13.67, 13.27 dB | not run | not run |
+
+Attempt 2 is kept. Its worst corner (12.04 dB at fast) is the best of the three, its drive stays nearest the specification's 1.5 to 2 times 2Vt peak (a peak of 2.42 at tt), and it keeps the gain. Attempt 3's faster pole made the drive squarer, so c2 fell. The fast corner moved by less than 0.45 dB over the four drives, and no attempt reached 11 dB there, so nf_dsb_stretch stays listed with its best figure. With the core extracted and the capacitors resized for it (see below), the kept design gives a largest Vce of 1.318 V and a trimmed offset of at most 1.93 mV over 20 samples (full spec run on the extracted core, README).
+
+## Whole-circuit runs four times slower on the extracted core
+
+The first runs on the extracted core took 6.0 min for the conversion bench at tt against 1.5 min on the schematic. Magic's extraction keeps the 72 DAC units, the 46 bleed fingers and 69 shorted dummies as separate devices. Fix: tcl/merge_extracted.tcl merges parallel MOS units of equal length into one device of summed width and fingers and drops devices whose terminals share one net, and priham.toml simulates that netlist (2.5 min, gain 13.8313 against 13.8314 dB). The pair units stay separate, since each keeps its own mismatch draw. KLU then took the run to 1.7 min with the same gain. The conversion bench also fits DC and the 1 MHz IF by least squares over 0.2 us after 0.1 us of settling. Against the coherent 1 us record of the same runs the fit is within 0.005 dB at tt, slow and fast (conversion_record, schematic).
+
+## Drawn core slowed the LO and moved the RF common mode
+
+On the first extraction the conversion gain at tt fell from 14.1 to 13.83 dB, and the own row rf_cm_offset_shift read 5.8 mV against 1.2 mV (rf_cm, extracted core, tt), while the schematic gave 0.20 mV. The array's base tracks add 177 fF to the LO node (39 fF to each RF track, 15 fF to each tail, 50 fF to VSS), which slowed the shaping pole, and the 39 fF from LO to each RF pin injects LO common mode that the 30 fF neutralising capacitors did not cover. Fix: the shaping capacitor went from 0.2 pF to 53 fF, the LO wire estimate from 45 to 15 fF (the spine is now in the extraction), the neutralising capacitors to 7.5 x 7.5 um (84 fF), and the replica capacitor on LOB to 0.28 pF. A sweep of 6.0, 6.7, 7.2, 7.5 and 7.8 um gave the smallest shift at 7.5 um: 0.22, 0.47 and 0.11 mV at tt, slow and fast. The gain at tt is then 14.42 dB (conversion, extracted core).
+
+## Layout of the core
+
+- Magic's `save path/name.mag` renamed the cell to the whole path, so signoff found no cell. The scripts set `cellname filepath` and then save.
+- Vias painted at the 0.19 um cut size came out without cuts, because Magic's GDS output needs the via area to hold the cut and its border. Vias are painted 0.3 um or larger.
+- `getcell` places a cell by its lower-left corner, which for the kit's npn13G2 is not where its GDS box starts, so devices landed 0.07 um off their routing. The pair array places by origin (`getcell CELL child 0 0 parent X Y`).
+- A first pair array had 2.8 % more capacitance on one of each pair of nets, because the inner bus ran beside the VSS ring. Twisting each bus pair and each RFP and RFN track pair at the array's axis brought every pair within 0.5 % (RFP 32.62 and RFN 32.77 fF, OUTP 33.01 and OUTN 33.04 fF, TAILA 29.20 and TAILB 29.15 fF, block extraction).
+- The first tails had the degeneration segments paired across the axis, whose joins differed by 65 um of Metal1, about 0.9 % tail mismatch. The redrawn rows keep each resistor's four segments together.
+- A core script that sourced the four block scripts into one session wrote the generated rsil devices without EXTBlock, so LVS found no resistors. Each block now runs in its own Magic session and the core reads the four GDS files unchanged.
+- A procedure of the core script named `port` hid Magic's own command, which then failed with an empty message. It is named `pin`.
