@@ -39,3 +39,25 @@ proc layout_pad {name x1 y1 x2 y2} {
     label $name center metal3
     port make
 }
+
+# Save a block's cells and write its GDS
+proc layout_save {block cells} {
+    puts "$block: saving"
+    foreach cell $cells {
+        cellname filepath $cell build/layout
+        load $cell
+        save
+    }
+    gds write build/layout/$block.gds
+    puts "$block: wrote build/layout/$block.gds"
+}
+
+# Run a drawing command in microns on the internal grid, then restore the units
+proc layout_in_microns {command} {
+    set saved [list [units] [snap]]
+    units microns
+    snap internal
+    uplevel #0 $command
+    units {*}[lindex $saved 0]
+    snap [lindex $saved 1]
+}

@@ -255,19 +255,7 @@ proc loads_build {} {
     layout_pad VCC [expr {$axis - 1.5}] $top_low [expr {$axis + 1.5}] [expr {$top_high + 1.0}]
 
     # Save every cell and write the GDS
-    puts "loads: saving"
-    foreach cell {loads_rsil loads_pmos loads_cap_ccm loads_cap_cif loads} {
-        cellname filepath $cell build/layout
-        load $cell
-        save
-    }
-    gds write build/layout/loads.gds
-    puts "loads: wrote build/layout/loads.gds"
+    layout_save loads {loads_rsil loads_pmos loads_cap_ccm loads_cap_cif loads}
 }
 
-set loads_saved [list [units] [snap]]
-units microns
-snap internal
-loads_build
-units {*}[lindex $loads_saved 0]
-snap [lindex $loads_saved 1]
+layout_in_microns loads_build

@@ -118,23 +118,12 @@ proc pairs::device_map {} {
     return $map
 }
 
-# Make the device cell from the kit's PCell. Rename the PCell's own cell and
-# drop KLayout's context cell, because other blocks read npn13G2 cells of
-# their own into the same Magic session.
+# Make the device cell from the kit's PCell.
 proc pairs::make_device {} {
     set gds build/layout/devices/pairs_npn.gds
     file mkdir build/layout/devices
     puts "pairs: generating $gds"
     exec $::env(PYTHON_EXE) layout/pcells.py $gds pairs_npn npn13G2 Nx=1
-    exec $::env(PYTHON_EXE) -c "
-import klayout.db as db
-layout = db.Layout()
-layout.read('$gds')
-layout.cell('npn13G2').name = 'pairs_npn_pcell'
-options = db.SaveLayoutOptions()
-options.write_context_info = False
-layout.write('$gds', options)
-"
     gds readonly true
     gds read $gds
     save_cell pairs_npn_pcell

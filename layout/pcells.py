@@ -1,7 +1,10 @@
 # Kit device cells to GDS
 #
 # usage: pcells.py OUT.gds CELLNAME DEVICE [PARAM=VALUE ...]
-# Writes one cell CELLNAME holding the kit's KLayout PCell DEVICE (library SG13_dev).
+# Writes one cell CELLNAME holding the kit's KLayout PCell DEVICE (library
+# SG13_dev). The PCell's own cell is renamed CELLNAME_pcell and KLayout's
+# context cell is left out, because every block's variant of a device has the
+# kit's name and one GDS read into Magic would replace another's.
 import os
 import sys
 
@@ -32,8 +35,11 @@ layout = db.Layout()
 device_cell = layout.create_cell(device, "SG13_dev", params)
 if device_cell is None:
     sys.exit(f"pcells.py: no device {device} in SG13_dev")
+device_cell.name = name + "_pcell"
 top = layout.create_cell(name)
 top.insert(db.CellInstArray(device_cell.cell_index(), db.Trans()))
-layout.write(out)
+options = db.SaveLayoutOptions()
+options.write_context_info = False
+layout.write(out, options)
 box = device_cell.bbox()
 print(f"pcells.py: {name} ({device} {params}) {box.width() * layout.dbu:.3f} x {box.height() * layout.dbu:.3f} um, origin offset {box.left * layout.dbu:.3f} {box.bottom * layout.dbu:.3f}")

@@ -12,20 +12,10 @@ proc tails_build {} {
     set width 94.0
 
     # Build the npn13G2 from the kit's PCell
-    # The PCell's inner cell is renamed because every block's variant is
-    # called npn13G2, and one GDS read would replace another's in core.tcl.
-    # KLayout's context cell is left out for the same reason.
     set npn_gds build/layout/devices/tails_npn.gds
     file mkdir build/layout/devices
     puts "tails: building npn13G2 Nx=10"
     puts [exec $::env(PYTHON_EXE) layout/pcells.py $npn_gds tails_npn npn13G2 Nx=10 2>@1]
-    exec $::env(PYTHON_EXE) -c "import klayout.db as db
-layout = db.Layout()
-layout.read('$npn_gds')
-layout.rename_cell(layout.cell('npn13G2').cell_index(), 'tails_npn13G2')
-options = db.SaveLayoutOptions()
-options.write_context_info = False
-layout.write('$npn_gds', options)" 2>@1
     gds readonly true
     gds read $npn_gds
 
@@ -213,19 +203,7 @@ layout.write('$npn_gds', options)" 2>@1
     layout_pad VSS [expr {$axis - 3.0}] 0.0 [expr {$axis + 3.0}] 2.0
 
     # Save every cell and write the GDS
-    puts "tails: saving"
-    foreach cell {tails_rsil tails_npn13G2 tails_npn tails} {
-        cellname filepath $cell build/layout
-        load $cell
-        save
-    }
-    gds write build/layout/tails.gds
-    puts "tails: wrote build/layout/tails.gds"
+    layout_save tails {tails_rsil tails_npn_pcell tails_npn tails}
 }
 
-set tails_saved [list [units] [snap]]
-units microns
-snap internal
-tails_build
-units {*}[lindex $tails_saved 0]
-snap [lindex $tails_saved 1]
+layout_in_microns tails_build
