@@ -20,7 +20,7 @@ Priham is the receive mixer of a wearable patch's 2.4 GHz body-area radio, built
 
 ## Results
 
-Every figure below comes from the whole circuit with the core extracted from its layout and the other blocks (limiter, bias, IF buffer) as schematics, run with `signoff run signoff/priham.toml`. The run is the clean pass of every row that `signoff run signoff/priham.toml --only faults` made on this design (report in build/signoff/priham/faults/clean-spec/run). signoff's tables label these rows "schematic", because three of the four blocks still are. The Verilog-A model is not built yet.
+Every figure below comes from the whole circuit with the core extracted from its layout and the other blocks (limiter, bias, IF buffer) as schematics, in the last run of `.ci/run` on a clean clone (`signoff run signoff/priham.toml`, SIGNOFF OPEN with only the model's rows open). signoff's tables label these rows "schematic", because three of the four blocks still are. The Verilog-A model is not built yet.
 
 | row of the specification | limit | tt | slow | fast | from | run |
 |---|---|---|---|---|---|---|
@@ -39,11 +39,22 @@ Every figure below comes from the whole circuit with the core extracted from its
 
 The drawn core alone passes `signoff run signoff/core.toml` (SIGNOFF PASS): zero DRC errors, an LVS match, and its own row, the DAC's full-scale step at DC on the extracted core, at least 60 mV, with 76 to 112 mV at the three corners. Both planted faults are caught: rf_antiphase (pair B's RF device on RFP, in schematic and layout) gives -64.5 dB on gain_typical, and base_strap (one unit's base on the RFN track) fails LVS.
 
-The noise bench also prints the conversion gain of its frozen LO points, referred to the source EMF: 14.27 dB at tt. The conversion transient gives 13.80 dB referred to the EMF (14.36 dB to the pins, whose 2.441 GHz amplitude is 0.838 mV for the 0.894 mV EMF). The two agreed within 0.02 dB on the first landing's schematic. The gap of 0.47 dB came with the drawn core's RF-pin capacitance, which the 1 MHz frozen analysis does not load, so the noise estimate may be optimistic by up to that much.
+The noise bench also prints the conversion gain of its frozen LO points, referred to the source EMF: 14.27 dB at tt. The conversion transient gives 13.80 dB referred to the EMF (14.36 dB to the pins, whose 2.441 GHz amplitude is 0.838 mV for the 0.894 mV EMF). The two agreed within 0.02 dB on the first landing's schematic. The gap of 0.47 dB appeared with the drawn core, whose RF pins now carry 169 fF of wiring and 84 fF of neutralising capacitance that the 1 MHz frozen analysis does not load at 2.44 GHz. Its cause has not been run down, and the noise estimate may be optimistic by up to that much.
 
 The stretch noise figure of 11 dB is not met at tt or fast after three recorded attempts at a larger drive (design notes), and stays in signoff/pending with its best figures. Whatever is not met or not built yet is listed in signoff/pending, which CI prints; `signoff run` ends in SIGNOFF OPEN while those rows stand.
 
-CI_TIMES_PLACEHOLDER
+That CI run took 17 minutes on 8 cores: 13 s for core.toml, 16 minutes for priham.toml (of which 92 s for the planted fault) and about a minute to draw and extract the core. Its runs add up to about 117 CPU-minutes, so a 2-core machine needs about an hour. The times below are each bench's runs in that CI run, read from their run folders.
+
+| bench | runs | CPU-minutes | longest run |
+|---|---|---|---|
+| trim | 20 samples | 82.4 | 4.9 min |
+| vce | 12 (3 corners, 4 supply and temperature points) | 15.3 | 1.4 min |
+| conversion | 3 corners | 3.9 | 1.4 min |
+| lo_drive | 3 corners | 3.5 | 1.2 min |
+| noise | 3 corners | 3.5 | 1.5 min |
+| rf_cm | 3 corners | 3.4 | 1.2 min |
+| supply | 1 | 0.3 | 0.3 min |
+| stability | 3 corners | under 0.1 | under 0.1 min |
 
 ## Set-up
 
@@ -120,8 +131,8 @@ Every bench is a plain ngspice deck (or a Tcl command) named in signoff/priham.t
 | run | figure at tt |
 |---|---|
 | lo_shape | drive a = 2.33 (fundamental 120 mV), peak 2.54, c2 = 0.208, c0 = 0.321 at 27 C; c0 within 0.57 % over -20, 27 and 85 C |
-| buffer_gain | -0.44 dB into 10 kohm and 2 pF per side, 0.78 mA |
-| dac_step | full scale 87.6 mV, 2.78 mV per step, middle step 0.02 % off, 0.47 V least unit drain voltage |
+| buffer_gain | -0.44 dB into 10 kohm and 2 pF per side, 0.78 mA (bias from a bench stand-in) |
+| dac_step | full scale 87.6 mV, 2.78 mV per step, middle step within 0.001 mV of one step, 0.47 V least unit drain voltage (bias from bench stand-ins) |
 | noise_shares | centre-tap resistors 1.0 % and the 100 ohm source 45 % of the IF noise at the balanced LO phase |
 | stability | phase margin 85.1 degrees; VBN settles 130 ns after a 200 ns supply ramp |
 
@@ -148,6 +159,8 @@ One step of the code moves the IF offset by 2.78 mV at tt and the full scale is 
 The core (pairs, tails, loads and trim DAC) is drawn by layout/core.tcl from the four block scripts, 220 x 320 um. It passes the kit's DRC and matches its schematic in LVS (signoff/core.toml).
 
 ![Core layout](doc/core_layout.png)
+
+The picture is made by `make plots` (layout/plot.py) from build/layout/core.gds.
 
 | block | arrangement |
 |---|---|
