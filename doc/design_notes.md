@@ -98,3 +98,9 @@ On the first extraction the conversion gain at tt fell from 14.1 to 13.83 dB, an
 - A procedure of the core script named `port` hid Magic's own command, which then failed with an empty message. It is named `pin`.
 
 The extracted core (signoff extract of core.toml) carries these capacitances, each to every other net: RFP 168.8 and RFN 169.2 fF, TAILA 161.4 and TAILB 162.3 fF, LO 176.9 fF, and OUTP 231.3 and OUTN 257.0 fF. The outputs differ by 26 fF because the DAC's OUTN tap runs on Metal3 along the lower output track while its OUTP tap crosses on Metal4. Inside the pair array the two outputs match within 0.1 %, and the 26 fF sits beside 1 pF of common-mode capacitor on each output and the IF filter capacitor across them.
+
+## Bench slips on the way
+
+- The first conversion_record run stopped on "no such function as sum": ngspice's control language has mean() but no sum(). The deck averages with mean().
+- The first offset_spread run printed no figure, because `meas tran ... avg v(ifp,ifn)` failed and left offset_mv undefined in every sample. The deck now linearizes the window and takes the mean of v(ifp) - v(ifn).
+- Three conversion_record runs started at once in the default run folder, and signoff refused the second and third. Every parallel run now gets its own --out folder.
