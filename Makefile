@@ -11,13 +11,14 @@ CORNER   ?= tt
 
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
-BENCHES  := conversion lo_drive noise trim supply vce stability rf_cm \
+BENCHES  := conversion lo_drive noise trim supply vce stability rf_cm iip2 \
             lo_shape buffer_gain dac_step noise_shares conversion_record
 CROSSINGS := slow_cold,fast_hot_low,slow_devices_fast_passives,fast_devices_slow_passives
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BLOCKS   := pairs tails loads trim_dac
 
-.PHONY: all netlist layout extracted plots sim check signoff bench clean core_mix crossings offset-spread $(BENCHES)
+.PHONY: all model netlist layout extracted plots sim check signoff bench clean core_mix crossings offset-spread \
+        ports leakage model-check $(BENCHES)
 
 all: netlist
 
@@ -30,16 +31,23 @@ build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	    || { echo "$@: xschem failed, see build/spice/$*.log"; exit 1; }
 	@grep -q 'IS MISSING' $@ && { echo "$@: missing symbol"; rm -f $@; exit 1; } || true
 
+# the Verilog-A model, compiled for ngspice
+model: build/model/priham.osdi
+
+build/model/priham.osdi: model/priham.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # whole circuit at typical, printing its gain
 sim: netlist extracted
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
 
 # one bench at one corner: make bench BENCH=vce CORNER=slow
-bench: netlist extracted
+bench: netlist extracted model
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # each bench by name: make vce CORNER=fast
-$(BENCHES): netlist extracted
+$(BENCHES): netlist extracted model
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # the core alone with bench stand-ins, outside CI
@@ -54,6 +62,24 @@ crossings: netlist extracted
 # untrimmed offset over 200 fixed-seed samples, outside CI
 offset-spread: netlist extracted
 	$(SIGNOFF) sim benches/spread/spread.toml offset_spread --samples 200 -j 6 --out build/offset_spread
+
+# port figures for the datasheet, outside CI
+ports: netlist extracted
+	OMP_NUM_THREADS=1 $(SIGNOFF) sim benches/ports/ports.toml rf_port if_port --corner tt,slow,fast -j 2 --out build/ports
+	tclsh tcl/ports_record.tcl build/ports doc/records/ports.csv
+
+# LO leakage at the RF pins, supply currents and power-up, outside CI
+leakage: CORES ?= 1
+leakage: netlist extracted
+	OMP_NUM_THREADS=1 $(SIGNOFF) sim benches/leakage/leakage.toml rf_leakage supply_split powerup \
+	    -j $(CORES) --out build/leakage
+	@mkdir -p doc/records
+	tclsh tcl/leakage_record.tcl build/leakage/spec doc/records/leakage.csv
+
+# the model's IIP2 against transistor two-tone runs, outside CI
+model-check: netlist extracted model
+	OMP_NUM_THREADS=1 $(SIGNOFF) sim benches/model/model_check.toml iip2_circuit iip2_circuit_nominal \
+	    --corner tt --samples 2 -j 3 --out build/model_check
 
 # the core's layout, drawn by its Magic script
 layout: build/layout/core.gds
@@ -83,7 +109,7 @@ plots: layout
 check:
 	tclsh tests/run.tcl
 
-signoff: netlist extracted
+signoff: netlist extracted model
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

@@ -6,7 +6,7 @@ Priham conversion gain, 2.441 GHz RF to 1 MHz IF
 .param lo_amp=0.3 rf_amp=0.894m rf_freq=2.441e9 rf_phase=0
 .include fixture.spice
 
-* KLU runs the extracted core 1.5 times faster; .noise keeps the default solver
+* KLU runs the extracted core 1.5 times faster
 .options klu
 
 .control

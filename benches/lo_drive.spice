@@ -8,7 +8,7 @@ Priham gain against LO drive, 3 dB below to 3 dB above nominal
 .param lo_amp=0.3 rf_amp=0.894m rf_freq=2.46e9 rf_phase=0
 .include fixture.spice
 
-* KLU runs the extracted core 1.5 times faster; .noise keeps the default solver
+* KLU runs the extracted core 1.5 times faster
 .options klu
 
 .control

@@ -5,7 +5,7 @@ Priham offset shift between a floating and a centre-tapped RF termination
 .param lo_amp=0.3 rf_amp=0 rf_freq=2.441e9 rf_phase=0
 .include fixture.spice
 
-* KLU runs the extracted core 1.5 times faster; .noise keeps the default solver
+* KLU runs the extracted core 1.5 times faster
 .options klu
 
 .param cm_farad=1e-18

@@ -6,7 +6,7 @@ Priham largest collector-emitter voltage, LO 3 dB above nominal
 .param lo_amp=0.4243 rf_amp=28.28m rf_freq=2.44e9 rf_phase=0
 .include fixture.spice
 
-* KLU runs the extracted core 1.5 times faster; .noise keeps the default solver
+* KLU runs the extracted core 1.5 times faster
 .options klu
 
 .control

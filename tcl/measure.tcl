@@ -46,6 +46,21 @@ proc measure::read_wrdata {path} {
         } elseif {[llength $fields] != $width} {
             error "$path line $line_number: $width fields expected, found [llength $fields] (truncated or garbled)"
         }
+
+        # Take plain decimal fields as they are; check anything else one by one
+        set plain [regexp {^[-+0-9.eE \t\r]+$} $line]
+        if {$plain} {
+            foreach field $fields {
+                if {![string is double -strict $field]} {
+                    set plain 0
+                    break
+                }
+            }
+        }
+        if {$plain} {
+            lappend rows $fields
+            continue
+        }
         set row {}
         foreach field $fields {
             lappend row [number $field " in $path line $line_number"]
@@ -77,6 +92,36 @@ proc measure::read_waveform {path} {
         error "$path: a waveform needs at least two samples"
     }
     return [list $times $values]
+}
+
+# Run one ngspice deck in batch mode and check its log
+# ngspice can exit 0 after a failed analysis, so the log is scanned for errors.
+proc measure::run_ngspice {simulator deck log name} {
+    file delete -force $log
+    set status 0
+    if {[catch {exec -ignorestderr env OMP_NUM_THREADS=1 $simulator -b -o $log $deck} output options]} {
+        set code_info [dict get $options -errorcode]
+        if {[lindex $code_info 0] eq "CHILDSTATUS"} {
+            set status [lindex $code_info 2]
+        } else {
+            error "$name: cannot run $simulator: $output"
+        }
+    }
+    if {$status != 0} {
+        error "$name: $simulator exited with status $status (see $log)"
+    }
+    if {![file exists $log]} {
+        error "$name: $simulator wrote no log $log"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text "\n"] {
+        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\y|error:|simulation\(s\) aborted|[Tt]imestep too small|no such command|Unable to open|No such file|[Cc]annot open|^Undefined parameter} $line]} {
+            error "$name: $simulator reported \"[string trim $line]\" (see $log)"
+        }
+    }
+    return $text
 }
 
 # Mean over the last whole LO periods

@@ -143,32 +143,8 @@ proc simulate {vcc temp code} {
     close $channel
 
     # Remove the old output so that a failed run cannot be read as this one
-    file delete -force $data $log
-
-    set status 0
-    if {[catch {exec -ignorestderr env OMP_NUM_THREADS=1 $simulator -b -o $log $deck} output options]} {
-        set code_info [dict get $options -errorcode]
-        if {[lindex $code_info 0] eq "CHILDSTATUS"} {
-            set status [lindex $code_info 2]
-        } else {
-            error "$name: cannot run $simulator: $output"
-        }
-    }
-    if {$status != 0} {
-        error "$name: $simulator exited with status $status (see $log)"
-    }
-
-    # Scan the log for errors, because ngspice can exit 0 after a failed analysis
-    if {[file exists $log]} {
-        set channel [open $log r]
-        set text [read $channel]
-        close $channel
-        foreach line [split $text "\n"] {
-            if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\y|error:|simulation\(s\) aborted|[Tt]imestep too small|no such command|Unable to open|No such file|[Cc]annot open|^Undefined parameter} $line]} {
-                error "$name: $simulator reported \"[string trim $line]\" (see $log)"
-            }
-        }
-    }
+    file delete -force $data
+    measure::run_ngspice $simulator $deck $log $name
 
     set rows [measure::read_wrdata $data]
     set times {}

@@ -5,6 +5,7 @@ cd $root
 source tcl/measure.tcl
 source tcl/trim.tcl
 source tcl/merge_extracted.tcl
+source tcl/extract.tcl
 
 set cases [file join $root tests cases]
 set scratch [file join $root build tests]
@@ -524,6 +525,139 @@ test merge_garbled_or_cut {
     must_fail {merge::netlist [case_text [file join $cases merge no_ends.spice]]} {\.ends} "a netlist without .ends"
     lassign [run_script tcl/merge_extracted.tcl [list [file join $cases merge missing.spice] [file join $::scratch merged.spice]] {}] status output
     check {$status != 0} "a missing netlist did not fail: $output"
+}
+
+# Model parameter extraction
+
+# A record of tones {frequency amplitude phase ...} plus a constant
+proc tone_record {start step count constant tones} {
+    set pi [expr {acos(-1.0)}]
+    set times {}
+    set values {}
+    for {set k 0} {$k <= $count} {incr k} {
+        set time [expr {$start + $k * $step}]
+        set value $constant
+        foreach {frequency amplitude phase} $tones {
+            set value [expr {$value + $amplitude * cos(2.0 * $pi * $frequency * $time + $phase)}]
+        }
+        lappend times $time
+        lappend values $value
+    }
+    return [list $times $values]
+}
+
+test iip2_two_tone_record {
+    # Unequal tones, so that reading one tone twice or IM2 at a fundamental shows
+    lassign [tone_record 0.1e-6 50e-12 20000 0.0 {2.445e9 0.015 0.3 2.446e9 0.025 -1.1}] times pins
+    lassign [tone_record 0.1e-6 50e-12 20000 8e-3 {5e6 0.07 0.2 6e6 0.11 1.4 1e6 30e-6 0.7 1.22e9 2e-3 0.0 11e6 1e-3 0.5}] times output
+    set tone_a [lindex [extract::phasor $times $pins 2.445e9] 0]
+    set tone_b [lindex [extract::phasor $times $pins 2.446e9] 0]
+    set im2 [lindex [extract::phasor $times $output 1e6] 0]
+    near $tone_a 0.015 1e-9 "first tone"
+    near $tone_b 0.025 1e-9 "second tone"
+    near $im2 30e-6 1e-10 "IM2"
+    near [lindex [extract::phasor $times $output 1e6] 1] 0.7 1e-5 "IM2 phase"
+    near [extract::mean $times $output] 8e-3 1e-9 "DC"
+
+    # 0.015 x 0.025 x 5 / 30 uV = 62.5 V peak, 19.53 W into 100 ohm
+    near [extract::iip2_dbm $tone_a $tone_b $im2 5.0] 42.9073 0.01 "IIP2"
+    near [extract::iip2_dbm $tone_a $tone_b $im2 5.0 50.0] 45.9176 0.01 "IIP2 into 50 ohm"
+}
+
+test iip2_bad_records {
+    lassign [tone_record 0.1e-6 50e-12 19000 0.0 {1e6 1e-3 0.0}] times values
+    must_fail {extract::phasor $times $values 1e6} {whole number} "a record of 0.95 periods"
+    lassign [tone_record 0.1e-6 50e-12 20000 0.0 {1e6 1e-3 0.0}] times values
+    lset times 10000 [expr {[lindex $times 10000] + 20e-12}]
+    must_fail {extract::phasor $times $values 1e6} {uniform} "a record off its grid"
+    must_fail {extract::iip2_dbm 0.015 0.025 0.0 5.0} {positive} "no IM2"
+    must_fail {extract::iip2_dbm 0.015 -0.025 1e-6 5.0} {positive} "a negative tone"
+}
+
+test fit_short_record {
+    # 0.2 us of a 1 MHz IF on a DC level, as the transistors' gain record fits it
+    lassign [tone_record 0.1e-6 10e-12 20000 -1.4e-3 {1e6 4.4e-3 0.9}] times values
+    lassign [extract::fit $times $values {1e6}] dc tone
+    near $dc -1.4e-3 1e-9 "DC"
+    near [lindex $tone 0] 4.4e-3 1e-9 "amplitude"
+    near [lindex $tone 1] 0.9 1e-6 "phase"
+}
+
+test drive_fourier_series {
+    # x = -0.3 mV + 120 mV cos(wt + 0.4) + 15 mV sin(3 wt) over 8.5 periods
+    set w [expr {2.0 * acos(-1.0) * 1.22e9}]
+    lassign [tone_record 20e-9 10e-12 697 -0.3e-3 [list 1.22e9 0.12 0.4 3.66e9 0.015 [expr {-acos(-1.0) / 2}]]] times values
+    set series [extract::drive $times $values 1.22e9 9 8]
+    near [lindex $series 0] -0.3e-3 1e-8 "x0"
+    near [lindex $series 1] [expr {0.12 * cos(0.4)}] 1e-8 "xc1"
+    near [lindex $series 2] [expr {-0.12 * sin(0.4)}] 1e-8 "xs1"
+    near [lindex $series 5] 0.0 1e-8 "xc3"
+    near [lindex $series 6] 0.015 1e-8 "xs3"
+    near [lindex $series 3] 0.0 1e-8 "xc2"
+}
+
+# A pair sweep: the other pair on its LO side, the tails' output conductance as a slope
+proc pair_sweep {lo offset tail n} {
+    set vt 0.025865
+    set sweep {}
+    set current {}
+    for {set k -120} {$k <= 120} {incr k} {
+        set v [expr {$lo + 2e-3 * $k}]
+        lappend sweep $v
+        lappend current [expr {-1.45e-3 + 3e-6 * ($v - $lo) + $tail * tanh(($lo - $v - $offset) / (2.0 * $n * $vt))}]
+    }
+    return [list $sweep $current]
+}
+
+test pair_offset_either_sign {
+    foreach offset {1.7e-3 -2.3e-3 0.0} {
+        lassign [pair_sweep 1.59 $offset 1.42e-3 1.06] sweep current
+        set result [extract::pair $sweep $current 0.025865]
+        near [expr {1.59 - [dict get $result balance]}] $offset 5e-6 "offset for $offset V"
+        near [dict get $result tail] 1.42e-3 3e-6 "tail for $offset V"
+        near [dict get $result n] 1.06 0.01 "slope factor for $offset V"
+    }
+}
+
+test pair_sweep_bad {
+    lassign [pair_sweep 1.59 0.3 1.42e-3 1.06] sweep current
+    must_fail {extract::pair $sweep $current 0.025865} {does not balance} "a pair outside the sweep"
+    lassign [pair_sweep 1.59 0.0 1.42e-3 1.06] sweep current
+    must_fail {extract::pair [lrange $sweep 0 5] [lrange $current 0 5] 0.025865} {nine or more} "a short sweep"
+    must_fail {extract::drive {0 1e-11 2e-11} {0 0 0} 1.22e9 9 8} {shorter} "a drive record under 8 periods"
+    must_fail {extract::columns [file join $::cases model sweep_garbled.txt] 1} {truncated or garbled} "a garbled sweep"
+    must_fail {extract::columns [file join $::cases model no_such_sweep.txt] 1} {missing} "a missing sweep"
+    must_fail {extract::columns [file join $::cases wrdata valid.txt] 2} {columns, expected 4} "a sweep with too few vectors"
+}
+
+test load_resistance {
+    near [extract::resistance {1.68 1.685 1.69 1.695 1.70} {-9.5e-6 -4.75e-6 0.0 4.75e-6 9.5e-6}] 1052.63 0.01 "load"
+    must_fail {extract::resistance {1.68 1.69} {2e-6 2e-6}} {does not change} "a flat current"
+}
+
+test echoed_figures {
+    set channel [open [file join $::cases model log_no_figure.txt]]
+    set text [read $channel]
+    close $channel
+    near [extract::echoed $text load_low_re] 2186.8 1e-9 "an echoed figure"
+    must_fail {extract::echoed $text load_low_im} {no line} "an empty echo"
+    must_fail {extract::echoed $text buffer_if_re} {no line} "a missing echo"
+}
+
+test model_bench_failed_simulation {
+    set folder [file join $::scratch model_broken]
+    set settings [list SIGNOFF_HEADER [file join $::cases model header_broken.spice] \
+        SIGNOFF_NETLIST [file join $::cases trim cells.spice] SIGNOFF_DIR $folder \
+        SIGNOFF_VDD 2.7 SIGNOFF_TEMP 27 SIGNOFF_SEED 1 SIGNOFF_CORNER tt]
+    set arguments [list -mode iip2 -osdi [file join $::cases model header_broken.spice]]
+    lassign [run_script tcl/model_bench.tcl $arguments $settings] status output
+    check {$status != 0} "exit status 0 with a broken header"
+    check {[regexp {reported|exited with status} $output]} "unexpected message: $output"
+    check {![regexp {iip2_dbm =} $output]} "a figure was printed"
+    lassign [run_script tcl/model_bench.tcl [list -mode iip2 -osdi [file join $::cases model no_such.osdi]] $settings] status output
+    check {$status != 0 && [regexp {cannot read} $output]} "a missing model: $output"
+    lassign [run_script tcl/model_bench.tcl [list -mode none] $settings] status output
+    check {$status != 0 && [regexp {gain or iip2} $output]} "an unknown mode: $output"
 }
 
 # Summary

@@ -5,7 +5,7 @@ Priham conversion gain, short least-squares records against the coherent microse
 .param lo_amp=0.3 rf_amp=0.894m rf_freq=2.441e9 rf_phase=0
 .include ../fixture.spice
 
-* KLU runs the extracted core 1.5 times faster; .noise keeps the default solver
+* KLU runs the extracted core 1.5 times faster
 .options klu
 
 .control

@@ -5,7 +5,7 @@ Priham LO drive at the LO node, limiter driving the real core
 .param lo_amp=0.3 rf_amp=0 rf_freq=2.441e9 rf_phase=0
 .include ../fixture.spice
 
-* KLU runs the extracted core 1.5 times faster; .noise keeps the default solver
+* KLU runs the extracted core 1.5 times faster
 .options klu
 
 .control

@@ -1,0 +1,98 @@
+// Priham harmonic mixer model
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module priham_model(rfp, rfn, ifp, ifn);
+    inout rfp, rfn, ifp, ifn;
+    electrical rfp, rfn, ifp, ifn;
+    electrical outp, outn;
+
+    // LO drive at the LO node against the RF bases' common mode,
+    // x(t) = x0 + sum of xc_k cos(k w t) + xs_k sin(k w t)
+    parameter real f_lo = 1.22e9 from (0:inf);
+    parameter real x0 = 0.0;
+    parameter real xc1 = 0.0;
+    parameter real xs1 = 0.0;
+    parameter real xc2 = 0.0;
+    parameter real xs2 = 0.0;
+    parameter real xc3 = 0.0;
+    parameter real xs3 = 0.0;
+    parameter real xc4 = 0.0;
+    parameter real xs4 = 0.0;
+    parameter real xc5 = 0.0;
+    parameter real xs5 = 0.0;
+    parameter real xc6 = 0.0;
+    parameter real xs6 = 0.0;
+    parameter real xc7 = 0.0;
+    parameter real xs7 = 0.0;
+    parameter real xc8 = 0.0;
+    parameter real xs8 = 0.0;
+    parameter real xc9 = 0.0;
+    parameter real xs9 = 0.0;
+
+    // pairs: tail currents, input offsets, slope factors
+    parameter real it_a = 3e-3 from (0:inf);
+    parameter real it_b = 3e-3 from (0:inf);
+    parameter real d_a = 0.0;
+    parameter real d_b = 0.0;
+    parameter real n_a = 1.0 from (0:inf);
+    parameter real n_b = 1.0 from (0:inf);
+
+    // loads, their resting current, the IF pole
+    parameter real r_p = 400.0 from (0:inf);
+    parameter real r_n = 400.0 from (0:inf);
+    parameter real i_load = 1e-3;
+    parameter real f_if = 20e6 from (0:inf);
+
+    // RF centre taps to the common-mode reference
+    parameter real r_tap = 2.08e3 from (0:inf);
+
+    // IF buffer
+    parameter real a_buf = 0.9;
+    parameter real v_if = 1.0;
+
+    real w, t, x, v_rf, v_a, v_b, t_a, t_b, i_p, i_n, i_q, r_mean;
+
+    analog begin
+        w = 2 * `M_PI * f_lo;
+        t = $abstime;
+
+        // drive
+        x = x0
+            + xc1 * cos(w * t) + xs1 * sin(w * t)
+            + xc2 * cos(2 * w * t) + xs2 * sin(2 * w * t)
+            + xc3 * cos(3 * w * t) + xs3 * sin(3 * w * t)
+            + xc4 * cos(4 * w * t) + xs4 * sin(4 * w * t)
+            + xc5 * cos(5 * w * t) + xs5 * sin(5 * w * t)
+            + xc6 * cos(6 * w * t) + xs6 * sin(6 * w * t)
+            + xc7 * cos(7 * w * t) + xs7 * sin(7 * w * t)
+            + xc8 * cos(8 * w * t) + xs8 * sin(8 * w * t)
+            + xc9 * cos(9 * w * t) + xs9 * sin(9 * w * t);
+
+        // pair A takes RFP, pair B takes RFN; both LO devices share x
+        v_rf = V(rfp, rfn);
+        v_a = x - v_rf / 2 - d_a;
+        v_b = x + v_rf / 2 - d_b;
+        t_a = tanh(v_a / (2 * n_a * $vt));
+        t_b = tanh(v_b / (2 * n_b * $vt));
+
+        // centre taps
+        I(rfp) <+ V(rfp) / r_tap;
+        I(rfn) <+ V(rfn) / r_tap;
+
+        // collector currents: QA_lo and QB_rf into OUTP, QA_rf and QB_lo into OUTN
+        i_p = it_a / 2 * (1 + t_a) + it_b / 2 * (1 - t_b);
+        i_n = it_a / 2 * (1 - t_a) + it_b / 2 * (1 + t_b);
+        i_q = (it_a + it_b) / 2;
+
+        // loads below the supply, each with its share of the IF pole
+        I(outp) <+ V(outp) / r_p + ddt(V(outp)) / (2 * `M_PI * f_if * r_p) + (i_p - i_q + i_load);
+        I(outn) <+ V(outn) / r_n + ddt(V(outn)) / (2 * `M_PI * f_if * r_n) + (i_n - i_q + i_load);
+
+        // followers, referred to a matched resting output
+        r_mean = (r_p + r_n) / 2;
+        V(ifp) <+ v_if + a_buf * (V(outp) + r_mean * i_load);
+        V(ifn) <+ v_if + a_buf * (V(outn) + r_mean * i_load);
+    end
+endmodule

@@ -1,0 +1,343 @@
+# Priham model bench
+
+set mode ""
+set top_level spice/priham.spice
+set fixture benches/fixture.spice
+set osdi build/model/priham.osdi
+set simulator ngspice
+set lo_hz 1.22e9
+set harmonics 9
+
+# transistor records: conversion record for the gain, a short one for the drive
+set gain_record {10p 0.3u 0.1u}
+set drive_record {10p 45n 38n}
+set drive_periods 8
+
+# model records: settle 0.1 us, then one coherent microsecond
+# The model steps at most 4 ps, and its record is resampled at 100 ps, where
+# no product of the LO and the tones aliases onto 1, 5 or 6 MHz.
+set model_step 4p
+set model_sample 100p
+set model_settle 0.1e-6
+set model_stop 1.1e-6
+set gain_tone_v 0.894e-3
+set iip2_tone_v 20e-3
+
+set script_dir [file dirname [file normalize [info script]]]
+source [file join $script_dir measure.tcl]
+source [file join $script_dir extract.tcl]
+
+proc fail {message} {
+    puts stderr "model bench: $message"
+    exit 1
+}
+
+# Read options
+foreach {option value} $argv {
+    switch -- $option {
+        -mode    { set mode $value }
+        -top     { set top_level $value }
+        -fixture { set fixture $value }
+        -osdi    { set osdi $value }
+        default  { fail "unknown option $option (known: -mode -top -fixture -osdi)" }
+    }
+}
+if {[llength $argv] % 2} {
+    fail "options come in pairs"
+}
+if {$mode ni {gain iip2}} {
+    fail "-mode must be gain or iip2"
+}
+
+# Check the environment
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP SIGNOFF_VDD} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set"
+    }
+}
+set temp [measure::number $env(SIGNOFF_TEMP) " in SIGNOFF_TEMP"]
+set vdd [measure::number $env(SIGNOFF_VDD) " in SIGNOFF_VDD"]
+set work_dir [file normalize $env(SIGNOFF_DIR)]
+if {[regexp {\s} $work_dir]} {
+    fail "the work folder $work_dir contains a blank"
+}
+file mkdir $work_dir
+set includes {}
+foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)] {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    lappend includes [file normalize $path]
+}
+foreach name {top_level fixture osdi} {
+    if {![file readable [set $name]]} {
+        fail "cannot read [set $name]"
+    }
+    set $name [file normalize [set $name]]
+}
+if {[auto_execok $simulator] eq ""} {
+    fail "$simulator is not installed"
+}
+set thermal_voltage [expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
+
+# Write a deck, run it and return its log
+proc simulate {name lines} {
+    global work_dir simulator
+    set deck [file join $work_dir $name.sp]
+    set channel [open $deck w]
+    puts $channel [join $lines "\n"]
+    close $channel
+    return [measure::run_ngspice $simulator $deck [file join $work_dir $name.log] $name]
+}
+
+puts "model bench: mode $mode, corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "unset"}],\
+ seed [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne "" ? $env(SIGNOFF_SEED) : "none"}],\
+ $vdd V, $temp C, work folder $work_dir"
+flush stdout
+
+# Run the whole circuit
+# The transient gives the LO-node drive against the RF bases' common mode and
+# the resting levels; in gain mode it also carries the RF tone for the
+# transistors' conversion gain. The operating point after it has the LO
+# sources at zero, and the AC current probes into the core's outputs give the
+# load impedance, its pole and the followers' gain there.
+lassign [expr {$mode eq "gain" ? $gain_record : $drive_record}] step stop start
+set rf_amp [expr {$mode eq "gain" ? $gain_tone_v : 0.0}]
+set lines [list "* Priham whole circuit for the model's parameters"]
+foreach path [concat $includes [list $top_level]] {
+    lappend lines ".include \"$path\""
+}
+lappend lines ".param vcc_v={vdd} trim_code=32 lo_amp=0.3 rf_amp=$rf_amp rf_freq=2.441e9 rf_phase=0" \
+    ".include \"$fixture\"" \
+    "* ideal AC current probes into the core's outputs, open at DC" \
+    "iprobe_p 0 xdut.outp dc 0 ac 1" \
+    "iprobe_n 0 xdut.outn dc 0 ac 1 180" \
+    ".options klu" \
+    ".control" "set num_threads=1" \
+    "save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.lo) v(xdut.outp) v(xdut.outn)" \
+    "tran $step $stop $start $step" \
+    "linearize v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.lo) v(xdut.outp) v(xdut.outn)" \
+    "wrdata [file join $work_dir circuit.txt] v(ifp)-v(ifn) v(rfp)-v(rfn) v(xdut.lo)-(v(rfp)+v(rfn))/2 v(xdut.lo) (v(rfp)+v(rfn))/2 v(xdut.outp) v(xdut.outn)" \
+    "destroy all" \
+    "* the fixture's RF source carries ac 1, which would add its own conversion" \
+    "alter @vrf\[acmag\] = 0" \
+    "ac lin 1 1e3 1e3" \
+    "let load_low_re = real(v(xdut.outp) - v(xdut.outn))" "let load_low_im = imag(v(xdut.outp) - v(xdut.outn))" \
+    {echo "load_low_re = $&load_low_re"} {echo "load_low_im = $&load_low_im"} \
+    "ac lin 1 1e6 1e6" \
+    "let load_if_re = real(v(xdut.outp) - v(xdut.outn))" "let load_if_im = imag(v(xdut.outp) - v(xdut.outn))" \
+    "let buffer_if_re = real(v(ifp) - v(ifn))" "let buffer_if_im = imag(v(ifp) - v(ifn))" \
+    {echo "load_if_re = $&load_if_re"} {echo "load_if_im = $&load_if_im"} \
+    {echo "buffer_if_re = $&buffer_if_re"} {echo "buffer_if_im = $&buffer_if_im"} \
+    "quit" ".endc" ".end"
+puts "running the whole circuit ($stop transient, then AC at the operating point)"
+flush stdout
+if {[catch {simulate circuit $lines} log]} {
+    fail $log
+}
+
+
+# Read the drive, the resting levels and the transistors' gain
+if {[catch {
+    lassign [extract::columns [file join $work_dir circuit.txt] 7] times if_diff rf_diff drive lo_node rf_common outp outn
+
+    # drive and resting levels over the last LO periods
+    set series [extract::drive $times $drive $lo_hz $harmonics $drive_periods]
+    set parameters [dict create f_lo $lo_hz x0 [lindex $series 0]]
+    for {set k 1} {$k <= $harmonics} {incr k} {
+        dict set parameters xc$k [lindex $series [expr {2 * $k - 1}]]
+        dict set parameters xs$k [lindex $series [expr {2 * $k}]]
+    }
+    set index [lsearch -sorted -real -bisect $times [expr {[lindex $times end] - $drive_periods / $lo_hz}]]
+    set window [lrange $times $index end]
+    set lo_level [lindex [extract::fit $window [lrange $lo_node $index end] {}] 0]
+    set rf_level [lindex [extract::fit $window [lrange $rf_common $index end] {}] 0]
+    set outp_level [lindex [extract::fit $window [lrange $outp $index end] {}] 0]
+    set outn_level [lindex [extract::fit $window [lrange $outn $index end] {}] 0]
+    set fundamental [expr {hypot([dict get $parameters xc1], [dict get $parameters xs1])}]
+    puts [format "drive: fundamental %.2f mV (a = %.3f), DC %+.3f mV against the RF bases" \
+        [expr {1e3 * $fundamental}] [expr {$fundamental / (2 * $thermal_voltage)}] [expr {1e3 * [dict get $parameters x0]}]]
+    puts [format "resting levels: LO node %.4f V, RF bases %.4f V, OUTP %.4f V, OUTN %.4f V" $lo_level $rf_level $outp_level $outn_level]
+
+    # transistors' conversion gain, as the conversion bench fits it
+    if {$mode eq "gain"} {
+        lassign [extract::fit $times $if_diff {1e6}] if_dc if_tone
+        lassign [extract::fit $times $rf_diff {2.441e9}] rf_dc rf_tone
+        set circuit_gain [expr {20.0 * log10([lindex $if_tone 0] / [lindex $rf_tone 0])}]
+        puts [format "transistors: IF %.4f mV for %.4f mV at the pins, %.3f dB" \
+            [expr {1e3 * [lindex $if_tone 0]}] [expr {1e3 * [lindex $rf_tone 0]}] $circuit_gain]
+    }
+
+    # load impedance and followers at the operating point
+    set low_re [extract::echoed $log load_low_re]
+    set low_im [extract::echoed $log load_low_im]
+    set if_re [extract::echoed $log load_if_re]
+    set if_im [extract::echoed $log load_if_im]
+    set buffer_re [extract::echoed $log buffer_if_re]
+    set buffer_im [extract::echoed $log buffer_if_im]
+    if {!($low_re > 0)} {
+        error "the load's differential resistance reads $low_re ohm"
+    }
+
+    # one pole: Z(0) / Z(f) = 1 + j f / f_if
+    set scale [expr {$if_re ** 2 + $if_im ** 2}]
+    set ratio_im [expr {($low_im * $if_re - $low_re * $if_im) / $scale}]
+    if {!($ratio_im > 0)} {
+        error "the load has no pole below its resistance ($ratio_im)"
+    }
+    dict set parameters f_if [expr {1e6 / $ratio_im}]
+    dict set parameters a_buf [expr {hypot($buffer_re, $buffer_im) / hypot($if_re, $if_im)}]
+    set load_ac [expr {$low_re / 2.0}]
+    puts [format "load: %.1f ohm a side at 1 kHz, pole %.2f MHz, followers %.4f at 1 MHz" \
+        $load_ac [expr {[dict get $parameters f_if] / 1e6}] [dict get $parameters a_buf]]
+} message]} {
+    fail "circuit record: $message"
+}
+
+# Sweep the core at DC
+# The bias cell feeds the core, the LO node and the RF bases are held at
+# their resting levels, and the outputs are held at theirs, so the holding
+# sources' currents give each pair's balance, tail and slope, and each
+# load's resistance.
+set span 0.24
+set sweep_step 2m
+set lines [list "* Priham core at DC for the model's pair offsets and loads"]
+foreach path $includes {
+    lappend lines ".include \"$path\""
+}
+lappend lines "vcc vcc 0 {vdd}" "vdig vdig 0 {vdig}" \
+    "biref vcc iref I = 50u*((temper+273.15)/300.15)*(7.0/rsh_rsil)/(1+3.1e-3*(temper-27)+0.3e-6*(temper-27)*(temper-27))" \
+    "xbias vcc 0 iref vbn ibp ibd bias" \
+    "xcore vcc 0 vdig lo rfp rfn outp outn vbn ibp ibd t5 t4 t3 t2 t1 t0 core" \
+    "* middle code" \
+    "vt5 t5 0 {vdig}" "vt4 t4 0 0" "vt3 t3 0 0" "vt2 t2 0 0" "vt1 t1 0 0" "vt0 t0 0 0" \
+    [format "vlo lo 0 dc %.6f" $lo_level] \
+    [format "vrfp rfp 0 dc %.6f" $rf_level] \
+    [format "vrfn rfn 0 dc %.6f" $rf_level] \
+    [format "vop outp 0 dc %.6f" $outp_level] \
+    [format "von outn 0 dc %.6f" $outn_level] \
+    "* tighter than the header's, because the balance comes from a slope" \
+    ".options reltol=1e-6 abstol=1e-14" \
+    ".control" "set num_threads=1" \
+    "* pair A, with pair B on its LO side" \
+    [format "alter vrfn dc = %.6f" [expr {$lo_level - 0.4}]] \
+    [format "dc vrfp %.6f %.6f %s" [expr {$lo_level - $span}] [expr {$lo_level + $span}] $sweep_step] \
+    "wrdata [file join $work_dir pair_a.txt] i(vop)-i(von)" \
+    "* pair B, with pair A on its LO side" \
+    [format "alter vrfn dc = %.6f" $rf_level] \
+    [format "alter vrfp dc = %.6f" [expr {$lo_level - 0.4}]] \
+    [format "dc vrfn %.6f %.6f %s" [expr {$lo_level - $span}] [expr {$lo_level + $span}] $sweep_step] \
+    "wrdata [file join $work_dir pair_b.txt] i(vop)-i(von)" \
+    "* loads, at the resting point" \
+    [format "alter vrfp dc = %.6f" $rf_level] \
+    [format "dc vop %.6f %.6f 5m" [expr {$outp_level - 0.01}] [expr {$outp_level + 0.01}]] \
+    "wrdata [file join $work_dir load_p.txt] i(vop)" \
+    [format "dc von %.6f %.6f 5m" [expr {$outn_level - 0.01}] [expr {$outn_level + 0.01}]] \
+    "wrdata [file join $work_dir load_n.txt] i(von)" \
+    "quit" ".endc" ".end"
+puts "sweeping the core at DC"
+flush stdout
+if {[catch {
+    simulate core_dc $lines
+    foreach pair {a b} {
+        lassign [extract::columns [file join $work_dir pair_$pair.txt] 1] sweep current
+        set result [extract::pair $sweep $current $thermal_voltage]
+        dict set parameters it_$pair [dict get $result tail]
+        dict set parameters n_$pair [dict get $result n]
+        dict set parameters d_$pair [expr {$lo_level - [dict get $result balance]}]
+        puts [format "pair %s: offset %+.4f mV, tail %.4f mA, slope factor %.4f" [string toupper $pair] \
+            [expr {1e3 * [dict get $parameters d_$pair]}] [expr {1e3 * [dict get $result tail]}] [dict get $result n]]
+    }
+
+    # The loads' mismatch comes from this sample's DC sweeps, their value
+    # from the whole circuit's AC run, which sees them as the IF does.
+    foreach side {p n} {
+        lassign [extract::columns [file join $work_dir load_$side.txt] 1] voltages currents
+        set load_dc($side) [extract::resistance $voltages $currents]
+    }
+    set mismatch [expr {($load_dc(p) - $load_dc(n)) / (($load_dc(p) + $load_dc(n)) / 2.0)}]
+    dict set parameters r_p [expr {$load_ac * (1.0 + $mismatch / 2.0)}]
+    dict set parameters r_n [expr {$load_ac * (1.0 - $mismatch / 2.0)}]
+    dict set parameters i_load [expr {($vdd - ($outp_level + $outn_level) / 2.0) / $load_ac}]
+    puts [format "loads at DC: %.2f and %.2f ohm, mismatch %+.4f %%; model loads %.2f and %.2f ohm, resting current %.4f mA" \
+        $load_dc(p) $load_dc(n) [expr {100.0 * $mismatch}] [dict get $parameters r_p] [dict get $parameters r_n] \
+        [expr {1e3 * [dict get $parameters i_load]}]]
+} message]} {
+    fail "core DC run: $message"
+}
+
+# Keep the parameters in the run folder
+set model_line ".model mixer priham_model"
+dict for {name value} $parameters {
+    append model_line [format " %s=%.8g" $name $value]
+}
+set channel [open [file join $work_dir model_parameters.txt] w]
+puts $channel "* Priham model parameters, $mode mode, $vdd V, $temp C"
+puts $channel $model_line
+close $channel
+
+# Run the model with tones from a floating 100 ohm source
+proc run_model {name tones} {
+    global osdi temp model_line model_step model_sample model_settle model_stop work_dir
+    set lines [list "* Priham model, $name" ".control" "pre_osdi $osdi" ".endc" ".temp $temp" $model_line]
+    set node 0
+    set index 0
+    foreach {frequency amplitude} $tones {
+        incr index
+        lappend lines "vrf$index emf$index $node dc 0 sin(0 $amplitude $frequency 0 0 0)"
+        set node emf$index
+    }
+    lappend lines "rsp $node rfp 50" "rsn 0 rfn 50" \
+        "nmix rfp rfn ifp ifn mixer" \
+        "rload ifp ifn 10k" "cloadp ifp 0 2p" "cloadn ifn 0 2p" \
+        ".options reltol=1e-6 abstol=1e-15 vntol=1e-9" \
+        ".control" "set num_threads=1" \
+        "tran $model_sample $model_stop $model_settle $model_step" \
+        "linearize v(ifp) v(ifn) v(rfp) v(rfn)" \
+        "wrdata [file join $work_dir $name.txt] v(ifp)-v(ifn) v(rfp)-v(rfn)" \
+        "quit" ".endc" ".end"
+    simulate $name $lines
+    return [extract::columns [file join $work_dir $name.txt] 2]
+}
+
+# Convert one tone at 2 LO + 1 MHz
+set tone_v [expr {$mode eq "gain" ? $gain_tone_v : $iip2_tone_v}]
+puts [format "model: one tone of %.3f mV at 2.441 GHz" [expr {1e3 * $tone_v}]]
+flush stdout
+if {[catch {
+    lassign [run_model model_tone [list 2.441e9 $tone_v]] times if_diff rf_diff
+    set model_if [lindex [extract::phasor $times $if_diff 1e6] 0]
+    set model_rf [lindex [extract::phasor $times $rf_diff 2.441e9] 0]
+    set model_gain [expr {$model_if / $model_rf}]
+    set model_gain_db [expr {20.0 * log10($model_gain)}]
+    puts [format "model: IF %.4f mV for %.4f mV at the pins, %.3f dB" [expr {1e3 * $model_if}] [expr {1e3 * $model_rf}] $model_gain_db]
+} message]} {
+    fail "model one-tone run: $message"
+}
+
+if {$mode eq "gain"} {
+    puts [format "circuit_gain_db = %.4f" $circuit_gain]
+    puts [format "model_gain_db = %.4f" $model_gain_db]
+    puts [format "gain_error_db = %.4f" [expr {abs($model_gain_db - $circuit_gain)}]]
+    exit 0
+}
+
+# Two tones at 2 LO + 5 MHz and 2 LO + 6 MHz, IM2 at 1 MHz
+puts [format "model: two tones of %.3f mV at 2.445 and 2.446 GHz" [expr {1e3 * $iip2_tone_v}]]
+flush stdout
+if {[catch {
+    lassign [run_model model_two_tone [list 2.445e9 $iip2_tone_v 2.446e9 $iip2_tone_v]] times if_diff rf_diff
+    set tone_a [lindex [extract::phasor $times $rf_diff 2.445e9] 0]
+    set tone_b [lindex [extract::phasor $times $rf_diff 2.446e9] 0]
+    set im2 [lindex [extract::phasor $times $if_diff 1e6] 0]
+    set if_a [lindex [extract::phasor $times $if_diff 5e6] 0]
+    set if_b [lindex [extract::phasor $times $if_diff 6e6] 0]
+    set iip2 [extract::iip2_dbm $tone_a $tone_b $im2 $model_gain]
+    puts [format "model: tones %.4f and %.4f mV at the pins, IF %.4f and %.4f mV, IM2 %.4f uV" \
+        [expr {1e3 * $tone_a}] [expr {1e3 * $tone_b}] [expr {1e3 * $if_a}] [expr {1e3 * $if_b}] [expr {1e6 * $im2}]]
+} message]} {
+    fail "model two-tone run: $message"
+}
+puts [format "pair_offset_difference_mv = %.4f" [expr {1e3 * ([dict get $parameters d_a] - [dict get $parameters d_b])}]]
+puts [format "model_gain_db = %.4f" $model_gain_db]
+puts [format "iip2_dbm = %.3f" $iip2]
