@@ -18,7 +18,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/mag
 BLOCKS   := pairs tails loads trim_dac
 
 .PHONY: all model netlist layout extracted plots sim check signoff bench clean core_mix crossings offset-spread \
-        ports leakage model-check $(BENCHES)
+        ports leakage model-check sweeps records $(BENCHES)
 
 all: netlist
 
@@ -101,9 +101,73 @@ build/layout/core_merged.spice: build/layout/core.gds build/spice/core.spice tcl
 	$(SIGNOFF) extract signoff/core.toml core
 	tclsh tcl/merge_extracted.tcl build/extracted/core.spice $@
 
-# the layout picture for the datasheet
-plots: layout
+# datasheet sweeps, records and plots, outside CI
+CORES        ?= 2
+SWEEPS       := build/sweeps
+SWEEP_CONFIG := benches/sweeps/sweeps.toml
+SWEEP_SIM    := OMP_NUM_THREADS=1 $(SIGNOFF) sim $(SWEEP_CONFIG)
+LO_POINTS    := 0.15,0.21,0.3,0.42,0.6
+
+# the trim and IIP2 records read a sign-off run's mismatch samples
+SIGNOFF_RUN  ?= build/signoff/priham
+SAMPLES      ?= 20
+
+COMMA := ,
+
+# signoff sim exits 1 when a sign-off row is unmet at a swept point, which
+# can happen at the drive and temperature extremes, so its status is shown
+# and the records judge the runs instead (a failed run leaves no figure or
+# an error line).
+sweep = $(SWEEP_SIM) $(1) -j $(CORES) --out $(SWEEPS)/$(2) \
+	    || echo "sweeps: signoff sim exited $$? for $(2), an unmet row or a failed run; the records check every run"
+
+PLOTS := $(addprefix doc/,gain_lo.png gain_temp.png nf_lo.png trim.png iip2.png)
+
+define sweep_records
+	tclsh tcl/records.tcl -generator "make sweeps" -config $(SWEEP_CONFIG) \
+	    -out doc/records/gain_lo.csv -bench conversion -figures gain_db -columns "temp lo_amp" \
+	    -corners tt,slow,fast -at lo_amp=$(LO_POINTS) $(SWEEPS)/conversion_lo
+	tclsh tcl/records.tcl -generator "make sweeps" -config $(SWEEP_CONFIG) \
+	    -out doc/records/gain_temp.csv -bench conversion -figures gain_db -columns "temp lo_amp" \
+	    -corners tt -at temp=-20 $(SWEEPS)/conversion_temp_tt -at lo_amp=0.3 $(SWEEPS)/conversion_lo \
+	    -at temp=85 $(SWEEPS)/conversion_temp_tt \
+	    -corners slow -at lo_amp=0.3 $(SWEEPS)/conversion_lo -at temp=27,85 $(SWEEPS)/conversion_temp_slow \
+	    -corners fast -at temp=-20,27 $(SWEEPS)/conversion_temp_fast -at lo_amp=0.3 $(SWEEPS)/conversion_lo
+	tclsh tcl/records.tcl -generator "make sweeps" -config $(SWEEP_CONFIG) \
+	    -out doc/records/nf_lo.csv -bench noise -figures "nf_dsb_db frozen_gain_db" -columns "temp lo_amp" \
+	    -corners tt -at lo_amp=$(LO_POINTS) $(SWEEPS)/noise_lo
+endef
+
+define signoff_records
+	tclsh tcl/records.tcl -generator "make records" -config signoff/priham.toml \
+	    -out doc/records/trim.csv -bench trim -figures "offset_before_mv offset_after_mv trim_code" -columns seed \
+	    -corners tt -samples $(SAMPLES) $(SIGNOFF_RUN)
+	tclsh tcl/records.tcl -generator "make records" -config signoff/priham.toml \
+	    -out doc/records/iip2.csv -bench iip2 -figures iip2_dbm -columns seed \
+	    -corners tt,slow,fast -samples $(SAMPLES) $(SIGNOFF_RUN)
+endef
+
+# conversion gain and noise against LO drive and temperature
+# The corner's own temperature at nominal LO comes from the LO sweep, so the
+# temperature runs leave it out.
+sweeps: netlist extracted
+	$(call sweep,conversion --corner tt$(COMMA)slow$(COMMA)fast --at lo_amp=$(LO_POINTS),conversion_lo)
+	$(call sweep,conversion --corner tt --at temp=-20$(COMMA)85,conversion_temp_tt)
+	$(call sweep,conversion --corner slow --at temp=27$(COMMA)85,conversion_temp_slow)
+	$(call sweep,conversion --corner fast --at temp=-20$(COMMA)27,conversion_temp_fast)
+	$(call sweep,noise --corner tt --at lo_amp=$(LO_POINTS),noise_lo)
+	$(sweep_records)
+
+# trim and IIP2 records from a sign-off run's samples: make records SIGNOFF_RUN=DIR
+records:
+	$(signoff_records)
+
+# datasheet curves from the records, and the layout picture
+plots: layout $(PLOTS)
 	$(PYTHON_EXE) layout/plot.py build/layout/core.gds doc/core_layout.png
+
+doc/%.png: doc/plots/%.gp doc/records/%.csv doc/plots/style.gp
+	gnuplot -e "record = 'doc/records/$*.csv'; output = '$@'" $<
 
 # product Tcl tests
 check:

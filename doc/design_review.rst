@@ -58,7 +58,12 @@ plan added the case at the end of the table (P2.1).
      - IIP2 falls 1.5 dB at the slow corner; K depends on the drive's shape.
      - blocks iip2 at slow
      - 24 unit instances per device; shaping pole chosen for small K.
-     - not built yet: the model and the iip2 bench are pending
+       With the measured drive, K is -0.0155, -0.0070 and -0.0200 at tt,
+       slow and fast, so slow is not the worst corner on the model. A
+       transistor two-tone check shows the model's IIP2 to be 6 to 7 dB
+       high at tt (design notes), which stays listed in signoff/pending.
+     - iip2 bench (model, 20 samples at tt, slow and fast, CI);
+       ``make model-check`` (transistors, outside CI)
    * - 7
      - Frozen-LO .noise sees no source noise behind coupling capacitors and
        counts baseband-only sources by their Parseval mean.
@@ -145,3 +150,15 @@ before the core was drawn, except where the table says otherwise.
      - Notes corrected. The capacitors are now 7.5 x 7.5 um (84 fF) for the
        drawn core's LO coupling. Stand-in figures say so in the README.
      - reading; rf_cm bench on the extracted core
+   * - 14
+     - The pair emitters swing at 2LO and Cbe carries it to the RF bases,
+       so the RF pins carry LO and 2LO in common mode, and differentially
+       with mismatch. 2LO sits inside the RF band, and what a balun or LNA
+       reflects as differential mixes to DC. No row bounds it.
+     - datasheet, integration
+     - The datasheet gives the LO and 2LO levels at the RF pins, common
+       mode and differential, nominal and worst of 20 samples, for a
+       floating source and for one whose pins each see 50 ohm to AC
+       ground.
+     - rf_leakage bench (``make leakage``, tt with 20 samples, and tt,
+       slow and fast without mismatch)

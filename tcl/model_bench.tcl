@@ -10,7 +10,7 @@ set harmonics 9
 
 # transistor records: conversion record for the gain, a short one for the drive
 set gain_record {10p 0.3u 0.1u}
-set drive_record {10p 45n 38n}
+set drive_record {10p 35n 28n}
 set drive_periods 8
 
 # model records: settle 0.1 us, then one coherent microsecond

@@ -20,7 +20,7 @@ Priham is the receive mixer of a wearable patch's 2.4 GHz body-area radio, built
 
 ## Results
 
-Every figure below comes from the whole circuit with the core extracted from its layout and the other blocks (limiter, bias, IF buffer) as schematics, in the last run of `.ci/run` on a clean clone (`signoff run signoff/priham.toml`, SIGNOFF OPEN with only the model's rows open). signoff's tables label these rows "schematic", because three of the four blocks still are. The Verilog-A model is not built yet.
+Every figure below comes from the whole circuit with the core extracted from its layout and the other blocks (limiter, bias, IF buffer) as schematics, or from the Verilog-A model where the row says so, in the last run of `.ci/run` on a clean clone (`signoff run signoff/priham.toml`, SIGNOFF OPEN). signoff's tables label these rows "schematic", because three of the four blocks still are. The model's parameters come from the same run's block runs at each corner and sample. doc/datasheet.md gives the same figures for an integrator, with the port, leakage, trim and power-up figures beside them.
 
 | row of the specification | limit | tt | slow | fast | from | run |
 |---|---|---|---|---|---|---|
@@ -30,30 +30,32 @@ Every figure below comes from the whole circuit with the core extracted from its
 | DSB noise figure, estimate from .noise | at most 14 dB (stretch 11 dB) | 11.53 dB | 11.32 dB | 12.17 dB | extracted core, estimate from .noise | noise |
 | offset after trim, 20 mismatch samples, 2.5 to 2.9 V and -20 to 85 C | at most 4 mV | 1.93 mV (worst sample) | | | extracted core | trim |
 | offset before trim, 20 mismatch samples | reported | 0.14 to 22.85 mV | | | extracted core | trim |
-| IIP2 on the model | at least +30 dBm (stretch +40 dBm) | not built | | | | pending |
+| IIP2 on the model, worst of 20 mismatch samples | at least +30 dBm (stretch +40 dBm) | 39.87 dBm | 42.30 dBm | 39.74 dBm | model with each sample's pair offsets, tails and loads | iip2 |
 | supply current at typical | at most 9 mA | 6.88 mA | | | extracted core | supply |
 | largest Vce of any HBT, LO +3 dB, 2.5 and 2.9 V, -20 and 85 C | at most 1.4 V | 1.317 V | 1.318 V | 1.308 V | extracted core | vce |
-| model against transistors, conversion gain | within 1 dB | not built | | | | pending |
+| model against transistors, conversion gain | within 1 dB | 0.535 dB | 0.489 dB | 0.585 dB | model and extracted core | model |
 | phase margin of the base-current helper loop | at least 45 deg | 85.1 deg | 85.6 deg | 84.0 deg | schematic (bias block) | stability |
 | offset shift between a floating and a centre-tapped RF source, 3 mV pair offset (the project's own row) | at most 1.2 mV | 0.22 mV | 0.47 mV | 0.11 mV | extracted core | rf_cm |
 
-The drawn core alone passes `signoff run signoff/core.toml` (SIGNOFF PASS): zero DRC errors, an LVS match, and its own row, the DAC's full-scale step at DC on the extracted core, at least 60 mV, with 76 to 112 mV at the three corners. Both planted faults are caught: rf_antiphase (pair B's RF device on RFP, in schematic and layout) gives -64.5 dB on gain_typical, and base_strap (one unit's base on the RFN track) fails LVS.
+The drawn core alone passes `signoff run signoff/core.toml` (SIGNOFF PASS): zero DRC errors, an LVS match, and its own row, the DAC's full-scale step at DC on the extracted core, at least 60 mV, with 76 to 112 mV at the three corners. The three planted faults are caught: rf_antiphase (pair B's RF device on RFP, in schematic and layout) gives -64.5 dB on gain_typical, lo_units (QA_lo with 18 of its 24 units) pulls the model's IIP2 below +30 dBm at fast, and base_strap (one unit's base on the RFN track) fails LVS.
 
-The noise bench also prints the conversion gain of its frozen LO points, referred to the source EMF: 14.27 dB at tt. The conversion transient gives 13.80 dB referred to the EMF (14.36 dB to the pins, whose 2.441 GHz amplitude is 0.838 mV for the 0.894 mV EMF). The two agreed within 0.02 dB on the first landing's schematic. The gap of 0.47 dB appeared with the drawn core, whose RF pins now carry 169 fF of wiring and 84 fF of neutralising capacitance that the 1 MHz frozen analysis does not load at 2.44 GHz. Its cause has not been run down, and the noise estimate may be optimistic by up to that much.
+The noise bench also prints the conversion gain of its frozen LO points, referred to the source EMF: 14.27 dB at tt. The conversion transient gives 13.80 dB referred to the EMF (14.36 dB to the pins, whose 2.441 GHz amplitude is 0.838 mV for the 0.894 mV EMF). The two agreed within 0.02 dB on the first landing's schematic. The gap of 0.47 dB appeared with the drawn core. The quasi-static model shows a gap of the same size (0.49 to 0.59 dB above the transistors), which points to a high-frequency loss in the drawn core that neither analysis holds. Its cause has not been run down, and the noise estimate may be optimistic by up to that much.
 
-The stretch noise figure of 11 dB is not met at tt or fast after three recorded attempts at a larger drive (design notes), and stays in signoff/pending with its best figures. Whatever is not met or not built yet is listed in signoff/pending, which CI prints; `signoff run` ends in SIGNOFF OPEN while those rows stand.
+`signoff run signoff/priham.toml` ends in SIGNOFF PASS: every row of the specification is met and every planted fault is caught. Two stretch goals are not met (the noise figure of 11 dB, after three recorded attempts at a larger drive, and the model's IIP2 of +40 dBm on three of 60 runs), and the model's IIP2 is optimistic against transistor runs. These stay in signoff/pending with their best figures, and CI prints that list.
 
-That CI run took 17 minutes on 8 cores: 13 s for core.toml, 16 minutes for priham.toml (of which 92 s for the planted fault) and about a minute to draw and extract the core. Its runs add up to about 117 CPU-minutes, so a 2-core machine needs about an hour. The times below are each bench's runs in that CI run, read from their run folders.
+That CI run took 30 minutes on 8 cores, while other simulations shared the machine for its first half: 16 s for core.toml, 30 minutes for priham.toml (of which 7.2 minutes for the two planted faults) and about two minutes to build the netlists and the model and to draw and extract the core. Its processes used 172 CPU-minutes, so a 2-core machine needs about an hour and a half. The times below are each bench's runs in that CI run, read from their run folders as the time from a run's first file to its last, so they include the sharing.
 
-| bench | runs | CPU-minutes | longest run |
+| bench | runs | minutes, summed over runs | longest run |
 |---|---|---|---|
-| trim | 20 samples | 82.4 | 4.9 min |
-| vce | 12 (3 corners, 4 supply and temperature points) | 15.3 | 1.4 min |
-| conversion | 3 corners | 3.9 | 1.4 min |
-| lo_drive | 3 corners | 3.5 | 1.2 min |
-| noise | 3 corners | 3.5 | 1.5 min |
-| rf_cm | 3 corners | 3.4 | 1.2 min |
-| supply | 1 | 0.3 | 0.3 min |
+| trim | 20 samples | 106.4 | 7.3 min |
+| iip2 | 60 (20 samples at 3 corners) | 23.8 | 0.4 min |
+| vce | 12 (3 corners, 4 supply and temperature points) | 13.8 | 1.3 min |
+| conversion | 3 corners | 6.9 | 2.4 min |
+| lo_drive | 3 corners | 6.3 | 2.1 min |
+| noise | 3 corners | 6.3 | 2.9 min |
+| model | 3 corners | 5.0 | 1.7 min |
+| rf_cm | 3 corners | 3.7 | 1.2 min |
+| supply | 1 | 0.2 | 0.2 min |
 | stability | 3 corners | under 0.1 | under 0.1 min |
 
 ## Set-up
@@ -70,9 +72,15 @@ On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT` and the tools below
 | `make signoff` | runs the whole sign-off, every bench at every corner |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI |
 | `make offset-spread` | runs the untrimmed offset on 200 fixed-seed samples, outside CI |
-| `make plots` | draws doc/core_layout.png from the core's GDS |
+| `make model` | compiles the Verilog-A model (model/priham.va) with OpenVAF into build/model/priham.osdi |
+| `make model-check` | runs the whole circuit's two-tone IIP2 on transistors at tt, two mismatch samples and one without mismatch, outside CI (about 27 CPU-minutes) |
+| `make ports` | measures the RF, LO and IF port figures for the datasheet into doc/records/ports.csv, outside CI |
+| `make leakage` | measures LO and 2LO at the RF pins (20 samples), the current from each supply and the power-up time into doc/records/leakage.csv, outside CI |
+| `make sweeps` | runs the datasheet's gain and noise sweeps over LO drive and temperature into doc/records, outside CI |
+| `make records SIGNOFF_RUN=DIR` | writes the trim and IIP2 records from the run folders of a sign-off run |
+| `make plots` | draws the datasheet's plots from doc/records with gnuplot, and doc/core_layout.png from the core's GDS |
 
-The project needs ngspice 45, xschem, Magic, Netgen, KLayout's Python module (in `$PYTHON_EXE`), tclsh 8.6 with tcllib, GNU make and `signoff`, the sign-off command installed on this machine. `signoff run signoff/priham.toml` judges every row of the specification, and `signoff run signoff/core.toml` judges the drawn core alone (DRC, LVS and its own row). The last line of each is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, signoff/pending, which CI prints. `.ci/run` installs the Debian packages it uses, builds the netlists, draws and extracts the core, runs `make check` and then `signoff run` on every configuration in signoff/.
+The project needs ngspice 45, xschem, Magic, Netgen, OpenVAF, KLayout's Python module (in `$PYTHON_EXE`), tclsh 8.6 with tcllib, GNU make and `signoff`, the sign-off command installed on this machine. `make plots` also needs gnuplot (Debian's gnuplot-nox), which CI does not use. `signoff run signoff/priham.toml` judges every row of the specification, and `signoff run signoff/core.toml` judges the drawn core alone (DRC, LVS and its own row). The last line of each is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, signoff/pending, which CI prints. `.ci/run` installs the Debian packages it uses, builds the netlists and the model, draws and extracts the core, runs `make check` and then `signoff run` on every configuration in signoff/.
 
 ## Ports
 
@@ -95,10 +103,11 @@ The project needs ngspice 45, xschem, Magic, Netgen, KLayout's Python module (in
 | spice/ | the hand-written top level priham.spice and one estimated wire-load file per undrawn block |
 | layout/ | one Magic Tcl script per drawn block (pairs, tails, loads, trim_dac) and core.tcl, which places and wires them; pcells.py writes the kit's KLayout PCells to GDS, plot.py draws the layout picture |
 | benches/ | ngspice decks, one per bench, and the shared fixture (sources and the baseband filter load) |
-| tcl/ | measurements and scripts: offset, noise folding, worst-case pick, production trim, Vce listing, merging of the extracted netlist |
+| model/ | the Verilog-A model of the mixer |
+| tcl/ | measurements and scripts: offset, noise folding, worst-case pick, production trim, Vce listing, merging of the extracted netlist, the model's parameter extraction, and the record writers |
 | tests/ | the Tcl tests and their inputs (tests/cases), and the planted faults (tests/faults) |
 | signoff/ | the sign-off configurations (priham.toml for the rows, core.toml for the drawn core), the locked limits and the pending list |
-| doc/ | design notes, the design review and the layout picture |
+| doc/ | the datasheet, design notes, the design review, the plots and their gnuplot scripts (doc/plots), and the run records they are drawn from (doc/records, each generated by the make target named in its first line) |
 
 ## Benches
 
@@ -111,6 +120,9 @@ Every bench is a plain ngspice deck (or a Tcl command) named in signoff/priham.t
 | noise | 32 frozen LO phases, .noise and .ac at 1 MHz each, folded in tcl/noise_post.tcl | nf_dsb_db (estimate from .noise), frozen_gain_db |
 | noise_shares | one .noise at the balanced LO phase, grouped by block in tcl/noise_shares.tcl | tap_share_pct, source_share_pct |
 | trim | production trim on each mismatch sample (tcl/trim_bench.tcl) | offset_before_mv, offset_after_mv, trim_code |
+| model | tcl/model_bench.tcl -mode gain: the conversion record of the whole circuit, the model's parameters from it and from the core at DC, then the model with the same tone | gain_error_db, circuit_gain_db, model_gain_db |
+| iip2 | tcl/model_bench.tcl -mode iip2, for each mismatch sample: a 35 ns whole-circuit transient for the drive, AC for the loads, the core at DC for the sample's offsets, tails and load mismatch, then the model with one tone and with two tones at 2LO + 5 and 6 MHz | iip2_dbm, pair_offset_difference_mv |
+| iip2_circuit (benches/model) | the two tones on the whole circuit, one coherent microsecond, outside CI | iip2_circuit_dbm |
 | supply | transient with the LO on, mean over 24 LO periods | current_ma |
 | vce | LO 3 dB above nominal, -30 dBm tone on 2LO at four phases; every HBT's largest Vce and Vbc (tcl/vce_post.tcl writes hbt_listing.txt) | vce_max_v, vbc_max_v |
 | stability | loop gain of the base-current helper loop by Middlebrook's method, and VBN settling at power-up | phase_margin_deg |
@@ -153,6 +165,14 @@ Each block's shortest bench ran once at the crossings of the specification's ran
 The production trim is `tcl/trim_bench.tcl`, run on every mismatch sample. At 27 C and 2.7 V, with the LO on and the RF port terminated, it sets TRIM[5:0] by successive approximation on the sign of the IF offset (six steps from the middle code), measures the two neighbouring codes and keeps the code with the smallest offset. It then measures the offset with that code at 2.5, 2.7 and 2.9 V and at -20, 27 and 85 C, and reports the largest. The offset is the mean of v(IFP) - v(IFN) over whole LO periods.
 
 One step of the code moves the IF offset by 2.78 mV at tt and the full scale is +-87.6 mV (dac_step, extracted core), which shrinks with temperature like every offset term (+-72.3 mV at the slow crossing). `make offset-spread` gave an untrimmed offset of mean +0.06 mV and sigma 9.9 mV over 200 fixed-seed samples, from -25.7 to +27.8 mV (extracted core, tt, run folder build/offset_spread), so the range covers 8.9 sigma about zero on either side. The design notes break the sigma down by source.
+
+## Model
+
+model/priham.va is the specification's OpenVAF model: two tanh pairs with input offsets, tail currents and slope factors, the loads with their mismatch, IF pole and resting current, the centre taps and the followers' gain. The LO drive is the measured LO node less the RF bases' common mode, given as a Fourier series of nine harmonics. OpenVAF models are continuous-time only, so the drive is a sum of cosines of `$abstime` and the model uses no event functions. tcl/model_bench.tcl takes every parameter from runs of the circuit at the corner and sample that signoff gives it (the design notes list which run measures which), writes them as a `.model` line into its run folder, and runs the model through the fixture's 100 ohm source. Its measurements (tone phasors, least-squares fits, the drive's series, each pair's balance from a DC sweep, the loads, IIP2) are in tcl/extract.tcl, with Tcl tests.
+
+On the sign-off run the model's gain is 0.535, 0.489 and 0.585 dB above the transistors' at tt, slow and fast, and its IIP2 is at least 39.74 dBm over 20 samples at every corner (fast, sample 7). Three of the 60 runs miss the stretch goal of +40 dBm. A whole-circuit two-tone run on transistors (`make model-check`) gave 35.21 and 39.57 dBm at tt on samples 1 and 2, where the model gives 42.26 and 45.77 dBm, and 57.71 dBm without mismatch. The model is therefore 6 to 7 dB optimistic on IIP2. The design notes give the runs that narrowed the cause down to the pairs' dynamics, and the difference stays in signoff/pending.
+
+The planted fault lo_units (QA_lo with 18 of its 24 units, in schematic and layout) adds 7.4 mV to pair A's offset. Because the drive's shape keeps K small, the model's IIP2 with the fault stays above +30 dBm on every sample at tt and slow, and falls to 29.05 and 29.64 dBm on two samples at fast (a copy of the project with the patch, iip2 bench at three corners). The fault is caught there, by about 1 dB, and that thin margin is listed in signoff/pending.
 
 ## Layout
 

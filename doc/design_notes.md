@@ -104,3 +104,49 @@ The extracted core (signoff extract of core.toml) carries these capacitances, ea
 - The first conversion_record run stopped on "no such function as sum": ngspice's control language has mean() but no sum(). The deck averages with mean().
 - The first offset_spread run printed no figure, because `meas tran ... avg v(ifp,ifn)` failed and left offset_mv undefined in every sample. The deck now linearizes the window and takes the mean of v(ifp) - v(ifn).
 - Three conversion_record runs started at once in the default run folder, and signoff refused the second and third. Every parallel run now gets its own --out folder.
+
+## Verilog-A model and its parameters
+
+model/priham.va holds the two tanh pairs of the core with their offsets, tails and slope factors, the two loads with their IF pole and resting current, the centre taps and the followers' gain. The LO drive enters as a Fourier series of nine harmonics of the LO node against the RF bases' common mode. tcl/model_bench.tcl takes every parameter from runs of the circuit itself at the corner (and sample) that signoff gives it:
+
+| parameter | run that measures it |
+|---|---|
+| drive (x0, xc1 to xs9) | whole circuit, transient, least-squares fit over the last 8 LO periods |
+| load value and IF pole (r_p + r_n, f_if) | whole circuit, AC current probes into OUTP and OUTN at the operating point, 1 kHz and 1 MHz |
+| followers' gain (a_buf) | the same AC run, IF over core output at 1 MHz |
+| offsets, tails and slope factors (d_a, d_b, it_a, it_b, n_a, n_b) | bias and core at DC, one RF base swept with the other pair held on its LO side; the balance is the peak of the output current's slope |
+| load mismatch | the same DC run, each output's holding source stepped by 10 mV |
+
+Slips on the way:
+- `ac lin 2 1e3 1e6` gave one point, and `$&vector[0]` in an echo is not allowed. The bench runs one AC analysis per frequency and echoes scalars.
+- The fixture's RF source carries `ac 1`, so the first AC load measurement also held the pairs' own conversion of a 1 V RF signal and read 1093 ohm a side at tt. With the source's AC magnitude set to zero it reads 1080 ohm, the same as an AC probe of the core alone (found while measuring the ports).
+- The load read 1052 ohm from the DC sweep and 1080 ohm from the AC run of the same core. The IF sees the AC value, so the model takes its load from the AC run and only the mismatch from the DC sweep.
+- The balance first came from a parabola through the slope's top points. Its Tcl test with offsets of +1.7 and -2.3 mV read 0.99 and -3.01 mV, because one term of the parabola's solution was wrong. With that fixed, the quartic term of sech^2 still biased the vertex by up to 20 uV when the top was not centred. The bench now fits 1 / sqrt(slope), which is cosh for a tanh pair, over a window kept symmetric about the top, and the test reads within 3 uV.
+- A drive record of 20 to 30 ns still moved: its DC part fell from -3.4 to -1.6 mV with a time constant near 5.3 ns (tt, sample 1), while the settled value is -0.41 mV. A 1.3 mV error in x0 moved the model's IM2 by 1.7 %. The first CI run fitted 38.4 to 45 ns, and the iip2 bench with its fault rerun then took a quarter of CI's CPU time. The record now runs to 35 ns and the fit takes the last 8 periods from 28.4 ns, where the remaining error in x0 is about 0.5 mV, about 0.05 dB of IIP2.
+- The first patch of the planted fault lo_units left the six removed units in place with every terminal on the LO net. At fast, the DC sweep of 6 of 20 samples then stopped with "timestep too small" at those devices. The patch now leaves the six units out of the schematic and puts unconnected dummies in their places in the layout, and LVS of that copy still matches (core.toml, SIGNOFF PASS).
+
+### Model against transistors
+
+The model's conversion gain is 0.5 to 0.7 dB above the transistors' at every corner (model bench, extracted core, figures in the README). The frozen-LO noise analysis, which is also quasi-static, gives 0.47 dB more gain than the conversion transient at tt, so both seem to show the same high-frequency loss of the drawn core, which neither models.
+
+The IIP2 row judges the model, as the specification defines it. A whole-circuit two-tone run was made beside it (benches/model/iip2_circuit.spice, `make model-check`, tt). It takes about 9 CPU-minutes a run, so it stays outside CI.
+
+| run | model | transistors | dA - dB |
+|---|---|---|---|
+| tt, sample 1 | 42.26 dBm | 35.21 dBm | -2.59 mV |
+| tt, sample 2 | 45.77 dBm | 39.57 dBm | -1.23 mV |
+| tt, no mismatch | | 57.71 dBm | |
+
+Without mismatch the core makes little IM2, so the IM2 of the samples follows the mismatch, but at 2.2 times what the model predicts from the offsets. A probe of sample 1 gave 74.6 uV of IM2 at the core's outputs against 71.2 uV at the IF, so the followers do not make it. These were ruled out by running the model or its equations on the same sample:
+
+| change | model IM2 against the tanh model |
+|---|---|
+| the pairs' measured DC transfer curves in place of the tanh fits | 1.04 times |
+| a capacitance of 161 or 322 fF from each tail node to ground (a variant of the model with exponential devices) | 1.00 and 1.02 times |
+| a first-order low-pass at 5 to 40 GHz on the drive | 1.01 to 1.23 times |
+
+The extra IM2 is therefore taken to come from the pairs' dynamics at 2.44 GHz, which the quasi-static model leaves out, and the cause has not been shown. The model's IIP2 is optimistic by about 6 to 7 dB at tt. This stays in signoff/pending as model_iip2_fidelity.
+
+### Small K and the planted fault
+
+The drive's shaping makes K = <sech^2 (1 - 3 tanh^2)> small: -0.0155 at tt, -0.0070 at slow and -0.0200 at fast, against about -0.03 to -0.04 for a sine. IIP2 goes as 1/|K|, so the model gives about +51 dBm for 1 mV of dA - dB at tt and fast and +55 dBm at slow. The planted fault lo_units (QA_lo with 18 of its 24 units) adds Vt ln(24/18), 7.4 mV at 27 C. In a copy with the fault, the iip2 bench gave 29.05 to 49.08 dBm over 20 samples at tt, slow and fast, and only 2 runs fell below 30 dBm, both at fast. The fault is caught, but by about 1 dB on 2 of 60 runs, and this is listed in signoff/pending as fault_lo_units_margin. On transistors the same slip would be caught easily, since the model's IIP2 is 6 to 7 dB high.
