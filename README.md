@@ -30,7 +30,7 @@ Every figure below comes from the whole circuit with the core extracted from its
 | DSB noise figure, estimate from .noise | at most 14 dB (stretch 11 dB) | 11.53 dB | 11.32 dB | 12.17 dB | extracted core, estimate from .noise | noise |
 | offset after trim, 20 mismatch samples, 2.5 to 2.9 V and -20 to 85 C | at most 4 mV | 1.93 mV (worst sample) | | | extracted core | trim |
 | offset before trim, 20 mismatch samples | reported | 0.14 to 22.85 mV | | | extracted core | trim |
-| IIP2 on the model, worst of 20 mismatch samples | at least +30 dBm (stretch +40 dBm) | 39.87 dBm | 42.30 dBm | 39.74 dBm | model with each sample's pair offsets, tails and loads | iip2 |
+| IIP2 on the model, worst of 20 mismatch samples | at least +30 dBm (stretch +40 dBm) | 39.93 dBm | 42.29 dBm | 39.73 dBm | model with each sample's pair offsets, tails and loads | iip2 |
 | supply current at typical | at most 9 mA | 6.88 mA | | | extracted core | supply |
 | largest Vce of any HBT, LO +3 dB, 2.5 and 2.9 V, -20 and 85 C | at most 1.4 V | 1.317 V | 1.318 V | 1.308 V | extracted core | vce |
 | model against transistors, conversion gain | within 1 dB | 0.535 dB | 0.489 dB | 0.585 dB | model and extracted core | model |
@@ -43,18 +43,18 @@ The noise bench also prints the conversion gain of its frozen LO points, referre
 
 `signoff run signoff/priham.toml` ends in SIGNOFF PASS: every row of the specification is met and every planted fault is caught. Two stretch goals are not met (the noise figure of 11 dB, after three recorded attempts at a larger drive, and the model's IIP2 of +40 dBm on three of 60 runs), and the model's IIP2 is optimistic against transistor runs. These stay in signoff/pending with their best figures, and CI prints that list.
 
-That CI run took 30 minutes on 8 cores, while other simulations shared the machine for its first half: 16 s for core.toml, 30 minutes for priham.toml (of which 7.2 minutes for the two planted faults) and about two minutes to build the netlists and the model and to draw and extract the core. Its processes used 172 CPU-minutes, so a 2-core machine needs about an hour and a half. The times below are each bench's runs in that CI run, read from their run folders as the time from a run's first file to its last, so they include the sharing.
+That CI run took 22 minutes on 8 cores: 16 s for core.toml, 21.7 minutes for priham.toml (of which 5.5 minutes for the two planted faults, which rerun iip2 at every corner and sample and conversion at tt on patched copies) and about two minutes to build the netlists and the model and to draw and extract the core. Its processes used 147 CPU-minutes, so a 2-core machine needs about 80 minutes. The times below are each bench's runs in the main part of that CI run, read from their run folders as the time from a run's first file to its last.
 
-| bench | runs | minutes, summed over runs | longest run |
+| bench | runs | CPU-minutes | longest run |
 |---|---|---|---|
-| trim | 20 samples | 106.4 | 7.3 min |
-| iip2 | 60 (20 samples at 3 corners) | 23.8 | 0.4 min |
-| vce | 12 (3 corners, 4 supply and temperature points) | 13.8 | 1.3 min |
-| conversion | 3 corners | 6.9 | 2.4 min |
-| lo_drive | 3 corners | 6.3 | 2.1 min |
-| noise | 3 corners | 6.3 | 2.9 min |
-| model | 3 corners | 5.0 | 1.7 min |
-| rf_cm | 3 corners | 3.7 | 1.2 min |
+| trim | 20 samples | 72.2 | 3.9 min |
+| iip2 | 60 (20 samples at 3 corners) | 19.8 | 0.4 min |
+| vce | 12 (3 corners, 4 supply and temperature points) | 11.7 | 1.0 min |
+| model | 3 corners | 4.4 | 1.5 min |
+| conversion | 3 corners | 4.1 | 1.4 min |
+| lo_drive | 3 corners | 3.9 | 1.4 min |
+| noise | 3 corners | 3.6 | 1.5 min |
+| rf_cm | 3 corners | 3.2 | 1.1 min |
 | supply | 1 | 0.2 | 0.2 min |
 | stability | 3 corners | under 0.1 | under 0.1 min |
 
@@ -170,9 +170,9 @@ One step of the code moves the IF offset by 2.78 mV at tt and the full scale is 
 
 model/priham.va is the specification's OpenVAF model: two tanh pairs with input offsets, tail currents and slope factors, the loads with their mismatch, IF pole and resting current, the centre taps and the followers' gain. The LO drive is the measured LO node less the RF bases' common mode, given as a Fourier series of nine harmonics. OpenVAF models are continuous-time only, so the drive is a sum of cosines of `$abstime` and the model uses no event functions. tcl/model_bench.tcl takes every parameter from runs of the circuit at the corner and sample that signoff gives it (the design notes list which run measures which), writes them as a `.model` line into its run folder, and runs the model through the fixture's 100 ohm source. Its measurements (tone phasors, least-squares fits, the drive's series, each pair's balance from a DC sweep, the loads, IIP2) are in tcl/extract.tcl, with Tcl tests.
 
-On the sign-off run the model's gain is 0.535, 0.489 and 0.585 dB above the transistors' at tt, slow and fast, and its IIP2 is at least 39.74 dBm over 20 samples at every corner (fast, sample 7). Three of the 60 runs miss the stretch goal of +40 dBm. A whole-circuit two-tone run on transistors (`make model-check`) gave 35.21 and 39.57 dBm at tt on samples 1 and 2, where the model gives 42.26 and 45.77 dBm, and 57.71 dBm without mismatch. The model is therefore 6 to 7 dB optimistic on IIP2. The design notes give the runs that narrowed the cause down to the pairs' dynamics, and the difference stays in signoff/pending.
+On the sign-off run the model's gain is 0.535, 0.489 and 0.585 dB above the transistors' at tt, slow and fast, and its IIP2 is at least 39.73 dBm over 20 samples at every corner (fast, sample 7). Three of the 60 runs miss the stretch goal of +40 dBm. A whole-circuit two-tone run on transistors (`make model-check`) gave 35.21 and 39.57 dBm at tt on samples 1 and 2, where the model gives 42.25 and 45.74 dBm, and 57.71 dBm without mismatch. The model is therefore 6 to 7 dB optimistic on IIP2. The design notes give the runs that narrowed the cause down to the pairs' dynamics, and the difference stays in signoff/pending.
 
-The planted fault lo_units (QA_lo with 18 of its 24 units, in schematic and layout) adds 7.4 mV to pair A's offset. Because the drive's shape keeps K small, the model's IIP2 with the fault stays above +30 dBm on every sample at tt and slow, and falls to 29.05 and 29.64 dBm on two samples at fast (a copy of the project with the patch, iip2 bench at three corners). The fault is caught there, by about 1 dB, and that thin margin is listed in signoff/pending.
+The planted fault lo_units (QA_lo with 18 of its 24 units, in schematic and layout) adds 7.4 mV to pair A's offset. Because the drive's shape keeps K small, the model's IIP2 with the fault stays above +30 dBm on every sample at tt and slow, and falls below it on two samples at fast, to 29.05 dBm at worst (the sign-off's fault run, 20 samples at three corners). The fault is caught there, by about 1 dB, and that thin margin is listed in signoff/pending.
 
 ## Layout
 

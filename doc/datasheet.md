@@ -1,6 +1,6 @@
 # Priham receive mixer
 
-Priham is the I-channel receive mixer of a 2.4 GHz body-area radio, built on IHP SG13G2. It is a bipolar harmonic mixer: the 2.441 GHz RF mixes with the second harmonic of a 1.220 GHz LO down to a 1 MHz IF. The LO fundamental cancels in the core and the LO sits an octave away from the RF band, so LO leakage cannot self-mix into the baseband. You supply a differential LO, a DC-continuous differential RF source, a PTAT reference current and a six-bit offset trim code, and you get a differential IF voltage that drives your baseband filter directly.
+Priham is the I-channel receive mixer of a 2.4 GHz body-area radio, built on IHP SG13G2. It is a bipolar harmonic mixer: the 2.441 GHz RF mixes with the second harmonic of a 1.220 GHz LO down to a 1 MHz IF. The LO fundamental cancels in the core and the LO sits an octave below the RF band, so leakage at the LO frequency cannot self-mix into the baseband. The 2LO that reaches the RF pins can, if your front end reflects it, and the RF port section gives its level. You supply a differential LO, a DC-continuous differential RF source, a PTAT reference current and a six-bit offset trim code, and you get a differential IF voltage that drives your baseband filter directly.
 
 ## Block diagram
 
@@ -33,7 +33,7 @@ Each pair's transconductance is even in the LO, so each collector node carries e
 
 ## Operating conditions
 
-Every figure below holds over these conditions unless a row says otherwise. The three corners are tt (typical devices and passives, 2.7 V, 27 C), slow (ss devices, worst-case passives and HBTs, 2.5 V, -20 C, VDIG 1.08 V) and fast (ff devices, best-case passives and HBTs, 2.9 V, 85 C, VDIG 1.32 V).
+The figures below were taken over these conditions unless a row says otherwise. The three corners are tt (typical devices and passives, 2.7 V, 27 C), slow (ss devices, worst-case passives and HBTs, 2.5 V, -20 C, VDIG 1.08 V) and fast (ff devices, best-case passives and HBTs, 2.9 V, 85 C, VDIG 1.32 V).
 
 | condition | value |
 |---|---|
@@ -55,14 +55,14 @@ The figures come from one `signoff run signoff/priham.toml` in `.ci/run` on a cl
 | DSB noise figure, 100 ohm source at 290 K, estimate from .noise | 11.32 dB (slow) | 11.53 dB | 12.17 dB (fast) | at most 14 dB | extracted core, estimate | noise |
 | IF offset after the production trim, worst of 2.5 to 2.9 V and -20 to 85 C, 20 samples | 0.24 mV | 1.09 mV | 1.93 mV | at most 4 mV | extracted core | trim |
 | IF offset before trim, middle code, 2.7 V, 27 C, 20 samples | 0.14 mV | 7.7 mV | 22.85 mV | reported | extracted core | trim |
-| IIP2, referred to 100 ohm differential at the RF pins, 20 samples at each corner | 39.74 dBm (fast) | 48.0 dBm | 67.29 dBm | at least +30 dBm | model | iip2 |
+| IIP2, referred to 100 ohm differential at the RF pins, 20 samples at each corner | 39.73 dBm (fast) | 48.0 dBm | 67.14 dBm | at least +30 dBm | model | iip2 |
 | supply current, VCC and IREF, LO on, tt | | 6.885 mA | | at most 9 mA | extracted core | supply |
 | largest Vce of any HBT, LO 3 dB above nominal, 2.5 and 2.9 V, -20 and 85 C | 1.182 V | | 1.318 V (slow, 2.9 V, 85 C) | at most 1.4 V | extracted core | vce |
 | model's conversion gain minus the transistors' | 0.489 dB (slow) | 0.535 dB | 0.585 dB (fast) | at most 1 dB | model and extracted core | model |
 | phase margin of the bias helper loop | 84.0 deg (fast) | 85.1 deg | 85.6 deg (slow) | at least 45 deg | schematic (bias) | stability |
 | IF offset shift between a floating and a centre-tapped RF source, 3 mV pair offset | 0.11 mV (fast) | 0.22 mV | 0.47 mV (slow) | at most 1.2 mV (the project's own row) | extracted core | rf_cm |
 
-Two stretch goals are not met. The noise figure stays above 11 dB at every corner, and the model's IIP2 falls below +40 dBm on three of its 60 runs (39.74, 39.83 and 39.87 dBm). Both stay listed in the project's pending list with their best figures.
+Two stretch goals are not met. The noise figure stays above 11 dB at every corner, and the model's IIP2 falls below +40 dBm on three of its 60 runs (39.73, 39.84 and 39.93 dBm). Both stay listed in the project's pending list with their best figures.
 
 The IIP2 of the model is optimistic. Whole-circuit two-tone runs on transistors at tt gave 35.2 and 39.6 dBm on the two samples for which the model gives 42.3 and 45.8 dBm, and 57.7 dBm without mismatch (`make model-check`). If your receiver needs a margin on IIP2, budget about 7 dB below the model's figure, as on the two samples that were run, until the model takes in the pairs' dynamics.
 

@@ -127,14 +127,14 @@ Slips on the way:
 
 ### Model against transistors
 
-The model's conversion gain is 0.5 to 0.7 dB above the transistors' at every corner (model bench, extracted core, figures in the README). The frozen-LO noise analysis, which is also quasi-static, gives 0.47 dB more gain than the conversion transient at tt, so both seem to show the same high-frequency loss of the drawn core, which neither models.
+The model's conversion gain is 0.49 to 0.59 dB above the transistors' at every corner (model bench, extracted core, sign-off run in the README). The frozen-LO noise analysis, which is also quasi-static, gives 0.47 dB more gain than the conversion transient at tt, so both seem to show the same high-frequency loss of the drawn core, which neither models.
 
 The IIP2 row judges the model, as the specification defines it. A whole-circuit two-tone run was made beside it (benches/model/iip2_circuit.spice, `make model-check`, tt). It takes about 9 CPU-minutes a run, so it stays outside CI.
 
 | run | model | transistors | dA - dB |
 |---|---|---|---|
-| tt, sample 1 | 42.26 dBm | 35.21 dBm | -2.59 mV |
-| tt, sample 2 | 45.77 dBm | 39.57 dBm | -1.23 mV |
+| tt, sample 1 | 42.25 dBm | 35.21 dBm | -2.59 mV |
+| tt, sample 2 | 45.74 dBm | 39.57 dBm | -1.23 mV |
 | tt, no mismatch | | 57.71 dBm | |
 
 Without mismatch the core makes little IM2, so the IM2 of the samples follows the mismatch, but at 2.2 times what the model predicts from the offsets. A probe of sample 1 gave 74.6 uV of IM2 at the core's outputs against 71.2 uV at the IF, so the followers do not make it. These were ruled out by running the model or its equations on the same sample:
@@ -149,4 +149,4 @@ The extra IM2 is therefore taken to come from the pairs' dynamics at 2.44 GHz, w
 
 ### Small K and the planted fault
 
-The drive's shaping makes K = <sech^2 (1 - 3 tanh^2)> small: -0.0155 at tt, -0.0070 at slow and -0.0200 at fast, against about -0.03 to -0.04 for a sine. IIP2 goes as 1/|K|, so the model gives about +51 dBm for 1 mV of dA - dB at tt and fast and +55 dBm at slow. The planted fault lo_units (QA_lo with 18 of its 24 units) adds Vt ln(24/18), 7.4 mV at 27 C. In a copy with the fault, the iip2 bench gave 29.05 to 49.08 dBm over 20 samples at tt, slow and fast, and only 2 runs fell below 30 dBm, both at fast. The fault is caught, but by about 1 dB on 2 of 60 runs, and this is listed in signoff/pending as fault_lo_units_margin. On transistors the same slip would be caught easily, since the model's IIP2 is 6 to 7 dB high.
+The drive's shaping makes K = <sech^2 (1 - 3 tanh^2)> small: -0.0155 at tt, -0.0070 at slow and -0.0200 at fast, against about -0.03 to -0.04 for a sine. IIP2 goes as 1/|K|, so the model gives about +51 dBm for 1 mV of dA - dB at tt and fast and +55 dBm at slow. The planted fault lo_units (QA_lo with 18 of its 24 units) adds Vt ln(24/18), 7.4 mV at 27 C. In the sign-off's fault run the iip2 bench gave 29.05 to 48.93 dBm over 20 samples at tt, slow and fast, and only 2 runs fell below 30 dBm, both at fast. The fault is caught, but by about 1 dB on 2 of 60 runs, and this is listed in signoff/pending as fault_lo_units_margin. On transistors the same slip would be caught easily, since the model's IIP2 is 6 to 7 dB high.
