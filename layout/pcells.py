@@ -5,12 +5,21 @@
 # SG13_dev). The PCell's own cell is renamed CELLNAME_pcell and KLayout's
 # context cell is left out, because every block's variant of a device has the
 # kit's name and one GDS read into Magic would replace another's.
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 kit = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
 sys.path.insert(0, kit)
 sys.path.insert(0, kit + "/pycell4klayout-api/source/python")
+
+# The kit's PyCell library preprocesses some modules into fixed file names in
+# the temp folder and deletes them again, so two builds at once (signoff's
+# fault copies) delete each other's files. Each run gets a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="pcells-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev

@@ -96,6 +96,7 @@ On the first extraction the conversion gain at tt fell from 14.1 to 13.83 dB, an
 - The first tails had the degeneration segments paired across the axis, whose joins differed by 65 um of Metal1, about 0.9 % tail mismatch. The redrawn rows keep each resistor's four segments together.
 - A core script that sourced the four block scripts into one session wrote the generated rsil devices without EXTBlock, so LVS found no resistors. Each block now runs in its own Magic session and the core reads the four GDS files unchanged.
 - A procedure of the core script named `port` hid Magic's own command, which then failed with an empty message. It is named `pin`.
+- One clean-clone CI run failed the planted fault rf_antiphase because its build failed: signoff builds the fault copies at the same time, and the kit's PyCell library writes preprocessed modules to fixed names in the temp folder and deletes them, so one build deleted the other's file (FileNotFoundError for bondpad_code_pre.py in pairs.log). Two concurrent builds reproduced it. layout/pcells.py now gives each run a temp folder of its own, and the same two builds then passed.
 
 The extracted core (signoff extract of core.toml) carries these capacitances, each to every other net: RFP 168.8 and RFN 169.2 fF, TAILA 161.4 and TAILB 162.3 fF, LO 176.9 fF, and OUTP 231.3 and OUTN 257.0 fF. The outputs differ by 26 fF because the DAC's OUTN tap runs on Metal3 along the lower output track while its OUTP tap crosses on Metal4. Inside the pair array the two outputs match within 0.1 %, and the 26 fF sits beside 1 pF of common-mode capacitor on each output and the IF filter capacitor across them.
 
