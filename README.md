@@ -39,22 +39,22 @@ Every figure below comes from the whole circuit with the core extracted from its
 
 The drawn core alone passes `signoff run signoff/core.toml` (SIGNOFF PASS): zero DRC errors, an LVS match, and its own row, the DAC's full-scale step at DC on the extracted core, at least 60 mV, with 76 to 112 mV at the three corners. The three planted faults are caught: rf_antiphase (pair B's RF device on RFP, in schematic and layout) gives -64.5 dB on gain_typical, lo_units (QA_lo with 18 of its 24 units) pulls the model's IIP2 below +30 dBm at fast, and base_strap (one unit's base on the RFN track) fails LVS.
 
-The noise bench also prints the conversion gain of its frozen LO points, referred to the source EMF: 14.27 dB at tt. The conversion transient gives 13.80 dB referred to the EMF (14.36 dB to the pins, whose 2.441 GHz amplitude is 0.838 mV for the 0.894 mV EMF). The two agreed within 0.02 dB on the first landing's schematic. The gap of 0.47 dB appeared with the drawn core. The quasi-static model shows a gap of the same size (0.49 to 0.59 dB above the transistors), which points to a high-frequency loss in the drawn core that neither analysis holds. Its cause has not been run down, and the noise estimate may be optimistic by up to that much.
+The noise bench also prints the conversion gain of its frozen LO points, referred to the source EMF: 14.27 dB at tt (extracted core, sign-off run). The conversion transient gives 13.80 dB referred to the EMF (14.36 dB to the pins, whose 2.441 GHz amplitude is 0.838 mV for the 0.894 mV EMF). The two agreed within 0.02 dB on the first landing's schematic. The gap of 0.47 dB appeared with the drawn core. The quasi-static model shows a gap of the same size (0.49 to 0.59 dB above the transistors), which points to a high-frequency loss in the drawn core that neither analysis holds. Its cause has not been run down, and the noise estimate may be optimistic by up to that much.
 
 `signoff run signoff/priham.toml` ends in SIGNOFF PASS: every row of the specification is met and every planted fault is caught. Two stretch goals are not met (the noise figure of 11 dB, after three recorded attempts at a larger drive, and the model's IIP2 of +40 dBm on three of 60 runs), and the model's IIP2 is optimistic against transistor runs. These stay in signoff/pending with their best figures, and CI prints that list.
 
-That CI run took 22 minutes on 8 cores: 16 s for core.toml, 21.7 minutes for priham.toml (of which 5.5 minutes for the two planted faults, which rerun iip2 at every corner and sample and conversion at tt on patched copies) and about two minutes to build the netlists and the model and to draw and extract the core. Its processes used 147 CPU-minutes, so a 2-core machine needs about 80 minutes. The times below are each bench's runs in the main part of that CI run, read from their run folders as the time from a run's first file to its last.
+That CI run, on a clean clone of the final commit with an empty HOME, took 21.4 minutes on 8 cores: 13 s for core.toml, 20.9 minutes for priham.toml (of which 5.4 minutes for the two planted faults, which rerun iip2 at every corner and sample and conversion at tt on patched copies) and about two minutes to build the netlists and the model and to draw and extract the core. Its processes used 142 CPU-minutes (139.1 user and 2.9 system), so a 2-core machine needs about 75 minutes. The times below are each bench's runs in the main part of that CI run, read from their run folders as the time from a run's first file to its last.
 
 | bench | runs | CPU-minutes | longest run |
 |---|---|---|---|
-| trim | 20 samples | 72.2 | 3.9 min |
-| iip2 | 60 (20 samples at 3 corners) | 19.8 | 0.4 min |
-| vce | 12 (3 corners, 4 supply and temperature points) | 11.7 | 1.0 min |
-| model | 3 corners | 4.4 | 1.5 min |
-| conversion | 3 corners | 4.1 | 1.4 min |
-| lo_drive | 3 corners | 3.9 | 1.4 min |
-| noise | 3 corners | 3.6 | 1.5 min |
-| rf_cm | 3 corners | 3.2 | 1.1 min |
+| trim | 20 samples | 69.1 | 3.6 min |
+| iip2 | 60 (20 samples at 3 corners) | 19.3 | 0.3 min |
+| vce | 12 (3 corners, 4 supply and temperature points) | 11.4 | 1.0 min |
+| model | 3 corners | 4.0 | 1.3 min |
+| conversion | 3 corners | 3.9 | 1.3 min |
+| lo_drive | 3 corners | 3.8 | 1.3 min |
+| noise | 3 corners | 3.4 | 1.4 min |
+| rf_cm | 3 corners | 2.9 | 1.0 min |
 | supply | 1 | 0.2 | 0.2 min |
 | stability | 3 corners | under 0.1 | under 0.1 min |
 
@@ -170,7 +170,7 @@ One step of the code moves the IF offset by 2.78 mV at tt and the full scale is 
 
 model/priham.va is the specification's OpenVAF model: two tanh pairs with input offsets, tail currents and slope factors, the loads with their mismatch, IF pole and resting current, the centre taps and the followers' gain. The LO drive is the measured LO node less the RF bases' common mode, given as a Fourier series of nine harmonics. OpenVAF models are continuous-time only, so the drive is a sum of cosines of `$abstime` and the model uses no event functions. tcl/model_bench.tcl takes every parameter from runs of the circuit at the corner and sample that signoff gives it (the design notes list which run measures which), writes them as a `.model` line into its run folder, and runs the model through the fixture's 100 ohm source. Its measurements (tone phasors, least-squares fits, the drive's series, each pair's balance from a DC sweep, the loads, IIP2) are in tcl/extract.tcl, with Tcl tests.
 
-On the sign-off run the model's gain is 0.535, 0.489 and 0.585 dB above the transistors' at tt, slow and fast, and its IIP2 is at least 39.73 dBm over 20 samples at every corner (fast, sample 7). Three of the 60 runs miss the stretch goal of +40 dBm. A whole-circuit two-tone run on transistors (`make model-check`) gave 35.21 and 39.57 dBm at tt on samples 1 and 2, where the model gives 42.25 and 45.74 dBm, and 57.71 dBm without mismatch. The model is therefore 6 to 7 dB optimistic on IIP2. The design notes give the runs that narrowed the cause down to the pairs' dynamics, and the difference stays in signoff/pending.
+On the sign-off run the model's gain is 0.535, 0.489 and 0.585 dB above the transistors' (extracted core) at tt, slow and fast, and its IIP2 is at least 39.73 dBm over 20 samples at every corner (fast, sample 7). Three of the 60 runs miss the stretch goal of +40 dBm. A whole-circuit two-tone run on transistors with the core extracted (`make model-check`, run folders build/model/iip2_circuit and build/model/iip2_nominal) gave 35.21 and 39.57 dBm at tt on samples 1 and 2, where the model gives 42.25 and 45.74 dBm, and 57.71 dBm without mismatch. The model is therefore 6 to 7 dB optimistic on IIP2. The design notes give the runs that narrowed the cause down to the pairs' dynamics, and the difference stays in signoff/pending.
 
 The planted fault lo_units (QA_lo with 18 of its 24 units, in schematic and layout) adds 7.4 mV to pair A's offset. Because the drive's shape keeps K small, the model's IIP2 with the fault stays above +30 dBm on every sample at tt and slow, and falls below it on two samples at fast, to 29.05 dBm at worst (the sign-off's fault run, 20 samples at three corners). The fault is caught there, by about 1 dB, and that thin margin is listed in signoff/pending.
 

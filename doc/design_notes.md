@@ -151,3 +151,15 @@ The extra IM2 is therefore taken to come from the pairs' dynamics at 2.44 GHz, w
 ### Small K and the planted fault
 
 The drive's shaping makes K = <sech^2 (1 - 3 tanh^2)> small: -0.0155 at tt, -0.0070 at slow and -0.0200 at fast, against about -0.03 to -0.04 for a sine. IIP2 goes as 1/|K|, so the model gives about +51 dBm for 1 mV of dA - dB at tt and fast and +55 dBm at slow. The planted fault lo_units (QA_lo with 18 of its 24 units) adds Vt ln(24/18), 7.4 mV at 27 C. In the sign-off's fault run the iip2 bench gave 29.05 to 48.93 dBm over 20 samples at tt, slow and fast, and only 2 runs fell below 30 dBm, both at fast. The fault is caught, but by about 1 dB on 2 of 60 runs, and this is listed in signoff/pending as fault_lo_units_margin. On transistors the same slip would be caught easily, since the model's IIP2 is 6 to 7 dB high.
+
+## Integration benches: slips and one finding
+
+The port, leakage and sweep benches (benches/ports, benches/leakage, benches/sweeps, outside CI) met these slips on the way:
+- In ngspice, `vector(5)` holds 0 to 4, not zeros, so two RF injection runs had 3 V and 4 V tones and saturated the IF. The deck builds zeros with `0*vector(n)`.
+- `linearize` with no arguments dropped a scalar made in the transient plot, so the centre-tap resistance read zero. The deck reads it after `linearize`.
+- `ac lin 2 100k 1meg` gave one point, and vectors made after `op` landed in the op plot. Each frequency gets its own AC analysis, after `setplot const`.
+- `let level = @$source[dc]` inside a `foreach` crashed ngspice (exit -11), because `$source[dc]` reads as an index into a variable. Each source is named on its own line.
+- The leakage window first ran past its vector, because `linearize` used the 10 ps transient step instead of a period/200 step, and every frequency read the same. The transient step is now period/200 with a 10 ps maximum.
+- signoff refused an `--out` folder that held other files, and the sweeps' run times on the shared machine were 20 to 40 % above CI's, so the LO sweeps were cut from 2 dB to 3 dB steps.
+
+Finding: after a 100 ns supply ramp the IF needs 238 to 395 ns to settle within 0.5 mV of offset and 5 mV of common mode (powerup bench, fast to slow), against the 130 ns that VBN takes. The trim DAC's gate line charges last (90 % after 153 to 302 ns), and the DAC currents then pull the IF common mode down by about 46 mV with a time constant near 45 ns. No row bounds it; the datasheet asks for 0.5 us after power-up before the offset is read.
