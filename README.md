@@ -43,16 +43,16 @@ The noise bench also prints the conversion gain of its frozen LO points, referre
 
 `signoff run signoff/priham.toml` ends in SIGNOFF PASS: every row of the specification is met and every planted fault is caught. Two stretch goals are not met (the noise figure of 11 dB, after three recorded attempts at a larger drive, and the model's IIP2 of +40 dBm on three of 60 runs), and the model's IIP2 is optimistic against transistor runs. These stay in signoff/pending with their best figures, and CI prints that list.
 
-That CI run, on a clean clone of the final commit with an empty HOME, took 21.4 minutes on 8 cores: 13 s for core.toml, 20.9 minutes for priham.toml (of which 5.4 minutes for the two planted faults, which rerun iip2 at every corner and sample and conversion at tt on patched copies) and about two minutes to build the netlists and the model and to draw and extract the core. Its processes used 142 CPU-minutes (139.1 user and 2.9 system), so a 2-core machine needs about 75 minutes. The times below are each bench's runs in the main part of that CI run, read from their run folders as the time from a run's first file to its last.
+That CI run (`git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run`, on commit abc70e1; later commits change only the README) took 21.1 minutes on 8 cores: 12 s for core.toml, 20.8 minutes for priham.toml (of which 5.2 minutes for the two planted faults, which rerun iip2 at every corner and sample and conversion at tt on patched copies) and about two minutes to build the netlists and the model and to draw and extract the core. Its processes used 141.5 CPU-minutes (138.7 user and 2.8 system), so a 2-core machine needs about 75 minutes. The times below are each bench's runs in the main part of that CI run, read from their run folders as the time from a run's first file to its last.
 
 | bench | runs | CPU-minutes | longest run |
 |---|---|---|---|
-| trim | 20 samples | 69.1 | 3.6 min |
-| iip2 | 60 (20 samples at 3 corners) | 19.3 | 0.3 min |
-| vce | 12 (3 corners, 4 supply and temperature points) | 11.4 | 1.0 min |
-| model | 3 corners | 4.0 | 1.3 min |
+| trim | 20 samples | 70.1 | 3.7 min |
+| iip2 | 60 (20 samples at 3 corners) | 19.4 | 0.3 min |
+| vce | 12 (3 corners, 4 supply and temperature points) | 11.2 | 1.0 min |
+| model | 3 corners | 3.9 | 1.3 min |
 | conversion | 3 corners | 3.9 | 1.3 min |
-| lo_drive | 3 corners | 3.8 | 1.3 min |
+| lo_drive | 3 corners | 3.6 | 1.2 min |
 | noise | 3 corners | 3.4 | 1.4 min |
 | rf_cm | 3 corners | 2.9 | 1.0 min |
 | supply | 1 | 0.2 | 0.2 min |
