@@ -18,7 +18,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/mag
 BLOCKS   := pairs tails loads trim_dac
 
 .PHONY: all model netlist layout extracted plots sim check signoff bench clean core_mix crossings offset-spread \
-        ports leakage model-check sweeps records $(BENCHES)
+        ports leakage model-check iip2-transistors iip2-mechanism sweeps records $(BENCHES)
 
 all: netlist
 
@@ -80,6 +80,23 @@ leakage: netlist extracted
 model-check: netlist extracted model
 	OMP_NUM_THREADS=1 $(SIGNOFF) sim benches/model/model_check.toml iip2_circuit iip2_circuit_nominal \
 	    --corner tt --samples 2 -j 3 --out build/model_check
+
+# the transistors' two-tone IIP2 on 20 samples beside the model's, outside CI
+# (about 100 CPU-minutes for the transistors, 4 for the model)
+IIP2_CORES ?= 6
+iip2-transistors: netlist extracted model
+	OMP_NUM_THREADS=1 $(SIGNOFF) sim benches/model/model_check.toml iip2_circuit --corner tt --samples 20 \
+	    -j $(IIP2_CORES) --out build/iip2_transistors/circuit
+	OMP_NUM_THREADS=1 $(SIGNOFF) sim $(CONFIG) iip2 --corner tt --samples 20 -j $(IIP2_CORES) \
+	    --out build/iip2_transistors/model
+	@mkdir -p doc/records
+	tclsh tcl/iip2_record.tcl build/iip2_transistors 20 doc/records/iip2_transistors.csv
+
+# two-tone IIP2 with the HBT draws of one device group at a time, outside CI
+# (six samples, eight groups each: about 250 CPU-minutes)
+iip2-mechanism: netlist extracted
+	OMP_NUM_THREADS=1 $(SIGNOFF) sim benches/model/mechanism.toml iip2_groups --corner tt --samples 6 \
+	    -j $(IIP2_CORES) --out build/iip2_mechanism
 
 # the core's layout, drawn by its Magic script
 layout: build/layout/core.gds

@@ -120,9 +120,11 @@ before the core was drawn, except where the table says otherwise.
        codes 0 to 63 reached about +-47 mV, 2.6 sigma on the negative
        side, so some parts could not be trimmed.
      - yield (offset_trimmed)
-     - DAC step of 2.6 mV, full scale +-82.4 mV at tt. The larger drive
-       lowered the sigma to 9.9 mV, so the range is 8.3 sigma. The sigma's
-       breakdown by source is in the design notes.
+     - DAC step of 2.6 mV and full scale +-82.4 mV at tt on the schematic
+       of that fix, 2.78 mV and +-87.6 mV on the extracted core (dac_step).
+       The larger drive lowered the sigma to 9.9 mV (offset-spread,
+       extracted core), so the range is 8.9 sigma. The sigma's breakdown
+       by source is in the design notes.
      - trim bench (20 samples, CI); ``make offset-spread`` (200 samples);
        core.toml row dac_full_scale on the extracted core
    * - 11
@@ -131,7 +133,8 @@ before the core was drawn, except where the table says otherwise.
        noise figure.
      - nf_dsb_stretch, gain margin
      - lo_shape drives the whole circuit. Three recorded attempts at a
-       larger drive; the second is kept (a = 2.2 at tt). The stretch row
+       larger drive; the second is kept (a = 2.23 at tt on the schematic of
+       that attempt, 2.33 on the extracted core, lo_shape). The stretch row
        stays listed with its best figure.
      - lo_shape at every corner; noise bench
    * - 12
@@ -162,3 +165,58 @@ before the core was drawn, except where the table says otherwise.
        ground.
      - rf_leakage bench (``make leakage``, tt with 20 samples, and tt,
        slow and fast without mismatch)
+   * - 15
+     - The model did not predict a sample's IIP2: transistor two-tone runs
+       of samples 1 to 8 at tt gave 35.2 to 63.5 dBm where the model gave
+       41.1 to 58.0 dBm, with errors from -17.6 to +15.6 dB and the ranks
+       unlike.
+     - iip2 judged on a model that does not follow the transistors
+     - Transistor IIP2 on 20 samples beside the model's. Group runs that
+       keep each sample's draws locate the missing IM2 in the tails' DC
+       current mismatch and in the pair units beyond their offsets. The
+       model now carries each pair's current over the LO period (measured
+       from the pair devices' collector currents), which helps the worst
+       samples, but the tails' term is not found, so the own row
+       model_iip2_error (3 dB on samples 1 to 4) stays listed after three
+       attempts with 3.1 to 14.2 dB.
+     - ``make iip2-transistors`` (doc/records/iip2_transistors.csv);
+       ``make iip2-mechanism``; iip2_error bench (CI); design notes
+   * - 16
+     - Quasi-static figures sat about 0.5 dB above the transistors: the
+       frozen-LO gain read 14.27 dB against 13.80 dB from the conversion
+       transient, and the model's gain was 0.49 to 0.59 dB high.
+     - nf_dsb optimistic; model_gain
+     - The noise bench refers the converted RF to the pins at 2.441 GHz
+       phase by phase and counts the source at 290 K. frozen_gain_db is
+       within 0.15 dB of the transient at tt (+0.09 dB) but not at slow
+       (-0.19 dB) or fast (+0.39 dB). The model takes the RF input
+       capacitance, the pairs' current over the LO period and the load
+       with the LO on, and reads 0.04 to 0.11 dB below the transistors.
+     - noise bench (frozen_gain_db against conversion); model bench
+   * - 17
+     - The planted fault lo_units was caught on 2 of 60 runs, by 1 dB.
+     - fault strength
+     - Judged again with the pairs' current in the model, without making
+       the design worse.
+     - lo_units fault run in CI
+   * - 18
+     - Only the core is drawn.
+     - every row on the finished layout
+     - Not yet done: the limiter, bias, IF buffer and the RF input network
+       are still schematics with estimated wires.
+     - listed; the next work
+   * - 19
+     - The rf_cm bench's 10 pF "AC ground" is 13 ohm at 1.22 GHz.
+     - own row's case
+     - 1 nF to a tap node that is stepped to the RF common mode's level
+       with the LO running, so the case settles in the window. 0.25, 0.50
+       and 0.09 mV at tt, slow and fast.
+     - rf_cm bench at every corner
+   * - 20
+     - Documents gave the trim step, range and sigma and the drive a from
+       different runs; the locked supply_current text omitted IREF.
+     - documents
+     - One figure each from the extracted core (2.78 mV, +-87.6 mV, 8.9
+       sigma, a = 2.33), with schematic figures of earlier steps marked as
+       such; the lock copied.
+     - reading; ``signoff lock``

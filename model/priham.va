@@ -48,11 +48,26 @@ module priham_model(rfp, rfn, ifp, ifn);
     // RF centre taps to the common-mode reference
     parameter real r_tap = 2.08e3 from (0:inf);
 
+    // RF input capacitance between the pins
+    parameter real c_in = 0.0 from [0:inf);
+
+    // each pair's current over the LO period against its mean,
+    // m_a(t) = 1 + sum of mac_k cos(k w t) + mas_k sin(k w t), and m_b(t) alike
+    parameter real mac1 = 0.0, mas1 = 0.0, mbc1 = 0.0, mbs1 = 0.0;
+    parameter real mac2 = 0.0, mas2 = 0.0, mbc2 = 0.0, mbs2 = 0.0;
+    parameter real mac3 = 0.0, mas3 = 0.0, mbc3 = 0.0, mbs3 = 0.0;
+    parameter real mac4 = 0.0, mas4 = 0.0, mbc4 = 0.0, mbs4 = 0.0;
+    parameter real mac5 = 0.0, mas5 = 0.0, mbc5 = 0.0, mbs5 = 0.0;
+    parameter real mac6 = 0.0, mas6 = 0.0, mbc6 = 0.0, mbs6 = 0.0;
+    parameter real mac7 = 0.0, mas7 = 0.0, mbc7 = 0.0, mbs7 = 0.0;
+    parameter real mac8 = 0.0, mas8 = 0.0, mbc8 = 0.0, mbs8 = 0.0;
+    parameter real mac9 = 0.0, mas9 = 0.0, mbc9 = 0.0, mbs9 = 0.0;
+
     // IF buffer
     parameter real a_buf = 0.9;
     parameter real v_if = 1.0;
 
-    real w, t, x, v_rf, v_a, v_b, t_a, t_b, i_p, i_n, i_q, r_mean;
+    real w, t, x, m_a, m_b, v_rf, v_a, v_b, t_a, t_b, i_p, i_n, i_q, r_mean;
 
     analog begin
         w = 2 * `M_PI * f_lo;
@@ -70,6 +85,28 @@ module priham_model(rfp, rfn, ifp, ifn);
             + xc8 * cos(8 * w * t) + xs8 * sin(8 * w * t)
             + xc9 * cos(9 * w * t) + xs9 * sin(9 * w * t);
 
+        // pairs' currents
+        m_a = 1
+            + mac1 * cos(w * t) + mas1 * sin(w * t)
+            + mac2 * cos(2 * w * t) + mas2 * sin(2 * w * t)
+            + mac3 * cos(3 * w * t) + mas3 * sin(3 * w * t)
+            + mac4 * cos(4 * w * t) + mas4 * sin(4 * w * t)
+            + mac5 * cos(5 * w * t) + mas5 * sin(5 * w * t)
+            + mac6 * cos(6 * w * t) + mas6 * sin(6 * w * t)
+            + mac7 * cos(7 * w * t) + mas7 * sin(7 * w * t)
+            + mac8 * cos(8 * w * t) + mas8 * sin(8 * w * t)
+            + mac9 * cos(9 * w * t) + mas9 * sin(9 * w * t);
+        m_b = 1
+            + mbc1 * cos(w * t) + mbs1 * sin(w * t)
+            + mbc2 * cos(2 * w * t) + mbs2 * sin(2 * w * t)
+            + mbc3 * cos(3 * w * t) + mbs3 * sin(3 * w * t)
+            + mbc4 * cos(4 * w * t) + mbs4 * sin(4 * w * t)
+            + mbc5 * cos(5 * w * t) + mbs5 * sin(5 * w * t)
+            + mbc6 * cos(6 * w * t) + mbs6 * sin(6 * w * t)
+            + mbc7 * cos(7 * w * t) + mbs7 * sin(7 * w * t)
+            + mbc8 * cos(8 * w * t) + mbs8 * sin(8 * w * t)
+            + mbc9 * cos(9 * w * t) + mbs9 * sin(9 * w * t);
+
         // pair A takes RFP, pair B takes RFN; both LO devices share x
         v_rf = V(rfp, rfn);
         v_a = x - v_rf / 2 - d_a;
@@ -81,9 +118,12 @@ module priham_model(rfp, rfn, ifp, ifn);
         I(rfp) <+ V(rfp) / r_tap;
         I(rfn) <+ V(rfn) / r_tap;
 
+        // RF input capacitance
+        I(rfp, rfn) <+ c_in * ddt(V(rfp, rfn));
+
         // collector currents: QA_lo and QB_rf into OUTP, QA_rf and QB_lo into OUTN
-        i_p = it_a / 2 * (1 + t_a) + it_b / 2 * (1 - t_b);
-        i_n = it_a / 2 * (1 - t_a) + it_b / 2 * (1 + t_b);
+        i_p = it_a * m_a / 2 * (1 + t_a) + it_b * m_b / 2 * (1 - t_b);
+        i_n = it_a * m_a / 2 * (1 - t_a) + it_b * m_b / 2 * (1 + t_b);
         i_q = (it_a + it_b) / 2;
 
         // loads below the supply, each with its share of the IF pole

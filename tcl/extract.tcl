@@ -323,3 +323,109 @@ proc extract::iip2_dbm {tone_a tone_b im2 gain {resistance 100.0}} {
     set intercept [expr {$tone_a * $tone_b / $input_im2}]
     return [expr {10.0 * log10($intercept ** 2 / (2.0 * $resistance) / 1e-3)}]
 }
+
+# Point a bench deck's includes at this run's files
+# The deck must include priham.spice and fixture.spice on lines of their own;
+# the header and the cells' netlist go in front of the top level.
+proc extract::bench_deck {text header netlist top_level fixture} {
+    set includes [list ".include \"$header\"" ".include \"$netlist\"" ".include \"$top_level\""]
+    set top_count [regsub -line {^\.include .*priham\.spice\s*$} $text [join $includes "\n"] text]
+    set fixture_count [regsub -line {^\.include .*fixture\.spice\s*$} $text ".include \"$fixture\"" text]
+    if {$top_count != 1 || $fixture_count != 1} {
+        error "the deck must include priham.spice and fixture.spice once each, on lines of their own"
+    }
+    return $text
+}
+
+# Differential input capacitance from an AC run at one frequency
+# v is the pin-to-pin voltage phasor and i the current into the positive
+# pin; the resistive part (the centre taps) is left to the model's r_tap.
+proc extract::input_capacitance {v_re v_im i_re i_im frequency} {
+    foreach {name value} [list "voltage" $v_re "voltage" $v_im "current" $i_re "current" $i_im frequency $frequency] {
+        if {![string is double -strict $value]} {
+            error "input capacitance: the $name \"$value\" is not a number"
+        }
+    }
+    set scale [expr {$v_re ** 2 + $v_im ** 2}]
+    if {!($scale > 0) || !($frequency > 0)} {
+        error "input capacitance: no voltage across the pins or no frequency"
+    }
+    set susceptance [expr {($i_im * $v_re - $i_re * $v_im) / $scale}]
+    set capacitance [expr {$susceptance / (2.0 * acos(-1.0) * $frequency)}]
+    if {!($capacitance > 0)} {
+        error "input capacitance: the input is not capacitive ($capacitance F)"
+    }
+    return $capacitance
+}
+
+# Pair devices of the core in a netlist: npn13G2 instances of the core
+# subcircuit with the collector on an output and the base on LO or an RF pin
+proc extract::pair_devices {text {cell core} {tail ""}} {
+    set lines {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^\+(.*)$} $line -> rest] && [llength $lines]} {
+            lset lines end "[lindex $lines end] $rest"
+        } else {
+            lappend lines $line
+        }
+    }
+    set inside 0
+    set devices {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        switch -glob -- [lindex $words 0] {
+            .subckt { set inside [expr {[lindex $words 1] eq [string tolower $cell]}] }
+            .ends   { set inside 0 }
+            x* {
+                if {$inside && [lsearch -exact $words npn13g2] == 5
+                        && [lindex $words 1] in {outp outn} && [lindex $words 2] in {lo rfp rfn}
+                        && ($tail eq "" || [lindex $words 3] eq $tail)} {
+                    lappend devices [lindex $words 0]
+                }
+            }
+        }
+    }
+    return $devices
+}
+
+# Fourier series of a record over its last periods, relative to its mean
+# Returns {mc1 ms1 mc2 ms2 ...}, with v = mean (1 + sum mc_k cos(k w t) + ms_k sin(k w t)).
+proc extract::modulation {times values frequency harmonics periods} {
+    set series [drive $times $values $frequency $harmonics $periods]
+    set mean [lindex $series 0]
+    if {!($mean > 0)} {
+        error "modulation: the record's mean is $mean, not positive"
+    }
+    set terms [lmap term [lrange $series 1 end] {expr {$term / $mean}}]
+    foreach term $terms {
+        if {abs($term) >= 1.0} {
+            error "modulation: the record swings beyond its mean (a term of $term)"
+        }
+    }
+    return $terms
+}
+
+# Load, its pole and the followers' gain from a transient with a current
+# of amplitude current sin(w t) driven into one output and out of the other
+# Returns a dict: r (a side, at low frequency), f_if, a_buf.
+proc extract::load {times out_diff if_diff frequency current} {
+    if {!($current > 0)} {
+        error "load: the injected current must be positive, got $current"
+    }
+    lassign [fit $times $out_diff [list $frequency]] dc output
+    lassign [fit $times $if_diff [list $frequency]] dc buffered
+    lassign $output amplitude phase
+    if {!($amplitude > 0)} {
+        error "load: no signal at the outputs"
+    }
+
+    # sin(w t) is cos(w t - pi / 2); one pole gives Z = r / (1 + j f / f_if)
+    set magnitude [expr {$amplitude / (2.0 * $current)}]
+    set angle [expr {$phase + acos(-1.0) / 2.0}]
+    set angle [expr {atan2(sin($angle), cos($angle))}]
+    if {!($angle < 0 && $angle > -acos(-1.0) / 2.0)} {
+        error "load: the outputs' phase of [expr {$angle * 180.0 / acos(-1.0)}] degrees is not one pole's"
+    }
+    return [dict create r [expr {$magnitude / cos($angle)}] f_if [expr {-$frequency / tan($angle)}] \
+        a_buf [expr {[lindex $buffered 0] / $amplitude}]]
+}

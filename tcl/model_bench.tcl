@@ -4,6 +4,7 @@ set mode ""
 set top_level spice/priham.spice
 set fixture benches/fixture.spice
 set osdi build/model/priham.osdi
+set transistor_deck benches/model/iip2_circuit.spice
 set simulator ngspice
 set lo_hz 1.22e9
 set harmonics 9
@@ -45,8 +46,8 @@ foreach {option value} $argv {
 if {[llength $argv] % 2} {
     fail "options come in pairs"
 }
-if {$mode ni {gain iip2}} {
-    fail "-mode must be gain or iip2"
+if {$mode ni {gain iip2 error}} {
+    fail "-mode must be gain, iip2 or error"
 }
 
 # Check the environment
@@ -69,7 +70,7 @@ foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)] {
     }
     lappend includes [file normalize $path]
 }
-foreach name {top_level fixture osdi} {
+foreach name {top_level fixture osdi transistor_deck} {
     if {![file readable [set $name]]} {
         fail "cannot read [set $name]"
     }
@@ -78,6 +79,13 @@ foreach name {top_level fixture osdi} {
 if {[auto_execok $simulator] eq ""} {
     fail "$simulator is not installed"
 }
+
+# Find the pair devices, whose collector currents give the pairs' current
+set channel [open [lindex $includes 1]]
+set netlist_text [read $channel]
+close $channel
+set pair_devices(a) [extract::pair_devices $netlist_text core taila]
+set pair_devices(b) [extract::pair_devices $netlist_text core tailb]
 set thermal_voltage [expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
 
 # Write a deck, run it and return its log
@@ -103,6 +111,16 @@ flush stdout
 # load impedance, its pole and the followers' gain there.
 lassign [expr {$mode eq "gain" ? $gain_record : $drive_record}] step stop start
 set rf_amp [expr {$mode eq "gain" ? $gain_tone_v : 0.0}]
+foreach pair {a b} {
+    set pair_saves($pair) [lmap device $pair_devices($pair) {format "@q.xdut.xcore.%s.qnpn13g2\[ic\]" $device}]
+}
+set rf_input_lines [list "* RF input between the pins, RF source on and probes off" \
+    "save i(vrf)" "alter @vrf\[acmag\] = 1" "alter @iprobe_p\[acmag\] = 0" "alter @iprobe_n\[acmag\] = 0" \
+    "ac lin 1 2.441e9 2.441e9" \
+    "let rf_in_v_re = real(v(rfp) - v(rfn))" "let rf_in_v_im = imag(v(rfp) - v(rfn))" \
+    "let rf_in_i_re = real(-i(vrf))" "let rf_in_i_im = imag(-i(vrf))" \
+    {echo "rf_in_v_re = $&rf_in_v_re"} {echo "rf_in_v_im = $&rf_in_v_im"} \
+    {echo "rf_in_i_re = $&rf_in_i_re"} {echo "rf_in_i_im = $&rf_in_i_im"}]
 set lines [list "* Priham whole circuit for the model's parameters"]
 foreach path [concat $includes [list $top_level]] {
     lappend lines ".include \"$path\""
@@ -115,9 +133,13 @@ lappend lines ".param vcc_v={vdd} trim_code=32 lo_amp=0.3 rf_amp=$rf_amp rf_freq
     ".options klu" \
     ".control" "set num_threads=1" \
     "save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.lo) v(xdut.outp) v(xdut.outn)" \
+    "save [join [concat $pair_saves(a) $pair_saves(b)]]" \
     "tran $step $stop $start $step" \
-    "linearize v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.lo) v(xdut.outp) v(xdut.outn)" \
+    "let pair_current_a = 0 * v(ifp) [join [lmap name $pair_saves(a) {string cat "+ " $name}]]" \
+    "let pair_current_b = 0 * v(ifp) [join [lmap name $pair_saves(b) {string cat "+ " $name}]]" \
+    "linearize v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.lo) v(xdut.outp) v(xdut.outn) pair_current_a pair_current_b" \
     "wrdata [file join $work_dir circuit.txt] v(ifp)-v(ifn) v(rfp)-v(rfn) v(xdut.lo)-(v(rfp)+v(rfn))/2 v(xdut.lo) (v(rfp)+v(rfn))/2 v(xdut.outp) v(xdut.outn)" \
+    "wrdata [file join $work_dir pair_current.txt] pair_current_a pair_current_b" \
     "destroy all" \
     "* the fixture's RF source carries ac 1, which would add its own conversion" \
     "alter @vrf\[acmag\] = 0" \
@@ -129,7 +151,7 @@ lappend lines ".param vcc_v={vdd} trim_code=32 lo_amp=0.3 rf_amp=$rf_amp rf_freq
     "let buffer_if_re = real(v(ifp) - v(ifn))" "let buffer_if_im = imag(v(ifp) - v(ifn))" \
     {echo "load_if_re = $&load_if_re"} {echo "load_if_im = $&load_if_im"} \
     {echo "buffer_if_re = $&buffer_if_re"} {echo "buffer_if_im = $&buffer_if_im"} \
-    "quit" ".endc" ".end"
+    {*}$rf_input_lines "quit" ".endc" ".end"
 puts "running the whole circuit ($stop transient, then AC at the operating point)"
 flush stdout
 if {[catch {simulate circuit $lines} log]} {
@@ -192,6 +214,71 @@ if {[catch {
         $load_ac [expr {[dict get $parameters f_if] / 1e6}] [dict get $parameters a_buf]]
 } message]} {
     fail "circuit record: $message"
+}
+
+# Read the RF input capacitance and the pairs' current over the LO period
+if {[catch {
+    dict set parameters c_in [extract::input_capacitance [extract::echoed $log rf_in_v_re] [extract::echoed $log rf_in_v_im] \
+        [extract::echoed $log rf_in_i_re] [extract::echoed $log rf_in_i_im] 2.441e9]
+    if {![llength $pair_devices(a)] || [llength $pair_devices(a)] != [llength $pair_devices(b)]} {
+        error "the netlist [lindex $includes 1] has [llength $pair_devices(a)] and [llength $pair_devices(b)] devices in its pairs"
+    }
+
+    # Each pair's own current, since unequal tails carry unequal LO ripple
+    lassign [extract::columns [file join $work_dir pair_current.txt] 2] times pair_record(a) pair_record(b)
+    foreach pair {a b} {
+        set series [extract::modulation $times $pair_record($pair) $lo_hz $harmonics $drive_periods]
+        for {set k 1} {$k <= $harmonics} {incr k} {
+            dict set parameters m${pair}c$k [lindex $series [expr {2 * $k - 2}]]
+            dict set parameters m${pair}s$k [lindex $series [expr {2 * $k - 1}]]
+        }
+    }
+    puts [format "RF input: %.1f fF between the pins at 2.441 GHz; pairs' current over %d devices each: %.2f and %.2f %% at LO, %.2f and %.2f %% at 2 LO" \
+        [expr {1e15 * [dict get $parameters c_in]}] [llength $pair_devices(a)] \
+        [expr {100 * hypot([dict get $parameters mac1], [dict get $parameters mas1])}] \
+        [expr {100 * hypot([dict get $parameters mbc1], [dict get $parameters mbs1])}] \
+        [expr {100 * hypot([dict get $parameters mac2], [dict get $parameters mas2])}] \
+        [expr {100 * hypot([dict get $parameters mbc2], [dict get $parameters mbs2])}]]
+} message]} {
+    fail "circuit record: $message"
+}
+
+# Measure the load with the LO running (gain mode)
+# ngspice's AC analysis reads the self-heating HBTs' output conductance with
+# the wrong sign, which puts the AC load about 2 % above what the IF sees in
+# a transient. The IIP2 figure does not depend on the load, so only the gain
+# mode pays for this transient.
+if {$mode eq "gain"} {
+    set injected 2e-6
+    set lines [list "* Priham whole circuit, IF load with the LO on"]
+    foreach path [concat $includes [list $top_level]] {
+        lappend lines ".include \"$path\""
+    }
+    lappend lines ".param vcc_v={vdd} trim_code=32 lo_amp=0.3 rf_amp=0 rf_freq=2.441e9 rf_phase=0" \
+        ".include \"$fixture\"" \
+        "iload_p 0 xdut.outp dc 0 sin(0 $injected 1e6 0 0 0)" \
+        "iload_n 0 xdut.outn dc 0 sin(0 $injected 1e6 0 0 180)" \
+        ".options klu" \
+        ".control" "set num_threads=1" \
+        "save v(ifp) v(ifn) v(xdut.outp) v(xdut.outn)" \
+        "tran $step $stop $start $step" \
+        "linearize v(ifp) v(ifn) v(xdut.outp) v(xdut.outn)" \
+        "wrdata [file join $work_dir load.txt] v(xdut.outp)-v(xdut.outn) v(ifp)-v(ifn)" \
+        "quit" ".endc" ".end"
+    puts "running the whole circuit with a 1 MHz current into the outputs"
+    flush stdout
+    if {[catch {
+        simulate load $lines
+        lassign [extract::columns [file join $work_dir load.txt] 2] times out_diff if_diff
+        set load [extract::load $times $out_diff $if_diff 1e6 $injected]
+        set load_ac [dict get $load r]
+        dict set parameters f_if [dict get $load f_if]
+        dict set parameters a_buf [dict get $load a_buf]
+        puts [format "load with the LO on: %.1f ohm a side, pole %.2f MHz, followers %.4f at 1 MHz" \
+            $load_ac [expr {[dict get $parameters f_if] / 1e6}] [dict get $parameters a_buf]]
+    } message]} {
+        fail "load record: $message"
+    }
 }
 
 # Sweep the core at DC
@@ -341,3 +428,26 @@ if {[catch {
 puts [format "pair_offset_difference_mv = %.4f" [expr {1e3 * ([dict get $parameters d_a] - [dict get $parameters d_b])}]]
 puts [format "model_gain_db = %.4f" $model_gain_db]
 puts [format "iip2_dbm = %.3f" $iip2]
+if {$mode eq "iip2"} {
+    exit 0
+}
+
+# Run the same sample's two tones on the transistors
+# The whole circuit takes one coherent microsecond of the tones at 2LO + 5
+# and 6 MHz, the transistors' own IIP2 bench.
+puts "transistors: two tones of 20 mV EMF at 2.445 and 2.446 GHz, one coherent microsecond"
+flush stdout
+if {[catch {
+    set channel [open $transistor_deck r]
+    set text [read $channel]
+    close $channel
+    set text [extract::bench_deck $text {*}$includes $top_level $fixture]
+    set log [simulate circuit_two_tone [split $text "\n"]]
+    set circuit_iip2 [extract::echoed $log iip2_circuit_dbm]
+    set circuit_im2 [extract::echoed $log im2_uv]
+    puts [format "transistors: IM2 %.4f uV, IIP2 %.3f dBm; model %.3f dBm" $circuit_im2 $circuit_iip2 $iip2]
+} message]} {
+    fail "transistor two-tone run: $message"
+}
+puts [format "iip2_circuit_dbm = %.3f" $circuit_iip2]
+puts [format "iip2_error_db = %.3f" [expr {abs($iip2 - $circuit_iip2)}]]

@@ -191,6 +191,33 @@ test noise_post_white {
     near [figure $output c0_over_c2] 2.05 0.0001 "c0_over_c2"
     check {[regexp {estimate from \.noise} $output]} "no estimate label"
     check {[regexp {conservative} $output]} "no note on the Parseval mean"
+    # the same pin voltage at 1 MHz and at the RF, and the source at 290 K, change nothing
+    near [figure $output frozen_gain_db] [figure $output frozen_gain_quasi_static_db] 0.0005 "frozen_gain_db"
+    near [figure $output nf_dsb_quasi_static_db] [expr {10.0 * log10(6.10125)}] 0.001 "nf_dsb_quasi_static_db"
+    near [figure $output source_noise_temp_k] 290.0 0.01 "source_noise_temp_k"
+    check {![regexp {counted the source at} $output]} "a note on the source's temperature at 290 K"
+}
+
+test noise_post_rf_referred {
+    # h = 10.25 + 10 cos 2 theta and device noise 150 x 4kT0R, the source's own noise at 317 K,
+    # and the RF pins at 0.92 (1 + 0.1 cos 4 theta) exp(-0.4j) of the 1 MHz pins: the referred
+    # c'_+-2 is 0.92 x (5 + 0.1 x 5 / 2), the source's 2 LO sidebands take it, and the source
+    # is counted at 290 K
+    lassign [run_script tcl/noise_post.tcl {} [list SIGNOFF_DIR [file join $::cases noise rf_referred]]] status output
+    check {$status == 0} "exit status $status: $output"
+    set c2 [expr {0.92 * 5.25}]
+    set white [expr {10.25 ** 2 + 10.0 ** 2 / 2.0 + 150.0 - 2.0 * 5.0 ** 2 + 2.0 * $c2 ** 2}]
+    near [figure $output nf_dsb_db] [expr {10.0 * log10($white / (2.0 * $c2 ** 2))}] 0.001 "nf_dsb_db"
+    near [figure $output frozen_gain_db] [expr {20.0 * log10($c2)}] 0.001 "frozen_gain_db"
+    near [figure $output frozen_gain_quasi_static_db] [expr {20.0 * log10(5.0)}] 0.001 "frozen_gain_quasi_static_db"
+    set simulated [expr {317.0 / 290.0 * (10.25 ** 2 + 10.0 ** 2 / 2.0) + 150.0}]
+    near [figure $output nf_dsb_quasi_static_db] [expr {10.0 * log10($simulated / 50.0)}] 0.001 "nf_dsb_quasi_static_db"
+    near [figure $output rf_pin_per_emf] [expr {0.92 * hypot(0.977, 0.001)}] 0.0001 "rf_pin_per_emf"
+    near [figure $output source_noise_temp_k] 317.0 0.01 "source_noise_temp_k"
+    near [figure $output c0_over_c2] 2.05 0.0001 "c0_over_c2"
+    check {[regexp {estimate from \.noise} $output]} "no estimate label"
+    check {[regexp {referred to the RF pins at 2.441e\+09 Hz} $output]} "no note on the RF referral"
+    check {[regexp {counted the source at 317.0 K} $output]} "no note on the source's temperature"
 }
 
 test noise_post_baseband {
@@ -208,6 +235,13 @@ test noise_post_bad_inputs {
         text_number      {not a number}
         nan              {not a number: "nan"}
         wrong_count      {31 phases, expected 32}
+        missing_source   {missing .*noise_source}
+        garbled_source   {6 fields expected}
+        dead_pin         {phase 7: no pin voltage at 2.441e\+09 Hz}
+        silent_source    {phase 3: the source makes no noise}
+        source_mismatch  {does not follow the transfer from its EMF}
+        no_rf_hz         {has no rf_hz}
+        rf_hz_text       {not a number: "2.441GHz"}
     } {
         lassign [run_script tcl/noise_post.tcl {} [list SIGNOFF_DIR [file join $::cases noise $folder]]] status output
         check {$status != 0} "$folder: exit status 0"
@@ -657,7 +691,93 @@ test model_bench_failed_simulation {
     lassign [run_script tcl/model_bench.tcl [list -mode iip2 -osdi [file join $::cases model no_such.osdi]] $settings] status output
     check {$status != 0 && [regexp {cannot read} $output]} "a missing model: $output"
     lassign [run_script tcl/model_bench.tcl [list -mode none] $settings] status output
-    check {$status != 0 && [regexp {gain or iip2} $output]} "an unknown mode: $output"
+    check {$status != 0 && [regexp {gain, iip2 or error} $output]} "an unknown mode: $output"
+}
+
+# RF input, pairs' current and load with the LO on
+
+test input_capacitance {
+    # 4160 ohm of taps beside 196 fF at 2.441 GHz
+    set w [expr {2.0 * acos(-1.0) * 2.441e9}]
+    lassign {0.8 0.1} v_re v_im
+    set g [expr {1.0 / 4160}]
+    set b [expr {$w * 196e-15}]
+    set i_re [expr {$g * $v_re - $b * $v_im}]
+    set i_im [expr {$g * $v_im + $b * $v_re}]
+    near [expr {1e15 * [extract::input_capacitance $v_re $v_im $i_re $i_im 2.441e9]}] 196.0 0.01 "capacitance"
+    must_fail {extract::input_capacitance $v_re $v_im $i_re [expr {-$i_im}] 2.441e9} {not capacitive} "an inductive input"
+    must_fail {extract::input_capacitance 0.0 0.0 $i_re $i_im 2.441e9} {no voltage} "no voltage"
+    must_fail {extract::input_capacitance $v_re "" $i_re $i_im 2.441e9} {not a number} "an empty voltage"
+}
+
+test input_capacitance_from_log {
+    set text [case_text [file join $::cases model rf_input_log.txt]]
+    set values [lmap name {rf_in_v_re rf_in_v_im rf_in_i_re rf_in_i_im} {extract::echoed $text $name}]
+    near [expr {1e15 * [extract::input_capacitance {*}$values 2.441e9]}] 196.89 0.01 "capacitance"
+    set text [case_text [file join $::cases model rf_input_garbled.txt]]
+    must_fail {extract::echoed $text rf_in_v_im} {not a number} "a garbled echo"
+    must_fail {extract::echoed $text rf_in_i_im} {no line} "a missing echo"
+}
+
+test pair_devices_of_core {
+    set devices [extract::pair_devices [case_text [file join $::cases model pair_cells.spice]]]
+    check {$devices eq {x322 xqa_lo_0 x346 x370}} "pair devices read as {$devices}"
+    check {[extract::pair_devices [case_text [file join $::cases trim cells.spice]]] eq {}} "a netlist without a core gave devices"
+    set text [case_text [file join $::cases model pair_cells.spice]]
+    set pair_a [extract::pair_devices $text core taila]
+    set pair_b [extract::pair_devices $text core tailb]
+    check {$pair_a eq {x322 xqa_lo_0}} "pair A read as {$pair_a}"
+    check {$pair_b eq {x346 x370}} "pair B read as {$pair_b}"
+}
+
+test iip2_record_model_beside_transistors {
+    set output_csv [file join $::scratch iip2_record.csv]
+    lassign [run_script tcl/iip2_record.tcl [list [file join $::cases iip2_record good] 3 $output_csv] {}] status output
+    check {$status == 0} "the record failed: $output"
+    set channel [open $output_csv r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    check {[lrange $lines 2 end] eq {sample,model_dbm,transistors_dbm,model_minus_transistors_db 1,42.000,35.000,+7.000 2,41.000,44.000,-3.000 3,33.500,29.500,+4.000}} "record rows: [lrange $lines 2 end]"
+    check {[regexp {transistors: worst 29.50 dBm, median 35.00 dBm} $output]} "summary: $output"
+    check {[regexp {below \+30 dBm: 1 of 3} $output]} "count below 30 dBm: $output"
+    lassign [run_script tcl/iip2_record.tcl [list [file join $::cases iip2_record garbled] 2 $output_csv] {}] status output
+    check {$status != 0 && [regexp {garbled} $output]} "a garbled record: $output"
+    lassign [run_script tcl/iip2_record.tcl [list [file join $::cases iip2_record short] 2 $output_csv] {}] status output
+    check {$status != 0 && [regexp {no transistors figure for tt sample 2} $output]} "a missing sample: $output"
+    lassign [run_script tcl/iip2_record.tcl [list [file join $::cases iip2_record none] 2 $output_csv] {}] status output
+    check {$status != 0 && [regexp {cannot read} $output]} "a missing folder: $output"
+}
+
+test pairs_current_modulation {
+    # 2.8 mA with 5 % at LO and 10 % at 2 LO, over 8.5 LO periods
+    lassign [tone_record 20e-9 10e-12 697 2.8e-3 [list 1.22e9 0.14e-3 0.0 2.44e9 0.28e-3 [expr {-acos(-1.0) / 2}]]] times values
+    set series [extract::modulation $times $values 1.22e9 9 8]
+    near [lindex $series 0] 0.05 1e-6 "mc1"
+    near [lindex $series 1] 0.0 1e-6 "ms1"
+    near [lindex $series 2] 0.0 1e-6 "mc2"
+    near [lindex $series 3] 0.10 1e-6 "ms2"
+    check {[llength $series] == 18} "[llength $series] terms for 9 harmonics"
+    lassign [tone_record 20e-9 10e-12 697 0.0 {1.22e9 0.1e-3 0.0}] times values
+    must_fail {extract::modulation $times $values 1.22e9 9 8} {not positive|beyond its mean} "a record without a mean"
+    lassign [tone_record 20e-9 10e-12 697 -2.8e-3 {1.22e9 0.1e-3 0.0}] times values
+    must_fail {extract::modulation $times $values 1.22e9 9 8} {not positive} "a record of the wrong sign"
+}
+
+test load_with_lo_on {
+    # 1056 ohm a side with a 12.1 MHz pole, followers 0.95, 2 uA injected
+    set pi [expr {acos(-1.0)}]
+    set angle [expr {-atan(1.0 / 12.1)}]
+    set magnitude [expr {1056.0 * cos($angle)}]
+    set output [expr {2.0 * 2e-6 * $magnitude}]
+    lassign [tone_record 0.1e-6 10e-12 20000 3e-3 [list 1e6 $output [expr {$angle - $pi / 2}]]] times out_diff
+    lassign [tone_record 0.1e-6 10e-12 20000 -1e-3 [list 1e6 [expr {0.95 * $output}] [expr {$angle - $pi / 2 - 0.01}]]] times if_diff
+    set load [extract::load $times $out_diff $if_diff 1e6 2e-6]
+    near [dict get $load r] 1056.0 0.01 "load"
+    near [expr {[dict get $load f_if] / 1e6}] 12.1 1e-4 "pole in MHz"
+    near [dict get $load a_buf] 0.95 1e-6 "followers"
+    lassign [tone_record 0.1e-6 10e-12 20000 3e-3 [list 1e6 $output [expr {-$angle - $pi / 2}]]] times wrong
+    must_fail {extract::load $times $wrong $if_diff 1e6 2e-6} {not one pole} "a load that leads"
+    must_fail {extract::load $times $out_diff $if_diff 1e6 0.0} {positive} "no injected current"
 }
 
 # Summary

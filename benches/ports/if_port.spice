@@ -8,6 +8,12 @@ Priham IF output impedance and common mode at the operating point, LO off
 * drive an AC current into IFP and out of IFN, an ideal probe
 iprobe ifn ifp dc 0 ac 1
 
+* 1 Tohm from every node to ground, a few pA at most. At the zero-bias start
+* of the operating point the trim DAC's drains have no other conductance,
+* and the default solver then steps through an iterate above the resistors'
+* vmax of 9.9 GV, which floods the log with warnings.
+.options rshunt=1e12
+
 .control
 save v(ifp) v(ifn)
 

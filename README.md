@@ -27,19 +27,23 @@ Every figure below comes from the whole circuit with the core extracted from its
 | conversion gain, transistors at typical | at least 13 dB | 14.36 dB | | | extracted core | conversion |
 | conversion gain, every corner, extracted core | at least 10 dB | 14.36 dB | 14.53 dB | 13.85 dB | extracted core | conversion |
 | gain change, LO 3 dB below to 3 dB above nominal | at most 1.5 dB | 0.050 dB | 0.055 dB | 0.030 dB | extracted core | lo_drive |
-| DSB noise figure, estimate from .noise | at most 14 dB (stretch 11 dB) | 11.53 dB | 11.32 dB | 12.17 dB | extracted core, estimate from .noise | noise |
+| DSB noise figure, estimate from .noise | at most 14 dB (stretch 11 dB) | 11.80 dB | 11.59 dB | 12.43 dB | extracted core, estimate from .noise | noise, RF referred to the pins at 2.441 GHz and the source at 290 K (`signoff sim` runs build/noise_rf/tt, slow and fast, not the CI run) |
 | offset after trim, 20 mismatch samples, 2.5 to 2.9 V and -20 to 85 C | at most 4 mV | 1.93 mV (worst sample) | | | extracted core | trim |
 | offset before trim, 20 mismatch samples | reported | 0.14 to 22.85 mV | | | extracted core | trim |
 | IIP2 on the model, worst of 20 mismatch samples | at least +30 dBm (stretch +40 dBm) | 39.93 dBm | 42.29 dBm | 39.73 dBm | model with each sample's pair offsets, tails and loads | iip2 |
-| supply current at typical | at most 9 mA | 6.88 mA | | | extracted core | supply |
+| supply current from VCC, VDIG and IREF, LO on, at typical | at most 9 mA | 6.88 mA | | | extracted core | supply |
 | largest Vce of any HBT, LO +3 dB, 2.5 and 2.9 V, -20 and 85 C | at most 1.4 V | 1.317 V | 1.318 V | 1.308 V | extracted core | vce |
-| model against transistors, conversion gain | within 1 dB | 0.535 dB | 0.489 dB | 0.585 dB | model and extracted core | model |
+| model against transistors, conversion gain | within 1 dB | 0.075 dB | 0.043 dB | 0.110 dB | model and extracted core | model, build/model_gain/after_CORNER |
 | phase margin of the base-current helper loop | at least 45 deg | 85.1 deg | 85.6 deg | 84.0 deg | schematic (bias block) | stability |
-| offset shift between a floating and a centre-tapped RF source, 3 mV pair offset (the project's own row) | at most 1.2 mV | 0.22 mV | 0.47 mV | 0.11 mV | extracted core | rf_cm |
+| offset shift between a floating and a centre-tapped RF source, 3 mV pair offset (the project's own row) | at most 1.2 mV | 0.25 mV | 0.50 mV | 0.09 mV | extracted core | rf_cm, build/repairs/rf_cm_CORNER |
+
+The rf_cm row was rerun after that CI run with the centre tap held by 1 nF, precharged to the RF bases' DC level (`signoff sim signoff/priham.toml rf_cm --corner CORNER`, run folders build/repairs/rf_cm_tt, rf_cm_slow and rf_cm_fast). The earlier bench held it by 10 pF, 13 ohm at the LO, and read 0.22, 0.47 and 0.11 mV.
+
+The model row was also rerun after that CI run, with the model's RF input capacitance, the pairs' current over the LO period and the load measured with the LO running (`signoff sim signoff/priham.toml model --corner CORNER`, run folders build/model_gain/after_tt, after_slow and after_fast). The model now reads below the transistors by the figures in the row, where the CI run's model read 0.535, 0.489 and 0.585 dB above them. The IIP2 row above is still the CI run's, from the model without the pairs' current (see Model).
 
 The drawn core alone passes `signoff run signoff/core.toml` (SIGNOFF PASS): zero DRC errors, an LVS match, and its own row, the DAC's full-scale step at DC on the extracted core, at least 60 mV, with 76 to 112 mV at the three corners. The three planted faults are caught: rf_antiphase (pair B's RF device on RFP, in schematic and layout) gives -64.5 dB on gain_typical, lo_units (QA_lo with 18 of its 24 units) pulls the model's IIP2 below +30 dBm at fast, and base_strap (one unit's base on the RFN track) fails LVS.
 
-The noise bench also prints the conversion gain of its frozen LO points, referred to the source EMF: 14.27 dB at tt (extracted core, sign-off run). The conversion transient gives 13.80 dB referred to the EMF (14.36 dB to the pins, whose 2.441 GHz amplitude is 0.838 mV for the 0.894 mV EMF). The two agreed within 0.02 dB on the first landing's schematic. The gap of 0.47 dB appeared with the drawn core. The quasi-static model shows a gap of the same size (0.49 to 0.59 dB above the transistors), which points to a high-frequency loss in the drawn core that neither analysis holds. Its cause has not been run down, and the noise estimate may be optimistic by up to that much.
+The noise bench also prints the conversion gain of its frozen LO points, referred to the source EMF, with the RF taken to the pins at 2.441 GHz: 13.88, 13.75 and 13.69 dB at tt, slow and fast (extracted core, estimate from .noise, build/noise_rf/tt, slow and fast). The conversion transient of the same runs gives 13.80, 13.94 and 13.30 dB referred to the EMF (14.36, 14.53 and 13.85 dB to the pins, whose 2.441 GHz amplitude is 0.838, 0.836 and 0.839 mV for the 0.894 mV EMF), so the two agree within 0.09 dB at tt but not at slow (-0.19 dB) or fast (+0.39 dB). Referred through the 1 MHz divider, as before, the frozen gain read 14.27, 14.17 and 14.06 dB (frozen_gain_quasi_static_db): the RF input is capacitive, and about 0.39 dB of the old gap of 0.47 dB at tt was that divider. Three recorded fixes did not bring the rest within 0.15 dB at every corner (doc/design_notes.md). The IF side agrees within 0.01 dB. The frozen hold sets the LO node, not the drive: the RF bases' common mode sits 8 to 18 mV lower in the held operating points than in the transient, and the held devices heat as each phase's static current sets, both of which the transient never sees. Holding the drive of the transient instead, with self-heating off in both analyses, leaves the frozen gain a uniform 0.32 to 0.35 dB above the transient at all three corners, a loss of the pairs at the LO rate that no frozen analysis holds. The noise figure may therefore be off by a few tenths of a dB either way (holding the drive, with self-heating on, gives 11.22, 10.75 and 12.12 dB; extracted core, estimate from .noise, build/noise_rf/explore/nd_tt, nd_slow and nd_fast).
 
 `signoff run signoff/priham.toml` ends in SIGNOFF PASS: every row of the specification is met and every planted fault is caught. Two stretch goals are not met (the noise figure of 11 dB, after three recorded attempts at a larger drive, and the model's IIP2 of +40 dBm on three of 60 runs), and the model's IIP2 is optimistic against transistor runs. These stay in signoff/pending with their best figures, and CI prints that list.
 
@@ -168,11 +172,13 @@ One step of the code moves the IF offset by 2.78 mV at tt and the full scale is 
 
 ## Model
 
-model/priham.va is the specification's OpenVAF model: two tanh pairs with input offsets, tail currents and slope factors, the loads with their mismatch, IF pole and resting current, the centre taps and the followers' gain. The LO drive is the measured LO node less the RF bases' common mode, given as a Fourier series of nine harmonics. OpenVAF models are continuous-time only, so the drive is a sum of cosines of `$abstime` and the model uses no event functions. tcl/model_bench.tcl takes every parameter from runs of the circuit at the corner and sample that signoff gives it (the design notes list which run measures which), writes them as a `.model` line into its run folder, and runs the model through the fixture's 100 ohm source. Its measurements (tone phasors, least-squares fits, the drive's series, each pair's balance from a DC sweep, the loads, IIP2) are in tcl/extract.tcl, with Tcl tests.
+model/priham.va is the specification's OpenVAF model: two tanh pairs with input offsets, tail currents and slope factors, the loads with their mismatch, IF pole and resting current, the centre taps, the RF input's capacitance between the pins (c_in) and the followers' gain. The pairs' current is scaled over the LO period by a Fourier series of nine harmonics about its mean (mc1 to ms9). The LO drive is the measured LO node less the RF bases' common mode, given as a Fourier series of nine harmonics. OpenVAF models are continuous-time only, so the drive is a sum of cosines of `$abstime` and the model uses no event functions. tcl/model_bench.tcl takes every parameter from runs of the circuit at the corner and sample that signoff gives it (the design notes list which run measures which), writes them as a `.model` line into its run folder, and runs the model through the fixture's 100 ohm source. Its measurements (tone phasors, least-squares fits, the drive's series, each pair's balance from a DC sweep, the loads, IIP2) are in tcl/extract.tcl, with Tcl tests.
 
-On the sign-off run the model's gain is 0.535, 0.489 and 0.585 dB above the transistors' (extracted core) at tt, slow and fast, and its IIP2 is at least 39.73 dBm over 20 samples at every corner (fast, sample 7). Three of the 60 runs miss the stretch goal of +40 dBm. A whole-circuit two-tone run on transistors with the core extracted (`make model-check`, run folders build/model/iip2_circuit and build/model/iip2_nominal) gave 35.21 and 39.57 dBm at tt on samples 1 and 2, where the model gives 42.25 and 45.74 dBm, and 57.71 dBm without mismatch. The model is therefore 6 to 7 dB optimistic on IIP2. The design notes give the runs that narrowed the cause down to the pairs' dynamics, and the difference stays in signoff/pending.
+On the sign-off run the model's gain was 0.535, 0.489 and 0.585 dB above the transistors' (extracted core) at tt, slow and fast. Two causes were found and are now measured into the model. The pairs' current swings by about 10 % at LO and again at 2LO over the LO period, because VBN carries the LO and the tail nodes' capacitance charges as they follow it, and the model took a constant tail. ngspice's AC analysis also gets the self-heating HBTs' output conductance wrong, so the AC probe put the load about 2 % above what the IF sees with the LO running. The model bench now sums the pair devices' collector currents in its whole-circuit transient, and in gain mode it measures the load, its pole and the followers with a 1 MHz current into the outputs while the LO runs. With the RF input's capacitance (196.5, 204.8 and 188.5 fF at tt, slow and fast, AC at the operating point) the model's pins carry 0.837 mV for the transistors' 0.838 mV at tt. The model's gain is now 0.075, 0.043 and 0.110 dB below the transistors' (model bench, model and extracted core, run folders build/model_gain/after_tt, after_slow and after_fast). About 0.08 dB of the transistors' gain at tt is lost at 2.441 GHz inside the pairs (the design notes give the runs), which the model leaves out.
 
-The planted fault lo_units (QA_lo with 18 of its 24 units, in schematic and layout) adds 7.4 mV to pair A's offset. Because the drive's shape keeps K small, the model's IIP2 with the fault stays above +30 dBm on every sample at tt and slow, and falls below it on two samples at fast, to 29.05 dBm at worst (the sign-off's fault run, 20 samples at three corners). The fault is caught there, by about 1 dB, and that thin margin is listed in signoff/pending.
+The new term also lowers the model's IIP2. Over 20 samples it is at least 37.66, 40.32 and 36.98 dBm at tt, slow and fast (samples 7, 17 and 7; model, run folders build/model_gain/iip2_20_tt, iip2_20_slow and iip2_20_fast), against 39.93, 42.29 and 39.73 dBm on the sign-off run. Eleven of the 60 runs now miss the stretch goal of +40 dBm, against three. A whole-circuit two-tone run on transistors with the core extracted (`make model-check`, run folders build/model/iip2_circuit and build/model/iip2_nominal) gave 35.21 and 39.57 dBm at tt on samples 1 and 2, where the model gave 42.25 and 45.74 dBm on the sign-off run and now gives 38.75 and 44.43 dBm (model, run folder build/model_gain/iip2_tt), and 57.71 dBm without mismatch. The model is therefore still 3.5 to 4.9 dB optimistic on IIP2. The design notes give the runs that narrowed the cause down to the pairs' dynamics, and the difference stays in signoff/pending.
+
+The planted fault lo_units (QA_lo with 18 of its 24 units, in schematic and layout) adds 7.4 mV to pair A's offset. Because the drive's shape keeps K small, the model's IIP2 with the fault stays above +30 dBm on every sample at tt and slow, and falls below it on two samples at fast, to 29.05 dBm at worst (the sign-off's fault run, 20 samples at three corners). The fault is caught there, by about 1 dB, and that thin margin is listed in signoff/pending. That fault run predates the pairs' current term, which lowers the model's IIP2, and it has not been rerun.
 
 ## Layout
 
@@ -195,4 +201,4 @@ The extracted capacitance of each pair of nets matches within 0.5 % in the array
 
 ## Noise
 
-ngspice has no periodic noise analysis, so the noise figure is an estimate from .noise. The noise bench measures the LO-node waveform in a transient, holds the LO node at 32 phases of it, and runs .noise and .ac at 1 MHz at each. White sources count by the mean of their output noise over the phases (Parseval), and the reference is the source noise converted from both sidebands of the LO's second harmonic. No source is separated as baseband-only, so sources that exist only at baseband are also counted by their Parseval mean, which makes the estimate conservative.
+ngspice has no periodic noise analysis, so the noise figure is an estimate from .noise. The noise bench measures the LO-node waveform in a transient, holds the LO node at 32 phases of it, and runs .noise and .ac at 1 MHz at each, and a second .ac at 2.441 GHz for the pin voltage per unit EMF there. White sources count by the mean of their output noise over the phases (Parseval), and the reference is the source noise converted from both sidebands of the LO's second harmonic. The signal and the source's own noise converted from those sidebands are referred to the RF pins at 2.441 GHz (the 1 MHz transfer from the pins to the IF scaled by the pin voltage at 2.441 GHz, phase by phase), because the input is capacitive (25.9 - j330 ohm between the pins at 2.441 GHz, about 4.2 kohm at 1 MHz). The source's baseband noise, which reaches the IF through c0, and every other term stay at 1 MHz. The folding also counts the source at 290 K from its own output density: ngspice 45 makes the fixture's resistors, written with temp=16.85, noise at 317 K at every circuit temperature, though their resistance takes 16.85 C. With both, the estimate is 11.80, 11.59 and 12.43 dB at tt, slow and fast (extracted core, estimate from .noise, build/noise_rf/tt, slow and fast), against 11.53, 11.32 and 12.17 dB from the 1 MHz analysis alone. The RF referral adds 0.33 to 0.38 dB and the 290 K source takes off 0.07 to 0.11 dB. No source is separated as baseband-only, so sources that exist only at baseband are also counted by their Parseval mean, which makes the estimate conservative, and the other sidebands of the source and the device sources on the RF side are counted at 1 MHz, which overstates them a little (under 0.02 dB at tt for the source).

@@ -52,19 +52,19 @@ The figures come from one `signoff run signoff/priham.toml` in `.ci/run` on a cl
 |---|---|---|---|---|---|---|
 | conversion gain, RF pins to IF at the load, 1 MHz IF | 13.85 dB (fast) | 14.36 dB | 14.53 dB (slow) | at least 13 dB at tt, 10 dB at every corner | extracted core | conversion |
 | gain change, LO 3 dB below to 3 dB above nominal | 0.030 dB (fast) | 0.050 dB | 0.055 dB (slow) | at most 1.5 dB | extracted core | lo_drive |
-| DSB noise figure, 100 ohm source at 290 K, estimate from .noise | 11.32 dB (slow) | 11.53 dB | 12.17 dB (fast) | at most 14 dB | extracted core, estimate | noise |
+| DSB noise figure, 100 ohm source at 290 K, estimate from .noise, RF referred to the pins at 2.441 GHz | 11.59 dB (slow) | 11.80 dB | 12.43 dB (fast) | at most 14 dB | extracted core, estimate from .noise | noise (run folders build/noise_rf/tt, _slow, _fast) |
 | IF offset after the production trim, worst of 2.5 to 2.9 V and -20 to 85 C, 20 samples | 0.24 mV | 1.09 mV | 1.93 mV | at most 4 mV | extracted core | trim |
 | IF offset before trim, middle code, 2.7 V, 27 C, 20 samples | 0.14 mV | 7.7 mV | 22.85 mV | reported | extracted core | trim |
 | IIP2, referred to 100 ohm differential at the RF pins, 20 samples at each corner | 39.73 dBm (fast) | 48.0 dBm | 67.14 dBm | at least +30 dBm | model | iip2 |
-| supply current, VCC and IREF, LO on, tt | | 6.885 mA | | at most 9 mA | extracted core | supply |
+| supply current, VCC, VDIG and IREF, LO on, tt | | 6.885 mA | | at most 9 mA | extracted core | supply |
 | largest Vce of any HBT, LO 3 dB above nominal, 2.5 and 2.9 V, -20 and 85 C | 1.182 V | | 1.318 V (slow, 2.9 V, 85 C) | at most 1.4 V | extracted core | vce |
-| model's conversion gain minus the transistors' | 0.489 dB (slow) | 0.535 dB | 0.585 dB (fast) | at most 1 dB | model and extracted core | model |
+| model's conversion gain minus the transistors' | -0.110 dB (fast) | -0.075 dB | -0.043 dB (slow) | at most 1 dB either way | model and extracted core | model (run folders build/model_gain/after_tt, _slow, _fast) |
 | phase margin of the bias helper loop | 84.0 deg (fast) | 85.1 deg | 85.6 deg (slow) | at least 45 deg | schematic (bias) | stability |
-| IF offset shift between a floating and a centre-tapped RF source, 3 mV pair offset | 0.11 mV (fast) | 0.22 mV | 0.47 mV (slow) | at most 1.2 mV (the project's own row) | extracted core | rf_cm |
+| IF offset shift between a floating and a centre-tapped RF source, 3 mV pair offset | 0.09 mV (fast) | 0.25 mV | 0.50 mV (slow) | at most 1.2 mV (the project's own row) | extracted core | rf_cm (run folders build/repairs/rf_cm_tt, _slow, _fast) |
 
 Two stretch goals are not met. The noise figure stays above 11 dB at every corner, and the model's IIP2 falls below +40 dBm on three of its 60 runs (39.73, 39.84 and 39.93 dBm). Both stay listed in the project's pending list with their best figures.
 
-The IIP2 of the model is optimistic. Whole-circuit two-tone runs on transistors at tt gave 35.2 and 39.6 dBm on the two samples for which the model gives 42.3 and 45.8 dBm, and 57.7 dBm without mismatch (`make model-check`). If your receiver needs a margin on IIP2, budget about 7 dB below the model's figure, as on the two samples that were run, until the model takes in the pairs' dynamics.
+The IIP2 of the model is optimistic. Whole-circuit two-tone runs on transistors at tt gave 35.2 and 39.6 dBm on the two samples for which the sign-off run's model gave 42.3 and 45.8 dBm, and 57.7 dBm without mismatch (`make model-check`). The model now also takes in the pairs' current over the LO period (see Verilog-A model) and gives 38.7 and 44.4 dBm on those two samples. Over 20 samples it gives at least 37.66, 40.32 and 36.98 dBm at tt, slow and fast (model, run folders build/model_gain/iip2_tt and build/model_gain/iip2_20_tt, _slow, _fast), below the sign-off figures in the table. If your receiver needs a margin on IIP2, budget about 5 dB below the model's figure, as on the two samples that were run.
 
 ## Typical curves
 
@@ -176,22 +176,24 @@ All with the LO on, mean over whole LO periods.
 | IREF (your reference current) | 43.3 uA | 50.0 uA | 58.8 uA |
 | IREF pin voltage | 1.68 V | 1.58 V | 1.45 V |
 
-The supply_current row (6.885 mA at tt) counts VCC together with IREF, which the benches draw from VCC.
+The supply_current row (6.885 mA at tt) is the mean current from VCC, VDIG and IREF, as the specification's row names it. The benches draw IREF from VCC, so the figure is the current at the VCC pin plus the 50 uA of IREF.
 
 ## Verilog-A model
 
-model/priham.va is a behavioural model of the whole IP for your system simulations, compiled for ngspice with `make model` (OpenVAF, build/model/priham.osdi, loaded with `pre_osdi`). Its module priham_model has the pins RFP, RFN, IFP and IFN. Inside are the two tanh pairs with input offsets d_a and d_b, tail currents it_a and it_b and slope factors n_a and n_b, the two loads r_p and r_n with the IF pole f_if and their resting current i_load, the centre taps r_tap and the followers' gain a_buf about the output level v_if. The LO drive is given as a Fourier series at f_lo (x0, xc1 to xc9, xs1 to xs9), the LO node less the RF bases' common mode. The model reads the thermal voltage from the simulation temperature.
+model/priham.va is a behavioural model of the whole IP for your system simulations, compiled for ngspice with `make model` (OpenVAF, build/model/priham.osdi, loaded with `pre_osdi`). Its module priham_model has the pins RFP, RFN, IFP and IFN. Inside are the two tanh pairs with input offsets d_a and d_b, tail currents it_a and it_b and slope factors n_a and n_b, the two loads r_p and r_n with the IF pole f_if and their resting current i_load, the centre taps r_tap, the RF input's capacitance c_in between the pins and the followers' gain a_buf about the output level v_if. The LO drive is given as a Fourier series at f_lo (x0, xc1 to xc9, xs1 to xs9), the LO node less the RF bases' common mode. The pairs' current is scaled over the LO period by a second series about its mean (mc1 to mc9, ms1 to ms9), because the tails follow the LO on VBN and the tail nodes' capacitance. The model reads the thermal voltage from the simulation temperature.
 
-The model bench (tcl/model_bench.tcl) measures every parameter on the circuit at a corner and writes it as a `.model` line in model_parameters.txt in its run folder, which you can include as it is. These parameters came from the sign-off run at tt:
+The model bench (tcl/model_bench.tcl) measures every parameter on the circuit at a corner and writes it as a `.model` line in model_parameters.txt in its run folder, which you can include as it is. These parameters came from the model bench at tt (run folder build/model_gain/after_tt, extracted core):
 
 | parameter | tt | what it is |
 |---|---|---|
-| drive fundamental | 120.1 mV (a = 2.32) | LO node less the RF bases' common mode |
+| drive fundamental | 120.1 mV | LO node less the RF bases' common mode (a = 2.33 in the lo_shape run, extracted core) |
 | x0 | -0.26 mV | DC of that drive |
 | it_a, it_b | 1.415 mA | tail currents |
 | n_a, n_b | 1.058 | slope factors of the pairs |
-| r_p, r_n | 1080 ohm | loads as the IF sees them |
-| f_if | 11.54 MHz | IF pole of the loads |
-| a_buf | 0.9505 | followers' gain at 1 MHz into the IF load |
+| mc1 to ms9 | 9.6 % at LO, 11.2 % at 2LO | pairs' current over the LO period, from the pair devices' collector currents |
+| r_p, r_n | 1056 ohm | loads as the IF sees them, from a 1 MHz current into the outputs with the LO running |
+| f_if | 12.09 MHz | IF pole of the loads, from the same run |
+| a_buf | 0.9494 | followers' gain at 1 MHz into the IF load, from the same run |
+| c_in | 196.5 fF | RF input between the pins, AC at 2.441 GHz at the operating point |
 
-The model is quasi-static. Its conversion gain is 0.49 to 0.59 dB above the transistors', and its IIP2 is about 6 to 7 dB above transistor two-tone runs at tt. It models no noise, no LO or 2LO leakage, no port impedances other than the centre taps, and no trim DAC, so its IF offset comes from the pairs and loads alone.
+The model is quasi-static. Its conversion gain is 0.04 to 0.11 dB below the transistors' (model bench at tt, slow and fast, run folders build/model_gain/after_tt, _slow, _fast), and its IIP2 is 3.5 to 4.9 dB above transistor two-tone runs at tt. At the RF pins it presents the centre taps and c_in (196.5, 204.8 and 188.5 fF at tt, slow and fast), so a tone from your 100 ohm source reaches the pins with the circuit's amplitude within 0.2 %. The LO-on capacitance of the port figures above differs from c_in by 0.2 fF at most. The model has no noise, no LO or 2LO leakage, no other port impedance and no trim DAC, so its IF offset comes from the pairs and loads alone.

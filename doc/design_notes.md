@@ -49,9 +49,9 @@ These failures were met while the blocks were designed with bench stand-ins (blo
 
 ## Trim range too narrow for the spread
 
-The first landing's 20 trim samples gave an untrimmed offset of mean -6.1 mV and sigma 15.8 mV (schematic, CI), while codes 0 to 63 reached about +-47 mV, which is 2.6 sigma on the negative side. Fix: each DAC unit is 7u/4u at 1.42 uA (the master is 9 unit widths at 12.8 uA), so one step is 2.6 mV and the full scale +-82.4 mV at tt, -68.4 mV at slow (dac_step, schematic). Each bit is now one kit MOS of 2^k unit widths and 2^k fingers in the schematic. With one finger the wide devices came out 0.38 LSB off at the middle code (narrow-width effect), and with 2^k fingers the error is 0.02 LSB.
+The first landing's 20 trim samples gave an untrimmed offset of mean -6.1 mV and sigma 15.8 mV (schematic, CI), while codes 0 to 63 reached about +-47 mV, which is 2.6 sigma on the negative side. Fix: each DAC unit is 7u/4u at 1.42 uA (the master is 9 unit widths at 12.8 uA), so one step came to 2.6 mV and the full scale to +-82.4 mV at tt and -68.4 mV at slow on the schematic of that step (dac_step, schematic). On the extracted core of the final circuit the step is 2.78 mV and the full scale +-87.6 mV at tt (dac_step, extracted core). Each bit is now one kit MOS of 2^k unit widths and 2^k fingers in the schematic. With one finger the wide devices came out 0.38 LSB off at the middle code (narrow-width effect), and with 2^k fingers the error is 0.02 LSB.
 
-The untrimmed offset over 200 fixed-seed samples (`make offset-spread`, extracted core, tt, middle code) has a mean of +0.06 mV and a sigma of 9.9 mV, from -25.7 to +27.8 mV. The trim range is therefore 8.3 sigma about zero on either side. The sigma breaks down as follows, worked from the kit's mismatch parameters.
+The untrimmed offset over 200 fixed-seed samples (`make offset-spread`, extracted core, tt, middle code) has a mean of +0.06 mV and a sigma of 9.9 mV, from -25.7 to +27.8 mV. The trim range of +-87.6 mV (dac_step, extracted core) is therefore 8.9 sigma about zero on either side. The sigma breaks down as follows, worked from the kit's mismatch parameters.
 
 | source | kit parameter | offset sigma at the IF output |
 |---|---|---|
@@ -77,7 +77,7 @@ Three attempts aimed at nf_dsb_stretch followed. Every figure below comes from t
 | 2 | loads 480 ohm, common drop 60 ohm | 2.23, 1.86, 2.68 | 11.38, 11.31, 12.04 dB | 14.11, 13.97, 13.76 dB | not run alone | not run alone |
 | 3 | loads 400 ohm, shaping resistor 502 to 350 ohm | 2.21, 1.87, 2.60 | 11.72, 11.56, 12.47 dB | 13.71, 13.67, 13.27 dB | not run | not run |
 
-Attempt 2 is kept. Its worst corner (12.04 dB at fast) is the best of the three, its drive stays nearest the specification's 1.5 to 2 times 2Vt peak (a peak of 2.42 at tt), and it keeps the gain. Attempt 3's faster pole made the drive squarer, so c2 fell. The fast corner moved by less than 0.45 dB over the four drives, and no attempt reached 11 dB there, so nf_dsb_stretch stays listed with its best figure. With the core extracted and the capacitors resized for it (see below), the kept design gives a largest Vce of 1.318 V and a trimmed offset of at most 1.93 mV over 20 samples (full spec run on the extracted core, README).
+Attempt 2 is kept. Its worst corner (12.04 dB at fast) is the best of the three, its drive stays nearest the specification's 1.5 to 2 times 2Vt peak (a peak of 2.42 at tt, schematic), and it keeps the gain. Attempt 3's faster pole made the drive squarer, so c2 fell. The fast corner moved by less than 0.45 dB over the four drives, and no attempt reached 11 dB there, so nf_dsb_stretch stays listed with its best figure. With the core extracted and the capacitors resized for it (see below), the kept design gives a drive of a = 2.33 at tt with a peak of 2.54 (lo_shape, extracted core), a largest Vce of 1.318 V and a trimmed offset of at most 1.93 mV over 20 samples (full spec run on the extracted core, README).
 
 ## Whole-circuit runs four times slower on the extracted core
 
@@ -163,3 +163,158 @@ The port, leakage and sweep benches (benches/ports, benches/leakage, benches/swe
 - signoff refused an `--out` folder that held other files, and the sweeps' run times on the shared machine were 20 to 40 % above CI's, so the LO sweeps were cut from 2 dB to 3 dB steps.
 
 Finding: after a 100 ns supply ramp the IF needs 238 to 395 ns to settle within 0.5 mV of offset and 5 mV of common mode (powerup bench, fast to slow), against the 130 ns that VBN takes. The trim DAC's gate line charges last (90 % after 153 to 302 ns), and the DAC currents then pull the IF common mode down by about 46 mV with a time constant near 45 ns. No row bounds it; the datasheet asks for 0.5 us after power-up before the offset is read.
+
+## Centre-tapped RF source held by a stiff AC ground
+
+The rf_cm bench held the centre tap of its RF source with 10 pF from each source terminal to ground, which is 13 ohm at 1.22 GHz, so its centre-tapped case was not the 50 ohm to AC ground that the row describes. A larger capacitor alone does not settle in the bench's window. The LO raises the DC level of the RF bases by 13.0 mV at tt (9.0 mV at slow, 18.6 mV at fast) above the operating point, and a capacitor charged at the operating point follows that through the 2 kohm centre taps with a time constant of about 200 ns for 100 pF and 2 us for 1 nF. Unprecharged, 100 pF read a shift of 0.163, 0.178 and 0.190 mV over 100 to 150, 150 to 200 and 200 to 250 ns, and 1 nF held the tap at its operating-point level and read 0.122 mV (tt, extracted core, build/repairs/cm/run_cm_a_tt and run_cm_b_tt).
+
+Fix: each source terminal now sees 1 nF (0.13 ohm at the LO, 0.07 ohm at 2LO) to a tap node driven by an ideal source. That source steps by the rise of the RF common mode measured in the floating run, within the first nanosecond, so the capacitors start at the level that they would settle at. The tap then stays within 0.1 mV of the floating run's level, and the shift is the same in all three windows to 0.0003 mV (build/repairs/cm/run_settle_tt, _slow and _fast, 250 ns runs of the same deck). 100 pF precharged the same way gives 0.244 mV at tt against 0.247 mV for 1 nF (build/repairs/cm/run_pre_100p_tt and run_pre_1n_tt).
+
+| corner | shift, 10 pF ground | shift, 1 nF precharged | run folder |
+|---|---|---|---|
+| tt | 0.22 mV | 0.247 mV | build/repairs/rf_cm_tt |
+| slow | 0.47 mV | 0.495 mV | build/repairs/rf_cm_slow |
+| fast | 0.11 mV | 0.090 mV | build/repairs/rf_cm_fast |
+
+Every figure is from the extracted core. The 10 pF figures are those of the CI run in the README, and the specification's limit of 1.2 mV is met at every corner.
+
+## Warnings while the operating point is found
+
+The if_port bench printed the resistor model's "voltage is greater than specified by vmax" 300 times per operating point at tt (900 over its three analyses), 84 times at fast and never at slow. Each of the 75 rsil and rppd instances warned twice on both terminals, which the model does only when a terminal's voltage to the resistor's body passes the r3_cmc default vmax of 9.9e9 V (the kit sets none). Every operating point of the whole circuit begins with a direct Newton attempt from zero that fails (the HBTs' self-heating prints the one NaN message) and then steps gmin. At zero bias every MOS of the trim DAC is cut off, so the bit drains and the DAC's gate line have no conductance. With KLU the first gmin step reports this as "singular matrix: check node xdut.xcore.xdac_ds4" (conversion and rf_cm benches, for example), and the default Sparse solver instead solves through the small pivot and lands on the far-off iterate that triggers the warnings.
+
+These variants of the operating point at tt support the cause (build/repairs/op):
+- trim code 63, all bits on, gave no warning, while codes 0 and 32 gave 300
+- `.options rshunt=1e12` removed the warnings, and under KLU the singular-matrix note too (at code 0 the note then named the limiter node xlo.e2)
+- `.options noopiter` removed the warnings but not the KLU note
+
+The final operating point was the same in every variant to six digits (IF offset -1.38827 mV at tt), and the DAC's nodes there are well defined (ds4 at 0.467 V, its OUTN switch on). The messages are harmless, and the circuit is not at fault.
+
+Fix: the if_port bench sets `.options rshunt=1e12`, 1 Tohm from every node to ground. Its figures are unchanged to five digits at tt, slow and fast, and it prints no warning (build/repairs/if_port_tt, _slow and _fast, against build/repairs/if_port_tt_before). The other benches still print the note under KLU or the warnings under the default solver during their operating point, and they were left as they are because the note is harmless there for the same reason.
+
+## IIP2 on transistors and what makes it
+
+The iip2 row judges the model, and the model did not follow the transistors' two-tone IIP2 from sample to sample (tt, extracted core: transistors 35.2, 39.6, 54.8, 63.5, 44.0, 40.5, 45.6 and 42.1 dBm on samples 1 to 8, model 42.2, 45.7, 48.0, 48.0, 44.8, 58.0, 41.1 and 54.8 dBm). The runs below look for the IM2 that the model leaves out. Every two-tone figure comes from benches/model/iip2_circuit.spice (tones of 20 mV EMF at 2LO + 5 and 6 MHz, one coherent microsecond after 0.1 us) on the whole circuit with the core extracted and the other blocks as schematics, at tt.
+
+### A shorter record does not agree
+
+A 200 ns record would cut a run from about 5 to 1.3 CPU-minutes. It was checked against the coherent microsecond on samples 1 to 3 (`signoff sim benches/model/model_check.toml iip2_circuit iip2_circuit_short --samples 3`, build/check_short, and copies of the short deck with the settling or the tones changed, build/explore):
+
+| record | sample 1 | sample 2 | sample 3 |
+|---|---|---|---|
+| one coherent microsecond, tones at 2LO + 5 and 6 MHz | 35.21 dBm | 39.57 dBm | 54.77 dBm |
+| 200 ns after 100 ns, tones at 2LO + 15 and 20 MHz (iip2_circuit_short) | 33.11 dBm | 40.33 dBm | 47.11 dBm |
+| the same after 300 ns | 34.43 dBm | 39.56 dBm | 49.93 dBm |
+| one coherent microsecond, tones at 2LO + 15 and 16 MHz | 34.83 dBm | 39.39 dBm | 52.12 dBm |
+
+The short record misses the 0.5 dB aim on samples 1 and 3, partly because the circuit still settles after 100 ns and partly because the IM2 itself moves with the tones' offset from 2LO (last row). Every transistor figure therefore uses the coherent microsecond.
+
+### Switching a group's mismatch off moves the other draws
+
+The kit's `mm_ok=0` does not keep the other instances' draws. In a deck of three npn13G2 with seed 4, the area factors were 0.9987, 0.9523 and 1.0415, and with `mm_ok=0` on the second instance the first took 0.9523. Group runs made that way compare different samples. tcl/iip2_groups.tcl therefore reads every HBT's area factor from the full sample, then reruns the two-tone deck with the kit's nominal libraries and sets the area factors of one group back by `alter`. Altering the area reproduces a mismatched instance's current to 1e-6 in a small deck. MOS, resistor and capacitor draws are off in every group run except "full".
+
+### Mismatch by device group
+
+Samples 4 and 6 are those where the model and the transistors differ most. The runs used signoff's header of each sample (build/mechanism, made by tcl/iip2_groups.tcl; `make iip2-mechanism` runs the same groups on samples 1 to 6).
+
+| HBT draws kept | sample 4 | sample 6 |
+|---|---|---|
+| every device, MOS and passives too (full sample) | 63.5 dBm | 40.45 dBm |
+| every HBT, nothing else | 57.82 dBm | 40.76 dBm |
+| the 96 pair units | 44.44 dBm | 42.34 dBm |
+| the 6 tail transistors | 41.45 dBm | 38.79 dBm |
+| limiter | 57.68 dBm | 58.03 dBm |
+| bias | 57.77 dBm | 57.90 dBm |
+| IF buffer sinks | 53.32 dBm | 62.97 dBm |
+| none | 57.71 dBm | 57.71 dBm |
+| model, full sample (iip2 bench) | 48.0 dBm | 58.0 dBm |
+
+The tails alone make the most IM2 in both samples, and the pair units the next most. In sample 4 the two nearly cancel, and the MOS and passive draws move the result by a further 6 dB. The tails' own IM2 comes with no change of the IF offset (-1.70 mV against -1.44 mV without mismatch, sample 6), so it is not the offset term that the model carries.
+
+### The tails' IM2 comes from their current
+
+Sample 6 draws 1.329 for one tail transistor of pair A (X419). On the nominal circuit that one area factor alone gives 42.95 dBm (29.5 uV of IM2). Scaling only its saturation currents (is, ibei, iben, ibci and ibcn by 1.329 with `altermod`), with its capacitances and resistances nominal, gives 43.95 dBm (26.3 uV). About 90 % of the IM2 therefore comes from the DC current that the area sets in the tail, and little from what scales with it.
+
+### Static or dynamic
+
+The same groups were run quasi-statically: the LO node was held at 32 phases of its measured waveform (as the noise bench does), and at each phase the RF EMF was stepped by -3, 0 and +3 mV, giving the IF's first and second derivatives against the pin voltage. Their mean and second harmonic give an IIP2 (sample 6, group draws set after the reset; an exploration deck built on the noise bench's hold, build/explore/frozen_im2.spice, not kept in the project).
+
+| HBT draws kept | frozen LO | two tones |
+|---|---|---|
+| none | 81.9 dBm | 57.7 dBm |
+| tails | 32.9 dBm | 38.8 dBm |
+| pair units | 46.1 dBm | 42.3 dBm |
+
+Without mismatch the circuit's IM2 is dynamic, and with the tails' or the pairs' draws the frozen analysis finds IM2 of the same size as the two tones. The frozen runs are a weak guide here, though. With the tails' draws the IF output at DC swings from -80 to +73 mV with the LO phase (-1.4 mV at every phase without mismatch), because unequal tail currents leave (it_a - it_b) tanh(x) / 2 of LO current on each output, which at DC no output capacitance shunts. The frozen first derivative is also far from half-wave symmetric (3.4 V/V at one crest of the LO and 0.6 V/V at the other, which a tanh pair gives for peaks near +92 and -140 mV), because a held LO node does not move the RF bases' common mode as the running LO does through Cbe and the neutralising capacitors. Neither holds in the running circuit.
+
+### What is known and what is not
+
+The runs locate the missing IM2 in the DC current mismatch of the tails (the saturation-current run), with a second share from the pair units beyond the offsets that the model takes. The model's pairs do carry it_a and it_b, but a tanh pair turns a current mismatch into IM2 only through the mean of tanh'' over the drive, which the measured drive's even harmonics keep small: with sample 4's drive and no offsets, a 1 % tail mismatch gives 62 dBm in the model's equations, while one tail transistor's current step (about 1 %) gives 44 dBm on transistors. The term that makes the transistors 20 dB more sensitive to the tail current has not been found, so it is not in the model, and model_iip2_error stays listed. Not run: the same samples at ten times lower LO and RF frequencies, and a pair unit at area 1.1 against a series source.
+
+## Noise bench: the RF referred to the pins at 2.441 GHz
+
+The noise bench's frozen-LO analysis ran at 1 MHz only, so it referred the RF to the pins through the 1 MHz divider (0.977 of the EMF, the centre taps' 4.2 kohm) instead of the 2.441 GHz one (0.937, 25.9 - j330 ohm between the pins), and read its frozen gain 0.47 dB above the conversion transient at tt. The bench now runs a second .ac at 2.441 GHz at each of the 32 phases. tcl/noise_post.tcl scales each phase's 1 MHz transfer by the ratio of the pin voltage per unit EMF at 2.441 GHz to that at 1 MHz. This refers the signal converted from the two sidebands of 2LO to the pins at the RF and keeps the transfer from the pins to the IF at 1 MHz. The reference of the NF and frozen_gain_db come from that transfer. The source's own noise takes the EMF's transfer exactly, because the two source resistors sit in series with the EMF in one floating branch. So its 2LO sideband terms in the output density, 4kTR(|c2|^2 + |c-2|^2), are swapped for the referred ones, and its baseband term (through c0) and every other source stay at 1 MHz. The pin voltage at 2.441 GHz varies from 0.930 to 0.949 of the EMF over the phases (tt), with a mean of 0.937 against 0.937 in the transient, so the ratio is taken phase by phase. Referring the source's other sidebands (1LO, 3LO, 4LO and up) at their own frequencies would lower the NF by 0.016 dB at tt, so they are left at 1 MHz, which is conservative (build/noise_rf/explore/run_tt).
+
+Finding on the way: ngspice 45 makes a resistor written with temp=16.85 noise at 317 K (300.15 K + 16.85) at every circuit temperature, though its resistance does take 16.85 C. This was checked on a bare divider at -20, 27 and 85 C, where dtemp=-10.15 gave 290 K at 27 C only. The fixture's 100 ohm source was therefore 9.3 % too noisy in every .noise, and the noise_shares bench's 45 % source share carries the same excess. The deck now also writes the source resistors' own output density (noise_source.txt), and the folding counts the source at 290 K (4kT0R |h_k|^2 at each phase). It refuses a run whose source noise does not follow 4kTR |h_k|^2 to 2 % of the largest, and it prints source_noise_temp_k (317.00 at every corner). The fixture itself is unchanged. Writing the source as dtemp would fix it at 27 C only.
+
+| corner | NF, 1 MHz only (as before) | RF referred, source as simulated | RF referred, source at 290 K (the bench now) | frozen gain to the EMF, 1 MHz / RF referred | conversion transient to the EMF | frozen minus transient | run folder |
+|---|---|---|---|---|---|---|---|
+| tt | 11.531 dB | 11.885 dB | 11.797 dB | 14.270 / 13.883 dB | 13.795 dB (14.361 dB, 0.8376 mV) | +0.088 dB | build/noise_rf/tt |
+| slow | 11.317 dB | 11.701 dB | 11.591 dB | 14.165 / 13.750 dB | 13.944 dB (14.531 dB, 0.8356 mV) | -0.194 dB | build/noise_rf/slow |
+| fast | 12.170 dB | 12.500 dB | 12.432 dB | 14.056 / 13.693 dB | 13.300 dB (13.854 dB, 0.8388 mV) | +0.393 dB | build/noise_rf/fast |
+
+Every figure is from the extracted core, and each NF is an estimate from .noise. The transient's gain to the EMF is gain_db + 20 log10(rf_pin_amplitude_mv / 0.894). The target was agreement within 0.15 dB at every corner, which tt meets and slow and fast do not. The IF side was ruled out first: the transient's IF over the core outputs is -0.450 dB and the frozen .ac's is -0.441 dB at all eight phases tried (tt, build/noise_rf/explore/conv_out_tt and ifside_tt). Three fixes were then tried in build/noise_rf/explore. The gain columns below are frozen (RF referred) minus transient, both to the EMF, at tt, slow and fast.
+
+| fix | frozen minus transient | NF | what it shows |
+|---|---|---|---|
+| 1. refer at the pair outputs: the ratio of the core outputs' short-circuit current at 2.441 GHz to that at 1 MHz instead of the pins' (split_slow, split_fast) | not run, -0.069, +0.485 dB | not run | the pairs' own transfer from the pins to their output current is 0.04 to 0.07 dB larger at 2.441 GHz than at 1 MHz, so the pairs lose nothing at the RF in a frozen analysis |
+| 2. hold the drive, not the LO node: the LO node set by three operating-point steps so that the LO node less the RF bases' common mode equals the transient's at each phase, within 0.01 mV (nd_tt, nd_slow, nd_fast) | +0.405, +0.338, +0.487 dB | 11.220, 10.752, 12.117 dB | the LO-node hold leaves the RF bases' common mode 8 mV (slow) to 18 mV (fast) lower than in the transient (the LO raises it). That puts a DC offset on the drive of the held points, and c1/c2 is 0.26 where the transient's drive gives 0.01 to 0.02. With the drive held, c0/c2 falls from 1.94 to 1.61 at tt |
+| 3. self-heating off (selft=0 on every HBT) in both analyses, by hand-edited copies of the run netlists (tt_selft0, slow_selft0, fast_selft0; nd_selft0_tt, _slow, _fast) | LO-node hold: -0.010, -0.237, +0.224 dB. Drive hold: +0.339, +0.321, +0.354 dB | LO-node hold: 11.823, 11.577, 12.510 dB. Drive hold: 11.212, 10.706, 12.161 dB | the transient moves by +0.03 to +0.06 dB and the frozen gain by -0.14 dB at fast. Each held phase heats its devices to that phase's static current, and the 1 MHz small signal includes the electrothermal loop, neither of which the transient at 1.22 GHz has |
+
+Fix 3 changes the circuit and cannot be set from the deck. Fix 2 changes the NF by 0.3 to 0.8 dB, while its gain stays 0.34 to 0.49 dB above the transient. Neither is kept. The bench keeps the LO-node hold with the RF referral and the 290 K source, and its agreement at tt is partly the drive offset (which lowers c2) cancelling the pairs' dynamic loss. With the drive held and self-heating off, the frozen gain is a uniform 0.32 to 0.35 dB above the transient at all three corners. No frozen analysis holds that loss of the pairs at the LO rate, and the quasi-static model's gain excess points the same way. If the loss applied only to the signal and the source's RF-band noise, the drive-hold NF would rise to about 11.60, 11.06 and 12.57 dB (1 + (F - 1) times the gain ratio). That is within 0.5 dB of the bench's figures. The estimate should therefore be read as good to a few tenths of a dB, without a known sign.
+
+## Model gain above the transistors: pairs' current and the AC load
+
+The model bench read the model's conversion gain 0.535, 0.489 and 0.585 dB above the transistors' at tt, slow and fast (model and extracted core, build/model_gain/before_tt, before_slow and before_fast). Both gains are referred to the RF pins. The gap had two causes, found with the runs below (tt, extracted core, decks and results in build/model_gain/scratch).
+
+| run | result |
+|---|---|
+| the model's gain with each pair's measured DC curve in place of its tanh | 0.06 dB higher, so the tanh fit is not the cause |
+| outputs held at their resting levels, +-2 mV DC at the RF source, LO on; 2LO part of the pairs' transconductance over the LO period | transistors 5.247 mS, model 5.420 mS (0.28 dB high) |
+| pair A's 48 collector currents summed over the LO period | 1.10 to 1.64 mA about a mean of 1.414 mA, 9.6 % at LO and 11.2 % at 2LO; the tail devices alone swing from 1.32 to 1.56 mA, because VBN carries 5.9 mV at LO and 2.9 mV at 2LO, and the tail node's capacitance adds the rest |
+| the model's transconductance with that current in place of the constant tail | 5.178 mS, 0.11 dB below the transistors' |
+| outputs held, a tone at 2LO + 20 MHz | 5.202 mS, 0.075 dB below the DC-offset figure, the pairs' loss at 2.441 GHz |
+| 2 uA at 1 MHz into OUTP and out of OUTN, transient, LO on and off | 1052.6 and 1034.8 ohm a side at 1 MHz, against 1075.9 ohm from the AC probe |
+| the same with selft=0 in every HBT | 1055.1 ohm in the transient and 1055.2 ohm in AC |
+| one npn13G2 unit at 0.62 mA and 1.5 V | output conductance +89 uS at DC and in a 1 MHz transient, -58 uS in AC; 2.7 uS in all three with selft=0 |
+
+The pairs' current therefore varies over the LO period, which the model's constant tails left out (0.35 to 0.47 dB), and ngspice's AC analysis handles the HBTs' self-heating wrongly, so the AC probe put the load above what the IF sees (0.18 to 0.23 dB). The frozen-LO points of the noise bench agreed with the transient only by a near cancellation. They hold the LO node against the RF bases at their DC level, and that drive alone gives 0.54 dB less than the model's drive (LO node less the RF bases' common mode, which carries 10 mV at LO and 9.5 mV at 2LO).
+
+Fix: the model scales both pairs' current by a Fourier series about its mean (mc1 to ms9), which the model bench fits over the same 8 LO periods as the drive, from the summed collector currents of the 96 pair devices in its whole-circuit transient. In gain mode the bench also runs a second 0.3 us transient with the LO on and 2 uA at 1 MHz into the outputs, and takes the load, its pole and the followers' gain from it. The iip2 mode keeps the AC values, because its figure does not depend on them. The RF input's capacitance c_in comes from an AC run at 2.441 GHz at the operating point, with the LO sources at zero. The port bench's LO-on figures (doc/records/ports.csv) differ from it by 0.2 fF at most.
+
+| corner | transistors | model before | with c_in | with the pairs' current | with the LO-on load | model after | c_in |
+|---|---|---|---|---|---|---|---|
+| tt | 14.362 dB | 14.897 dB | 14.897 dB | -0.408 dB | -0.202 dB | 14.287 dB | 196.5 fF |
+| slow | 14.532 dB | 15.021 dB | 15.021 dB | -0.353 dB | -0.180 dB | 14.489 dB | 204.8 fF |
+| fast | 13.855 dB | 14.440 dB | 14.440 dB | -0.466 dB | -0.229 dB | 13.746 dB | 188.5 fF |
+
+The transistors' and the model's figures before and after come from the model bench (build/model_gain/before_CORNER and after_CORNER). The columns between them are the model's tone run on the parameters of those two runs, each term added alone (build/model_gain/scratch/var_CORNER). The gain error is now 0.075, 0.043 and 0.110 dB, with the model below. c_in does not move the gain referred to the pins, but the model's pins now carry 0.837 mV for the circuit's 0.838 mV at tt. The pairs' loss at 2.441 GHz is not modeled. The model bench takes 2.6 to 3.2 minutes a corner instead of 1.4 to 1.6 on the shared machine.
+
+The term also lowers the model's IIP2. On tt samples 1 and 2 the iip2 bench gives 38.75 and 44.43 dBm, against 42.25 and 45.74 dBm before (build/model_gain/iip2_tt, and the previous bench script by hand on the same samples in build/model_gain/scratch/old), and 42.26 and 45.75 dBm with c_in alone. The transistors give 35.21 and 39.57 dBm. Over 20 samples the worst is 37.66, 40.32 and 36.98 dBm at tt, slow and fast (build/model_gain/iip2_20_tt, _slow and _fast), and 11 of the 60 runs miss +40 dBm.
+
+Slips on the way:
+- The first scratch deck run outside signoff stopped on "Unable to find definition of model ... res_rppd", because ngspice found no .spiceinit to load the kit's OSDI models. The scratch folder now holds a copy of signoff's .spiceinit.
+- After `save`, the AC run kept only the saved vectors, so i(vrf) was missing. A second `save i(vrf)` before the AC analysis adds it to the list.
+- The first check of the pairs' current accepted a record with no mean and returned terms of 1e17. The extraction now refuses a term of 1 or more.
+
+### Three attempts at the model's IIP2
+
+The own row model_iip2_error asks the model's IIP2 to sit within 3 dB of the transistors' on tt samples 1 to 4 (iip2_error bench, which runs the model bench and the transistors' two tones on the same sample). Each attempt below added a term measured by block runs, with no constant fitted to the two-tone runs.
+
+| attempt | model | sample 1 | sample 2 | sample 3 | sample 4 |
+|---|---|---|---|---|---|
+| transistors | | 35.21 dBm | 39.57 dBm | 54.77 dBm | 63.52 dBm |
+| 1 | pair offsets, tails, slope factors and loads (the landed model) | 42.25 dBm (7.0 dB) | 45.74 dBm (6.2 dB) | 48.00 dBm (6.8 dB) | 47.95 dBm (15.6 dB) |
+| 2 | with one series for both pairs' current over the LO period, from the summed collector currents | 38.75 dBm (3.5 dB) | 44.43 dBm (4.9 dB) | not run | not run |
+| 3 | with each pair's own current series (mac_k, mbc_k), kept | 38.33 dBm (3.1 dB) | 45.57 dBm (6.0 dB) | 47.33 dBm (7.4 dB) | 49.32 dBm (14.2 dB) |
+
+Attempt 1 is the sign-off run's iip2 bench, attempt 2 the model bench runs in build/model_gain/iip2_tt, attempt 3 the iip2_error bench in build/iip2_error_a3. The pairs' current swings by 9 to 10 % at LO and 11 to 12 % at 2LO (the tails follow VBN's LO ripple, and the tail nodes' capacitance charges with the LO), which adds IM2 through the pair offsets and brings the worst samples closer. The two pairs' series differ by less than 0.2 % of the mean, so the tails' mismatch does not show there, and samples 3 and 4, where the tails' and pairs' IM2 cancel on transistors, stay far off. Over 20 samples the kept model sits -17.0 to +20.0 dB from the transistors (doc/records/iip2_transistors.csv), so it does not predict a sample's IIP2. Its worst of 20 at tt (37.23 dBm) is 2.0 dB above the transistors' worst (35.21 dBm). model_iip2_error stays listed with its best figure.
