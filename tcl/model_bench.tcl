@@ -220,7 +220,7 @@ if {[catch {
 if {[catch {
     dict set parameters c_in [extract::input_capacitance [extract::echoed $log rf_in_v_re] [extract::echoed $log rf_in_v_im] \
         [extract::echoed $log rf_in_i_re] [extract::echoed $log rf_in_i_im] 2.441e9]
-    if {![llength $pair_devices(a)] || [llength $pair_devices(a)] != [llength $pair_devices(b)]} {
+    if {![llength $pair_devices(a)] || ![llength $pair_devices(b)]} {
         error "the netlist [lindex $includes 1] has [llength $pair_devices(a)] and [llength $pair_devices(b)] devices in its pairs"
     }
 

@@ -77,7 +77,9 @@ On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT` and the tools below
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI |
 | `make offset-spread` | runs the untrimmed offset on 200 fixed-seed samples, outside CI |
 | `make model` | compiles the Verilog-A model (model/priham.va) with OpenVAF into build/model/priham.osdi |
-| `make model-check` | runs the whole circuit's two-tone IIP2 on transistors at tt, two mismatch samples and one without mismatch, outside CI (about 27 CPU-minutes) |
+| `make model-check` | runs the whole circuit's two-tone IIP2 on transistors at tt, three mismatch samples and one without mismatch, beside the 200 ns record that was checked against it, outside CI (about 25 CPU-minutes) |
+| `make iip2-transistors` | runs the whole circuit's two-tone IIP2 on transistors and the model's IIP2 on 20 samples at tt and writes doc/records/iip2_transistors.csv, outside CI (about 105 CPU-minutes, `IIP2_CORES=6` by default) |
+| `make iip2-mechanism` | runs the two-tone IIP2 on six samples with the HBT draws of one device group at a time (tcl/iip2_groups.tcl), outside CI (about 250 CPU-minutes) |
 | `make ports` | measures the RF, LO and IF port figures for the datasheet into doc/records/ports.csv, outside CI |
 | `make leakage` | measures LO and 2LO at the RF pins (20 samples), the current from each supply and the power-up time into doc/records/leakage.csv, outside CI |
 | `make sweeps` | runs the datasheet's gain and noise sweeps over LO drive and temperature into doc/records, outside CI |
@@ -126,7 +128,10 @@ Every bench is a plain ngspice deck (or a Tcl command) named in signoff/priham.t
 | trim | production trim on each mismatch sample (tcl/trim_bench.tcl) | offset_before_mv, offset_after_mv, trim_code |
 | model | tcl/model_bench.tcl -mode gain: the conversion record of the whole circuit, the model's parameters from it and from the core at DC, then the model with the same tone | gain_error_db, circuit_gain_db, model_gain_db |
 | iip2 | tcl/model_bench.tcl -mode iip2, for each mismatch sample: a 35 ns whole-circuit transient for the drive, AC for the loads, the core at DC for the sample's offsets, tails and load mismatch, then the model with one tone and with two tones at 2LO + 5 and 6 MHz | iip2_dbm, pair_offset_difference_mv |
+| iip2_error | tcl/model_bench.tcl -mode error, for tt samples 1 to 4: the iip2 mode's model figure, then the two tones on the whole circuit for one coherent microsecond | iip2_dbm, iip2_circuit_dbm, iip2_error_db |
 | iip2_circuit (benches/model) | the two tones on the whole circuit, one coherent microsecond, outside CI | iip2_circuit_dbm |
+| iip2_circuit_short (benches/model) | the same from 200 ns with the tones at 2LO + 15 and 20 MHz, which missed the coherent microsecond by up to 7.7 dB and is not used | iip2_circuit_dbm |
+| iip2_groups (benches/model/mechanism.toml) | tcl/iip2_groups.tcl: each HBT's area factor read from the sample, then the two tones with the kit's nominal libraries and one group's area factors set back by alter | iip2_GROUP_dbm |
 | supply | transient with the LO on, mean over 24 LO periods | current_ma |
 | vce | LO 3 dB above nominal, -30 dBm tone on 2LO at four phases; every HBT's largest Vce and Vbc (tcl/vce_post.tcl writes hbt_listing.txt) | vce_max_v, vbc_max_v |
 | stability | loop gain of the base-current helper loop by Middlebrook's method, and VBN settling at power-up | phase_margin_deg |
@@ -172,11 +177,13 @@ One step of the code moves the IF offset by 2.78 mV at tt and the full scale is 
 
 ## Model
 
-model/priham.va is the specification's OpenVAF model: two tanh pairs with input offsets, tail currents and slope factors, the loads with their mismatch, IF pole and resting current, the centre taps, the RF input's capacitance between the pins (c_in) and the followers' gain. The pairs' current is scaled over the LO period by a Fourier series of nine harmonics about its mean (mc1 to ms9). The LO drive is the measured LO node less the RF bases' common mode, given as a Fourier series of nine harmonics. OpenVAF models are continuous-time only, so the drive is a sum of cosines of `$abstime` and the model uses no event functions. tcl/model_bench.tcl takes every parameter from runs of the circuit at the corner and sample that signoff gives it (the design notes list which run measures which), writes them as a `.model` line into its run folder, and runs the model through the fixture's 100 ohm source. Its measurements (tone phasors, least-squares fits, the drive's series, each pair's balance from a DC sweep, the loads, IIP2) are in tcl/extract.tcl, with Tcl tests.
+model/priham.va is the specification's OpenVAF model: two tanh pairs with input offsets, tail currents and slope factors, the loads with their mismatch, IF pole and resting current, the centre taps, the RF input's capacitance between the pins (c_in) and the followers' gain. Each pair's current is scaled over the LO period by its own Fourier series of nine harmonics about its mean (mac1 to mas9 and mbc1 to mbs9), measured from the summed collector currents of that pair's 48 devices. The LO drive is the measured LO node less the RF bases' common mode, given as a Fourier series of nine harmonics. OpenVAF models are continuous-time only, so the drive is a sum of cosines of `$abstime` and the model uses no event functions. tcl/model_bench.tcl takes every parameter from runs of the circuit at the corner and sample that signoff gives it (the design notes list which run measures which), writes them as a `.model` line into its run folder, and runs the model through the fixture's 100 ohm source. Its measurements (tone phasors, least-squares fits, the drive's series, each pair's balance from a DC sweep, the loads, IIP2) are in tcl/extract.tcl, with Tcl tests.
 
 On the sign-off run the model's gain was 0.535, 0.489 and 0.585 dB above the transistors' (extracted core) at tt, slow and fast. Two causes were found and are now measured into the model. The pairs' current swings by about 10 % at LO and again at 2LO over the LO period, because VBN carries the LO and the tail nodes' capacitance charges as they follow it, and the model took a constant tail. ngspice's AC analysis also gets the self-heating HBTs' output conductance wrong, so the AC probe put the load about 2 % above what the IF sees with the LO running. The model bench now sums the pair devices' collector currents in its whole-circuit transient, and in gain mode it measures the load, its pole and the followers with a 1 MHz current into the outputs while the LO runs. With the RF input's capacitance (196.5, 204.8 and 188.5 fF at tt, slow and fast, AC at the operating point) the model's pins carry 0.837 mV for the transistors' 0.838 mV at tt. The model's gain is now 0.075, 0.043 and 0.110 dB below the transistors' (model bench, model and extracted core, run folders build/model_gain/after_tt, after_slow and after_fast). About 0.08 dB of the transistors' gain at tt is lost at 2.441 GHz inside the pairs (the design notes give the runs), which the model leaves out.
 
-The new term also lowers the model's IIP2. Over 20 samples it is at least 37.66, 40.32 and 36.98 dBm at tt, slow and fast (samples 7, 17 and 7; model, run folders build/model_gain/iip2_20_tt, iip2_20_slow and iip2_20_fast), against 39.93, 42.29 and 39.73 dBm on the sign-off run. Eleven of the 60 runs now miss the stretch goal of +40 dBm, against three. A whole-circuit two-tone run on transistors with the core extracted (`make model-check`, run folders build/model/iip2_circuit and build/model/iip2_nominal) gave 35.21 and 39.57 dBm at tt on samples 1 and 2, where the model gave 42.25 and 45.74 dBm on the sign-off run and now gives 38.75 and 44.43 dBm (model, run folder build/model_gain/iip2_tt), and 57.71 dBm without mismatch. The model is therefore still 3.5 to 4.9 dB optimistic on IIP2. The design notes give the runs that narrowed the cause down to the pairs' dynamics, and the difference stays in signoff/pending.
+The transistors' own IIP2 is the reference. `make iip2-transistors` runs the two tones on the whole circuit for one coherent microsecond on 20 samples at tt (extracted core) and the model's iip2 bench on the same samples, and doc/records/iip2_transistors.csv holds both. The transistors give 35.21 dBm at worst (sample 1) and 42.23 dBm as the median, and no sample falls below +30 dBm. The model gives 37.23 dBm at worst (sample 7) and 47.74 dBm as the median (run folders build/iip2_transistors/circuit and build/iip2_transistors/model, on the commit that CI ran). Sample by sample the model sits -17.0 to +20.0 dB from the transistors, so it does not predict one part's IIP2. Its worst of 20 lands 2.0 dB above the transistors' worst, which makes it a rough guide to a population's worst case and no more. The own row model_iip2_error (within 3 dB on samples 1 to 4) is not met and stays in signoff/pending with its best figure.
+
+Runs that keep each sample's draws and put one device group's HBT mismatch back at a time (tcl/iip2_groups.tcl) show that the tails' DC current mismatch makes most of the missing IM2, and the pair units beyond their offsets most of the rest. The model's tanh pairs turn a tail mismatch into about 20 dB less IM2 than the transistors do, and the term that does it has not been found. The design notes give every run, the three attempts at the model and what was not run.
 
 The planted fault lo_units (QA_lo with 18 of its 24 units, in schematic and layout) adds 7.4 mV to pair A's offset. Because the drive's shape keeps K small, the model's IIP2 with the fault stays above +30 dBm on every sample at tt and slow, and falls below it on two samples at fast, to 29.05 dBm at worst (the sign-off's fault run, 20 samples at three corners). The fault is caught there, by about 1 dB, and that thin margin is listed in signoff/pending. That fault run predates the pairs' current term, which lowers the model's IIP2, and it has not been rerun.
 
