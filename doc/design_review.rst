@@ -196,8 +196,10 @@ before the core was drawn, except where the table says otherwise.
    * - 17
      - The planted fault lo_units was caught on 2 of 60 runs, by 1 dB.
      - fault strength
-     - Judged again with the pairs' current in the model, without making
-       the design worse.
+     - Judged again with each pair's current in the model, without making
+       the design worse: the fault now fails iip2 at every corner (8, 2 and
+       9 of 20 samples below +30 dBm at tt, slow and fast; 29.79 dBm at
+       worst at slow).
      - lo_units fault run in CI
    * - 18
      - Only the core is drawn.

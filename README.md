@@ -27,38 +27,39 @@ Every figure below comes from the whole circuit with the core extracted from its
 | conversion gain, transistors at typical | at least 13 dB | 14.36 dB | | | extracted core | conversion |
 | conversion gain, every corner, extracted core | at least 10 dB | 14.36 dB | 14.53 dB | 13.85 dB | extracted core | conversion |
 | gain change, LO 3 dB below to 3 dB above nominal | at most 1.5 dB | 0.050 dB | 0.055 dB | 0.030 dB | extracted core | lo_drive |
-| DSB noise figure, estimate from .noise | at most 14 dB (stretch 11 dB) | 11.80 dB | 11.59 dB | 12.43 dB | extracted core, estimate from .noise | noise, RF referred to the pins at 2.441 GHz and the source at 290 K (`signoff sim` runs build/noise_rf/tt, slow and fast, not the CI run) |
+| DSB noise figure, estimate from .noise | at most 14 dB (stretch 11 dB) | 11.80 dB | 11.59 dB | 12.43 dB | extracted core, estimate from .noise | noise, RF referred to the pins at 2.441 GHz and the source at 290 K |
 | offset after trim, 20 mismatch samples, 2.5 to 2.9 V and -20 to 85 C | at most 4 mV | 1.93 mV (worst sample) | | | extracted core | trim |
 | offset before trim, 20 mismatch samples | reported | 0.14 to 22.85 mV | | | extracted core | trim |
-| IIP2 on the model, worst of 20 mismatch samples | at least +30 dBm (stretch +40 dBm) | 39.93 dBm | 42.29 dBm | 39.73 dBm | model with each sample's pair offsets, tails and loads | iip2 |
+| IIP2 on the model, worst of 20 mismatch samples | at least +30 dBm (stretch +40 dBm) | 37.23 dBm | 39.88 dBm | 36.67 dBm | model with each sample's pair offsets, tails, pairs' currents and loads | iip2 |
+| IIP2 on transistors, 20 mismatch samples (outside CI, not a row) | | 35.21 dBm worst, 42.23 dBm median | | | extracted core | `make iip2-transistors` |
 | supply current from VCC, VDIG and IREF, LO on, at typical | at most 9 mA | 6.88 mA | | | extracted core | supply |
 | largest Vce of any HBT, LO +3 dB, 2.5 and 2.9 V, -20 and 85 C | at most 1.4 V | 1.317 V | 1.318 V | 1.308 V | extracted core | vce |
-| model against transistors, conversion gain | within 1 dB | 0.075 dB | 0.043 dB | 0.110 dB | model and extracted core | model, build/model_gain/after_CORNER |
+| model against transistors, conversion gain | within 1 dB | 0.075 dB | 0.043 dB | 0.110 dB | model and extracted core | model |
 | phase margin of the base-current helper loop | at least 45 deg | 85.1 deg | 85.6 deg | 84.0 deg | schematic (bias block) | stability |
-| offset shift between a floating and a centre-tapped RF source, 3 mV pair offset (the project's own row) | at most 1.2 mV | 0.25 mV | 0.50 mV | 0.09 mV | extracted core | rf_cm, build/repairs/rf_cm_CORNER |
+| offset shift between a floating and a centre-tapped RF source, 3 mV pair offset (the project's own row) | at most 1.2 mV | 0.25 mV | 0.50 mV | 0.09 mV | extracted core | rf_cm |
+| model's IIP2 against the transistors', tt samples 1 to 4 (the project's own row) | within 3 dB | 14.20 dB (worst of 3.12, 6.00, 7.44 and 14.20 dB), unmet | | | model and extracted core | iip2_error |
 
-The rf_cm row was rerun after that CI run with the centre tap held by 1 nF, precharged to the RF bases' DC level (`signoff sim signoff/priham.toml rf_cm --corner CORNER`, run folders build/repairs/rf_cm_tt, rf_cm_slow and rf_cm_fast). The earlier bench held it by 10 pF, 13 ohm at the LO, and read 0.22, 0.47 and 0.11 mV.
+The model's gain is measured against the transistors with the RF input capacitance, each pair's current over the LO period and the load measured with the LO running (see Model); the landed model before those terms read 0.535, 0.489 and 0.585 dB above the transistors. The rf_cm bench holds the centre tap by 1 nF, precharged to the RF bases' DC level with the LO running; with the earlier 10 pF (13 ohm at the LO) it read 0.22, 0.47 and 0.11 mV.
 
-The model row was also rerun after that CI run, with the model's RF input capacitance, the pairs' current over the LO period and the load measured with the LO running (`signoff sim signoff/priham.toml model --corner CORNER`, run folders build/model_gain/after_tt, after_slow and after_fast). The model now reads below the transistors by the figures in the row, where the CI run's model read 0.535, 0.489 and 0.585 dB above them. The IIP2 row above is still the CI run's, from the model without the pairs' current (see Model).
-
-The drawn core alone passes `signoff run signoff/core.toml` (SIGNOFF PASS): zero DRC errors, an LVS match, and its own row, the DAC's full-scale step at DC on the extracted core, at least 60 mV, with 76 to 112 mV at the three corners. The three planted faults are caught: rf_antiphase (pair B's RF device on RFP, in schematic and layout) gives -64.5 dB on gain_typical, lo_units (QA_lo with 18 of its 24 units) pulls the model's IIP2 below +30 dBm at fast, and base_strap (one unit's base on the RFN track) fails LVS.
+The drawn core alone passes `signoff run signoff/core.toml` (SIGNOFF PASS): zero DRC errors, an LVS match, and its own row, the DAC's full-scale step at DC on the extracted core, at least 60 mV, with 76 to 112 mV at the three corners. The three planted faults are caught: rf_antiphase (pair B's RF device on RFP, in schematic and layout) gives -64.5 dB on gain_typical, lo_units (QA_lo with 18 of its 24 units) pulls the model's IIP2 below +30 dBm at every corner (8, 2 and 9 of 20 samples at tt, slow and fast, worst 27.01, 29.79 and 26.58 dBm), and base_strap (one unit's base on the RFN track) fails LVS.
 
 The noise bench also prints the conversion gain of its frozen LO points, referred to the source EMF, with the RF taken to the pins at 2.441 GHz: 13.88, 13.75 and 13.69 dB at tt, slow and fast (extracted core, estimate from .noise, build/noise_rf/tt, slow and fast). The conversion transient of the same runs gives 13.80, 13.94 and 13.30 dB referred to the EMF (14.36, 14.53 and 13.85 dB to the pins, whose 2.441 GHz amplitude is 0.838, 0.836 and 0.839 mV for the 0.894 mV EMF), so the two agree within 0.09 dB at tt but not at slow (-0.19 dB) or fast (+0.39 dB). Referred through the 1 MHz divider, as before, the frozen gain read 14.27, 14.17 and 14.06 dB (frozen_gain_quasi_static_db): the RF input is capacitive, and about 0.39 dB of the old gap of 0.47 dB at tt was that divider. Three recorded fixes did not bring the rest within 0.15 dB at every corner (doc/design_notes.md). The IF side agrees within 0.01 dB. The frozen hold sets the LO node, not the drive: the RF bases' common mode sits 8 to 18 mV lower in the held operating points than in the transient, and the held devices heat as each phase's static current sets, both of which the transient never sees. Holding the drive of the transient instead, with self-heating off in both analyses, leaves the frozen gain a uniform 0.32 to 0.35 dB above the transient at all three corners, a loss of the pairs at the LO rate that no frozen analysis holds. The noise figure may therefore be off by a few tenths of a dB either way (holding the drive, with self-heating on, gives 11.22, 10.75 and 12.12 dB; extracted core, estimate from .noise, build/noise_rf/explore/nd_tt, nd_slow and nd_fast).
 
-`signoff run signoff/priham.toml` ends in SIGNOFF PASS: every row of the specification is met and every planted fault is caught. Two stretch goals are not met (the noise figure of 11 dB, after three recorded attempts at a larger drive, and the model's IIP2 of +40 dBm on three of 60 runs), and the model's IIP2 is optimistic against transistor runs. These stay in signoff/pending with their best figures, and CI prints that list.
+`signoff run signoff/priham.toml` ends in SIGNOFF OPEN. Every row of the specification is met and every planted fault is caught, and the one failing item is the project's own row model_iip2_error, which stays in signoff/pending after three recorded attempts at the model. Two stretch goals are not met (the noise figure of 11 dB, after three recorded attempts at a larger drive, and the IIP2 of +40 dBm, on the model on 12 of 60 runs and on transistors at tt on 8 of 20 samples). These stay in signoff/pending with their best figures, and CI prints that list.
 
-That CI run (`git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run`, on commit abc70e1; later commits change only the README) took 21.1 minutes on 8 cores: 12 s for core.toml, 20.8 minutes for priham.toml (of which 5.2 minutes for the two planted faults, which rerun iip2 at every corner and sample and conversion at tt on patched copies) and about two minutes to build the netlists and the model and to draw and extract the core. Its processes used 141.5 CPU-minutes (138.7 user and 2.8 system), so a 2-core machine needs about 75 minutes. The times below are each bench's runs in the main part of that CI run, read from their run folders as the time from a run's first file to its last.
+That CI run (`git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run`, on commit 7b7b526; later commits change only documents and signoff/pending) took 29.1 minutes on 8 cores: 12 s for core.toml, 28.7 minutes for priham.toml (of which 5.7 minutes for the two planted faults, which rerun iip2 at every corner and sample and conversion at tt on patched copies) and about two minutes to build the netlists and the model and to draw and extract the core. Its processes used 186.6 CPU-minutes (183.3 user and 3.3 system), so a 2-core machine needs about 95 minutes. The iip2_error bench's four coherent microseconds of the whole circuit add about 21 CPU-minutes to the earlier budget. The times below are each bench's runs in the main part of that CI run, read from their run folders as the time from a run's first file to its last.
 
 | bench | runs | CPU-minutes | longest run |
 |---|---|---|---|
-| trim | 20 samples | 70.1 | 3.7 min |
-| iip2 | 60 (20 samples at 3 corners) | 19.4 | 0.3 min |
-| vce | 12 (3 corners, 4 supply and temperature points) | 11.2 | 1.0 min |
-| model | 3 corners | 3.9 | 1.3 min |
-| conversion | 3 corners | 3.9 | 1.3 min |
-| lo_drive | 3 corners | 3.6 | 1.2 min |
-| noise | 3 corners | 3.4 | 1.4 min |
-| rf_cm | 3 corners | 2.9 | 1.0 min |
+| trim | 20 samples | 79.4 | 4.2 min |
+| iip2 | 60 (20 samples at 3 corners) | 22.5 | 0.4 min |
+| iip2_error | 4 samples at tt | 20.8 | 5.4 min |
+| vce | 12 (3 corners, 4 supply and temperature points) | 12.9 | 1.1 min |
+| model | 3 corners | 8.9 | 3.0 min |
+| conversion | 3 corners | 4.5 | 1.5 min |
+| noise | 3 corners | 4.5 | 1.9 min |
+| lo_drive | 3 corners | 4.4 | 1.5 min |
+| rf_cm | 3 corners | 3.3 | 1.1 min |
 | supply | 1 | 0.2 | 0.2 min |
 | stability | 3 corners | under 0.1 | under 0.1 min |
 
@@ -185,7 +186,7 @@ The transistors' own IIP2 is the reference. `make iip2-transistors` runs the two
 
 Runs that keep each sample's draws and put one device group's HBT mismatch back at a time (tcl/iip2_groups.tcl) show that the tails' DC current mismatch makes most of the missing IM2, and the pair units beyond their offsets most of the rest. The model's tanh pairs turn a tail mismatch into about 20 dB less IM2 than the transistors do, and the term that does it has not been found. The design notes give every run, the three attempts at the model and what was not run.
 
-The planted fault lo_units (QA_lo with 18 of its 24 units, in schematic and layout) adds 7.4 mV to pair A's offset. Because the drive's shape keeps K small, the model's IIP2 with the fault stays above +30 dBm on every sample at tt and slow, and falls below it on two samples at fast, to 29.05 dBm at worst (the sign-off's fault run, 20 samples at three corners). The fault is caught there, by about 1 dB, and that thin margin is listed in signoff/pending. That fault run predates the pairs' current term, which lowers the model's IIP2, and it has not been rerun.
+The planted fault lo_units (QA_lo with 18 of its 24 units, in schematic and layout) adds 7.4 mV to pair A's offset. With each pair's current over the LO period in the model, the fault's IIP2 falls below +30 dBm at every corner: on 8, 2 and 9 of 20 samples at tt, slow and fast, at worst 27.01, 29.79 and 26.58 dBm (the sign-off's fault run). The margin at slow is thin, 0.2 dB on its worst sample, because the drive's shape keeps K small there.
 
 ## Layout
 

@@ -289,7 +289,7 @@ The model bench read the model's conversion gain 0.535, 0.489 and 0.585 dB above
 
 The pairs' current therefore varies over the LO period, which the model's constant tails left out (0.35 to 0.47 dB), and ngspice's AC analysis handles the HBTs' self-heating wrongly, so the AC probe put the load above what the IF sees (0.18 to 0.23 dB). The frozen-LO points of the noise bench agreed with the transient only by a near cancellation. They hold the LO node against the RF bases at their DC level, and that drive alone gives 0.54 dB less than the model's drive (LO node less the RF bases' common mode, which carries 10 mV at LO and 9.5 mV at 2LO).
 
-Fix: the model scales both pairs' current by a Fourier series about its mean (mc1 to ms9), which the model bench fits over the same 8 LO periods as the drive, from the summed collector currents of the 96 pair devices in its whole-circuit transient. In gain mode the bench also runs a second 0.3 us transient with the LO on and 2 uA at 1 MHz into the outputs, and takes the load, its pole and the followers' gain from it. The iip2 mode keeps the AC values, because its figure does not depend on them. The RF input's capacitance c_in comes from an AC run at 2.441 GHz at the operating point, with the LO sources at zero. The port bench's LO-on figures (doc/records/ports.csv) differ from it by 0.2 fF at most.
+Fix: the model scales the pairs' current by a Fourier series about its mean, which the model bench fits over the same 8 LO periods as the drive, from the summed collector currents of the pair devices in its whole-circuit transient. The first cut used one series for both pairs (mc1 to ms9). It now takes one for each pair (mac1 to mas9 from pair A's 48 devices, mbc1 to mbs9 from pair B's), which moved the gain by less than 0.01 dB (see the attempts at the model's IIP2 below). In gain mode the bench also runs a second 0.3 us transient with the LO on and 2 uA at 1 MHz into the outputs, and takes the load, its pole and the followers' gain from it. The iip2 mode keeps the AC values, because its figure does not depend on them. The RF input's capacitance c_in comes from an AC run at 2.441 GHz at the operating point, with the LO sources at zero. The port bench's LO-on figures (doc/records/ports.csv) differ from it by 0.2 fF at most.
 
 | corner | transistors | model before | with c_in | with the pairs' current | with the LO-on load | model after | c_in |
 |---|---|---|---|---|---|---|---|
