@@ -59,9 +59,9 @@ plan added the case at the end of the table (P2.1).
      - blocks iip2 at slow
      - 24 unit instances per device; shaping pole chosen for small K.
        With the measured drive, K is -0.0155, -0.0070 and -0.0200 at tt,
-       slow and fast, so slow is not the worst corner on the model. A
-       transistor two-tone check shows the model's IIP2 to be 6 to 7 dB
-       high at tt (design notes), which stays listed in signoff/pending.
+       slow and fast, so slow is not the worst corner on the model. The
+       transistors' own IIP2 differs from the model's sample by sample
+       (finding 15 below).
      - iip2 bench (model, 20 samples at tt, slow and fast, CI);
        ``make model-check`` (transistors, outside CI)
    * - 7

@@ -146,7 +146,7 @@ Without mismatch the core makes little IM2, so the IM2 of the samples follows th
 | a capacitance of 161 or 322 fF from each tail node to ground (a variant of the model with exponential devices) | 1.00 and 1.02 times |
 | a first-order low-pass at 5 to 40 GHz on the drive | 1.01 to 1.23 times |
 
-The extra IM2 is therefore taken to come from the pairs' dynamics at 2.44 GHz, which the quasi-static model leaves out, and the cause has not been shown. The model's IIP2 is optimistic by about 6 to 7 dB at tt. This stays in signoff/pending as model_iip2_fidelity.
+The extra IM2 was then taken to come from the pairs' dynamics at 2.44 GHz. Later group runs that keep each sample's draws located most of it in the tails' DC current mismatch instead (see IIP2 on transistors and what makes it, below), and the difference is now the own row model_iip2_error in signoff/pending.
 
 ### Small K and the planted fault
 
