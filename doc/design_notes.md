@@ -318,3 +318,7 @@ The own row model_iip2_error asks the model's IIP2 to sit within 3 dB of the tra
 | 3 | with each pair's own current series (mac_k, mbc_k), kept | 38.33 dBm (3.1 dB) | 45.57 dBm (6.0 dB) | 47.33 dBm (7.4 dB) | 49.32 dBm (14.2 dB) |
 
 Attempt 1 is the sign-off run's iip2 bench, attempt 2 the model bench runs in build/model_gain/iip2_tt, attempt 3 the iip2_error bench in build/iip2_error_a3. The pairs' current swings by 9 to 10 % at LO and 11 to 12 % at 2LO (the tails follow VBN's LO ripple, and the tail nodes' capacitance charges with the LO), which adds IM2 through the pair offsets and brings the worst samples closer. The two pairs' series differ by less than 0.2 % of the mean, so the tails' mismatch does not show there, and samples 3 and 4, where the tails' and pairs' IM2 cancel on transistors, stay far off. Over 20 samples the kept model sits -17.0 to +20.0 dB from the transistors (doc/records/iip2_transistors.csv), so it does not predict a sample's IIP2. Its worst of 20 at tt (37.23 dBm) is 2.0 dB above the transistors' worst (35.21 dBm). model_iip2_error stays listed with its best figure.
+
+### Fault run stopped by a check of the pair sizes
+
+The first clean-clone CI run with each pair's own current series failed the planted fault lo_units: every one of its 60 iip2 runs stopped with "the netlist ... has 42 and 48 devices in its pairs", because the model bench refused pairs of unequal unit counts, which is exactly what the fault makes. Fix: the bench requires only that each pair has devices, and each pair's series is taken about its own mean. The next CI run (commit 7b7b526) caught the fault at every corner.
