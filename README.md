@@ -47,7 +47,7 @@ The noise bench also prints the conversion gain of its frozen LO points, referre
 
 `signoff run signoff/priham.toml` ends in SIGNOFF OPEN. Every row of the specification is met and every planted fault is caught, and the one failing item is the project's own row model_iip2_error, which stays in signoff/pending after three recorded attempts at the model. Two stretch goals are not met (the noise figure of 11 dB, after three recorded attempts at a larger drive, and the IIP2 of +40 dBm, on the model on 12 of 60 runs and on transistors at tt on 8 of 20 samples). These stay in signoff/pending with their best figures, and CI prints that list.
 
-That CI run (`git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run`, on commit 7b7b526; later commits change only documents and signoff/pending) took 29.1 minutes on 8 cores: 12 s for core.toml, 28.7 minutes for priham.toml (of which 5.7 minutes for the two planted faults, which rerun iip2 at every corner and sample and conversion at tt on patched copies) and about two minutes to build the netlists and the model and to draw and extract the core. Its processes used 186.6 CPU-minutes (183.3 user and 3.3 system), so a 2-core machine needs about 95 minutes. The iip2_error bench's four coherent microseconds of the whole circuit add about 21 CPU-minutes to the earlier budget. The times below are each bench's runs in the main part of that CI run, read from their run folders as the time from a run's first file to its last.
+That CI run (`git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run`, on commit 7b7b526; later commits change only documents and signoff/pending, and a rerun on the last of them, 2f7cf62, took 29.5 minutes and 182.6 CPU-minutes with the same verdicts) took 29.1 minutes on 8 cores: 12 s for core.toml, 28.7 minutes for priham.toml (of which 5.7 minutes for the two planted faults, which rerun iip2 at every corner and sample and conversion at tt on patched copies) and about two minutes to build the netlists and the model and to draw and extract the core. Its processes used 186.6 CPU-minutes (183.3 user and 3.3 system), so a 2-core machine needs about 95 minutes. The iip2_error bench's four coherent microseconds of the whole circuit add about 21 CPU-minutes to the earlier budget. The times below are each bench's runs in the main part of that CI run, read from their run folders as the time from a run's first file to its last.
 
 | bench | runs | CPU-minutes | longest run |
 |---|---|---|---|
