@@ -81,16 +81,17 @@ model-check: netlist extracted model
 	OMP_NUM_THREADS=1 $(SIGNOFF) sim benches/model/model_check.toml iip2_circuit iip2_circuit_nominal \
 	    --corner tt --samples 2 -j 3 --out build/model_check
 
-# the transistors' two-tone IIP2 on 20 samples beside the model's, outside CI
-# (about 100 CPU-minutes for the transistors, 4 for the model)
-IIP2_CORES ?= 6
+# the transistors' two-tone IIP2 on 20 samples at every corner beside the
+# model's, outside CI (about 330 CPU-minutes for the transistors, 25 for the model)
+IIP2_CORES   ?= 6
+IIP2_CORNERS ?= tt,slow,fast
 iip2-transistors: netlist extracted model
-	OMP_NUM_THREADS=1 $(SIGNOFF) sim benches/model/model_check.toml iip2_circuit --corner tt --samples 20 \
+	OMP_NUM_THREADS=1 $(SIGNOFF) sim benches/model/model_check.toml iip2_circuit --corner $(IIP2_CORNERS) --samples 20 \
 	    -j $(IIP2_CORES) --out build/iip2_transistors/circuit
-	OMP_NUM_THREADS=1 $(SIGNOFF) sim $(CONFIG) iip2 --corner tt --samples 20 -j $(IIP2_CORES) \
+	OMP_NUM_THREADS=1 $(SIGNOFF) sim $(CONFIG) iip2 --corner $(IIP2_CORNERS) --samples 20 -j $(IIP2_CORES) \
 	    --out build/iip2_transistors/model
 	@mkdir -p doc/records
-	tclsh tcl/iip2_record.tcl build/iip2_transistors 20 doc/records/iip2_transistors.csv
+	tclsh tcl/iip2_record.tcl build/iip2_transistors 20 $(IIP2_CORNERS) doc/records/iip2_transistors.csv
 
 # two-tone IIP2 with the HBT draws of one device group at a time, outside CI
 # (six samples, eight groups each: about 250 CPU-minutes)

@@ -222,3 +222,77 @@ before the core was drawn, except where the table says otherwise.
        sigma, a = 2.33), with schematic figures of earlier steps marked as
        such; the lock copied.
      - reading; ``signoff lock``
+
+Review of the transistor IIP2 work
+----------------------------------
+
+The landed benches, model, records and notes were reviewed, with
+transistor two-tone runs of the project's own benches on 8 samples of
+another seed. Each row below gives the fix made here and the run that
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 21
+     - The model bench measured each sample's pair offsets, tails and load
+       mismatch on a deck of the bias and core alone, while its transient
+       and every transistor bench held the whole circuit. The kit draws
+       mismatch in expansion order, so the model was built for another
+       part with the same sample number.
+     - iip2, model_iip2_error, fault lo_units
+     - The DC sweep holds the whole circuit in its order, with sources
+       after it. Every deck of the bench prints the area factors of the
+       96 pair units and 6 tails, and the bench refuses a run where any
+       differs. No other bench compares decks of different instance lists.
+       The iip2 record, the iip2 and iip2_error benches and the fault were
+       rerun; the earlier attempts are marked as made on other draws.
+     - model, iip2 and iip2_error benches at every run; tests
+       draws_same_part and draws_other_part_refused
+   * - 22
+     - Transistor IIP2 was run at tt only, and falls 5 to 8 dB at slow.
+     - iip2 on transistors at slow
+     - ``make iip2-transistors`` runs 20 samples at tt, slow and fast with
+       the model beside them. The transistors' worst is 35.22, 29.68 and
+       43.78 dBm, and samples 1 and 20 fall below +30 dBm at slow. That
+       is listed; the matched tails of the next step are the repair.
+     - doc/records/iip2_transistors.csv
+   * - 23
+     - Each tail is three Nx = 10 instances, one 10 % draw each, so the
+       tails differ by about 2.9 % (sigma), and the note's "about 1 %" for
+       one device at area 1.329 was off.
+     - iip2_stretch, iip2 at slow
+     - Measured: one tail device at area 1.1 raises its tail by 1.12 %
+       (tt) and 1.14 % (slow). The tails are not changed here.
+     - mechanism runs in the design notes
+   * - 24
+     - The model takes one drive for both pairs and drops the RF pins'
+       differential LO.
+     - model_iip2_error
+     - Each pair takes its own drive, the LO node less its RF base, from
+       the same record. It moves the model by 0.2 to 1.1 dB.
+     - iip2 and iip2_error benches
+   * - 25
+     - CI took 34.5 minutes and 217.5 CPU-minutes, with the last coherent
+       microsecond alone at the end and the trim bench at 79
+       CPU-minutes.
+     - CI limit
+     - Each trim point after the first starts from a settled state of
+       every node, which also removed a settling error of up to 0.54 mV,
+       and a sample costs 2.8 instead of 4.5 CPU-minutes. The slow
+       iip2_error row is queued before the tt one. The README records
+       each bench's CPU-minutes.
+     - clean-clone CI
+   * - 26
+     - The addendum to finding 15 compared pairs-only runs made with
+       ``mm_ok=0``, which shifts the other draws.
+     - documents
+     - Void. The project's documents never cited those figures; the group
+       runs that set each area by alter stand.
+     - reading

@@ -31,6 +31,14 @@ module priham_model(rfp, rfn, ifp, ifn);
     parameter real xc9 = 0.0;
     parameter real xs9 = 0.0;
 
+    // LO at the RF pins with the RF off, RFP less RFN,
+    // u(t) = u0 + sum of uc_k cos(k w t) + us_k sin(k w t); pair A's drive
+    // is x - u / 2 (LO node less RFP) and pair B's x + u / 2
+    parameter real u0 = 0.0;
+    parameter real uc1 = 0.0, us1 = 0.0, uc2 = 0.0, us2 = 0.0, uc3 = 0.0, us3 = 0.0;
+    parameter real uc4 = 0.0, us4 = 0.0, uc5 = 0.0, us5 = 0.0, uc6 = 0.0, us6 = 0.0;
+    parameter real uc7 = 0.0, us7 = 0.0, uc8 = 0.0, us8 = 0.0, uc9 = 0.0, us9 = 0.0;
+
     // pairs: tail currents, input offsets, slope factors
     parameter real it_a = 3e-3 from (0:inf);
     parameter real it_b = 3e-3 from (0:inf);
@@ -67,7 +75,7 @@ module priham_model(rfp, rfn, ifp, ifn);
     parameter real a_buf = 0.9;
     parameter real v_if = 1.0;
 
-    real w, t, x, m_a, m_b, v_rf, v_a, v_b, t_a, t_b, i_p, i_n, i_q, r_mean;
+    real w, t, x, u, m_a, m_b, v_rf, v_a, v_b, t_a, t_b, i_p, i_n, i_q, r_mean;
 
     analog begin
         w = 2 * `M_PI * f_lo;
@@ -84,6 +92,18 @@ module priham_model(rfp, rfn, ifp, ifn);
             + xc7 * cos(7 * w * t) + xs7 * sin(7 * w * t)
             + xc8 * cos(8 * w * t) + xs8 * sin(8 * w * t)
             + xc9 * cos(9 * w * t) + xs9 * sin(9 * w * t);
+
+        // LO at the RF pins
+        u = u0
+            + uc1 * cos(w * t) + us1 * sin(w * t)
+            + uc2 * cos(2 * w * t) + us2 * sin(2 * w * t)
+            + uc3 * cos(3 * w * t) + us3 * sin(3 * w * t)
+            + uc4 * cos(4 * w * t) + us4 * sin(4 * w * t)
+            + uc5 * cos(5 * w * t) + us5 * sin(5 * w * t)
+            + uc6 * cos(6 * w * t) + us6 * sin(6 * w * t)
+            + uc7 * cos(7 * w * t) + us7 * sin(7 * w * t)
+            + uc8 * cos(8 * w * t) + us8 * sin(8 * w * t)
+            + uc9 * cos(9 * w * t) + us9 * sin(9 * w * t);
 
         // pairs' currents
         m_a = 1
@@ -107,8 +127,8 @@ module priham_model(rfp, rfn, ifp, ifn);
             + mbc8 * cos(8 * w * t) + mbs8 * sin(8 * w * t)
             + mbc9 * cos(9 * w * t) + mbs9 * sin(9 * w * t);
 
-        // pair A takes RFP, pair B takes RFN; both LO devices share x
-        v_rf = V(rfp, rfn);
+        // pair A takes RFP, pair B takes RFN, each with its own share of u
+        v_rf = V(rfp, rfn) + u;
         v_a = x - v_rf / 2 - d_a;
         v_b = x + v_rf / 2 - d_b;
         t_a = tanh(v_a / (2 * n_a * $vt));

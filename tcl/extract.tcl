@@ -358,9 +358,8 @@ proc extract::input_capacitance {v_re v_im i_re i_im frequency} {
     return $capacitance
 }
 
-# Pair devices of the core in a netlist: npn13G2 instances of the core
-# subcircuit with the collector on an output and the base on LO or an RF pin
-proc extract::pair_devices {text {cell core} {tail ""}} {
+# Instances of one subcircuit in a netlist, each as its lower-case words
+proc extract::cell_instances {text cell} {
     set lines {}
     foreach line [split $text "\n"] {
         if {[regexp {^\+(.*)$} $line -> rest] && [llength $lines]} {
@@ -370,22 +369,85 @@ proc extract::pair_devices {text {cell core} {tail ""}} {
         }
     }
     set inside 0
-    set devices {}
+    set instances {}
     foreach line $lines {
         set words [regexp -all -inline {\S+} [string tolower $line]]
         switch -glob -- [lindex $words 0] {
             .subckt { set inside [expr {[lindex $words 1] eq [string tolower $cell]}] }
             .ends   { set inside 0 }
-            x* {
-                if {$inside && [lsearch -exact $words npn13g2] == 5
-                        && [lindex $words 1] in {outp outn} && [lindex $words 2] in {lo rfp rfn}
-                        && ($tail eq "" || [lindex $words 3] eq $tail)} {
-                    lappend devices [lindex $words 0]
-                }
-            }
+            x*      { if {$inside} { lappend instances $words } }
+        }
+    }
+    return $instances
+}
+
+# Pair devices of the core in a netlist: npn13G2 instances of the core
+# subcircuit with the collector on an output and the base on LO or an RF pin
+proc extract::pair_devices {text {cell core} {tail ""}} {
+    set devices {}
+    foreach words [cell_instances $text $cell] {
+        if {[lsearch -exact $words npn13g2] == 5
+                && [lindex $words 1] in {outp outn} && [lindex $words 2] in {lo rfp rfn}
+                && ($tail eq "" || [lindex $words 3] eq $tail)} {
+            lappend devices [lindex $words 0]
         }
     }
     return $devices
+}
+
+# Tail devices of the core: npn13G2 instances with the collector on a tail
+# node and the base on VBN
+proc extract::tail_devices {text {cell core}} {
+    set devices {}
+    foreach words [cell_instances $text $cell] {
+        if {[lsearch -exact $words npn13g2] == 5 && [lindex $words 1] in {taila tailb} && [lindex $words 2] eq "vbn"} {
+            lappend devices [lindex $words 0]
+        }
+    }
+    return $devices
+}
+
+# Drawn area factors that a deck printed, as a dict of instance path to value
+# ngspice prints "@q.PATH.qnpn13g2[area] = VALUE" for each print line.
+proc extract::drawn_areas {text} {
+    set areas [dict create]
+    foreach {line path value} [regexp -all -line -inline {^@q\.(\S+)\.qnpn13g2\[area\] = (\S+)\s*$} $text] {
+        set path [string tolower $path]
+        if {[dict exists $areas $path] && [dict get $areas $path] ne $value} {
+            error "drawn areas: $path printed twice with different values"
+        }
+        dict set areas $path [measure::number $value " for the area of $path"]
+    }
+    return $areas
+}
+
+# Refuse two decks of one sample whose devices carry different draws
+# Every device of the reference must be printed by the other deck with the
+# same area factor, so that both decks simulate the same part.
+proc extract::same_draws {reference other name {devices {}}} {
+    if {![llength $devices]} {
+        set devices [dict keys $reference]
+    }
+    if {![llength $devices]} {
+        error "$name: no drawn area was printed"
+    }
+    set differing {}
+    foreach path $devices {
+        foreach {label areas} [list reference $reference $name $other] {
+            if {![dict exists $areas $path]} {
+                error "$name: the $label deck printed no area for $path"
+            }
+        }
+        set first [dict get $reference $path]
+        set second [dict get $other $path]
+        if {abs($first - $second) > 1e-9 * abs($first)} {
+            lappend differing "$path $first against $second"
+        }
+    }
+    if {[llength $differing]} {
+        error "$name carries other draws than the whole circuit on [llength $differing] of [llength $devices] devices, first [lindex $differing 0]"
+    }
+    return [llength $devices]
 }
 
 # Fourier series of a record over its last periods, relative to its mean

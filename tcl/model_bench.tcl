@@ -1,6 +1,7 @@
 # Priham model bench
 
 set mode ""
+set area_steps {}
 set top_level spice/priham.spice
 set fixture benches/fixture.spice
 set osdi build/model/priham.osdi
@@ -40,7 +41,9 @@ foreach {option value} $argv {
         -top     { set top_level $value }
         -fixture { set fixture $value }
         -osdi    { set osdi $value }
-        default  { fail "unknown option $option (known: -mode -top -fixture -osdi)" }
+        -transistors { set transistor_deck $value }
+        -area    { set area_steps $value }
+        default  { fail "unknown option $option (known: -mode -top -fixture -osdi -transistors -area)" }
     }
 }
 if {[llength $argv] % 2} {
@@ -48,6 +51,20 @@ if {[llength $argv] % 2} {
 }
 if {$mode ni {gain iip2 error}} {
     fail "-mode must be gain, iip2 or error"
+}
+
+# Area steps on the circuit's HBTs, for runs with a known device step
+# -area "xdut.xcore.x419 1.1" sets that instance's area factor by alter in
+# every deck of the circuit, before its first analysis.
+set area_alters {}
+if {[llength $area_steps] % 2} {
+    fail "-area takes instance paths and area factors in pairs"
+}
+foreach {path area} $area_steps {
+    if {![string is double -strict $area] || $area <= 0} {
+        fail "-area: $area is not a positive area factor for $path"
+    }
+    lappend area_alters [format "alter @q.%s.qnpn13g2\[area\] = %s" [string tolower $path] $area]
 }
 
 # Check the environment
@@ -86,6 +103,22 @@ set netlist_text [read $channel]
 close $channel
 set pair_devices(a) [extract::pair_devices $netlist_text core taila]
 set pair_devices(b) [extract::pair_devices $netlist_text core tailb]
+set tail_devices [extract::tail_devices $netlist_text core]
+
+# Print every pair and tail device's drawn area after each deck's first
+# analysis, because the kit draws mismatch instance by instance in netlist
+# order and a deck with another instance list would simulate another part.
+set drawn_paths [lmap device [concat $pair_devices(a) $pair_devices(b) $tail_devices] {string cat xdut.xcore. $device}]
+set area_prints [lmap path $drawn_paths {format "print @q.%s.qnpn13g2\[area\]" $path}]
+
+# Check a deck's log against the whole circuit's draws
+proc check_draws {name log} {
+    global circuit_draws drawn_paths
+    if {[catch {extract::same_draws $circuit_draws [extract::drawn_areas $log] $name $drawn_paths} count]} {
+        fail "draws: $count"
+    }
+    puts "draws: the $name deck carries the whole circuit's area factors on all $count pair and tail devices"
+}
 set thermal_voltage [expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
 
 # Write a deck, run it and return its log
@@ -131,10 +164,11 @@ lappend lines ".param vcc_v={vdd} trim_code=32 lo_amp=0.3 rf_amp=$rf_amp rf_freq
     "iprobe_p 0 xdut.outp dc 0 ac 1" \
     "iprobe_n 0 xdut.outn dc 0 ac 1 180" \
     ".options klu" \
-    ".control" "set num_threads=1" \
+    ".control" "set num_threads=1" {*}$area_alters \
     "save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.lo) v(xdut.outp) v(xdut.outn)" \
     "save [join [concat $pair_saves(a) $pair_saves(b)]]" \
     "tran $step $stop $start $step" \
+    {*}$area_prints \
     "let pair_current_a = 0 * v(ifp) [join [lmap name $pair_saves(a) {string cat "+ " $name}]]" \
     "let pair_current_b = 0 * v(ifp) [join [lmap name $pair_saves(b) {string cat "+ " $name}]]" \
     "linearize v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.lo) v(xdut.outp) v(xdut.outn) pair_current_a pair_current_b" \
@@ -157,6 +191,13 @@ flush stdout
 if {[catch {simulate circuit $lines} log]} {
     fail $log
 }
+if {![llength $tail_devices]} {
+    fail "the netlist [lindex $includes 1] has no tail devices in its core"
+}
+if {[catch {extract::drawn_areas $log} circuit_draws] || [dict size $circuit_draws] != [llength $drawn_paths]} {
+    fail "draws: the whole circuit's log holds [expr {[string is list $circuit_draws] ? [dict size $circuit_draws] : 0}] of [llength $drawn_paths] area factors"
+}
+puts "draws: whole circuit, [llength $drawn_paths] pair and tail devices, area factors [format %.4f [::tcl::mathfunc::min {*}[dict values $circuit_draws]]] to [format %.4f [::tcl::mathfunc::max {*}[dict values $circuit_draws]]]"
 
 
 # Read the drive, the resting levels and the transistors' gain
@@ -176,6 +217,21 @@ if {[catch {
     set rf_level [lindex [extract::fit $window [lrange $rf_common $index end] {}] 0]
     set outp_level [lindex [extract::fit $window [lrange $outp $index end] {}] 0]
     set outn_level [lindex [extract::fit $window [lrange $outn $index end] {}] 0]
+    # LO at the RF pins, which gives each pair its own drive
+    # The gain record carries the RF tone next to 2LO, which the fit would
+    # take for LO, and the gain does not depend on the few microvolts of u,
+    # so gain mode leaves it at zero.
+    if {$mode ne "gain"} {
+        set series [extract::drive $times $rf_diff $lo_hz $harmonics $drive_periods]
+        dict set parameters u0 [lindex $series 0]
+        for {set k 1} {$k <= $harmonics} {incr k} {
+            dict set parameters uc$k [lindex $series [expr {2 * $k - 1}]]
+            dict set parameters us$k [lindex $series [expr {2 * $k}]]
+        }
+        puts [format "LO at the RF pins: DC %+.2f uV, %.2f uV at LO, %.2f uV at 2 LO" [expr {1e6 * [dict get $parameters u0]}] \
+            [expr {1e6 * hypot([dict get $parameters uc1], [dict get $parameters us1])}] \
+            [expr {1e6 * hypot([dict get $parameters uc2], [dict get $parameters us2])}]]
+    }
     set fundamental [expr {hypot([dict get $parameters xc1], [dict get $parameters xs1])}]
     puts [format "drive: fundamental %.2f mV (a = %.3f), DC %+.3f mV against the RF bases" \
         [expr {1e3 * $fundamental}] [expr {$fundamental / (2 * $thermal_voltage)}] [expr {1e3 * [dict get $parameters x0]}]]
@@ -259,16 +315,17 @@ if {$mode eq "gain"} {
         "iload_p 0 xdut.outp dc 0 sin(0 $injected 1e6 0 0 0)" \
         "iload_n 0 xdut.outn dc 0 sin(0 $injected 1e6 0 0 180)" \
         ".options klu" \
-        ".control" "set num_threads=1" \
+        ".control" "set num_threads=1" {*}$area_alters \
         "save v(ifp) v(ifn) v(xdut.outp) v(xdut.outn)" \
         "tran $step $stop $start $step" \
+        {*}$area_prints \
         "linearize v(ifp) v(ifn) v(xdut.outp) v(xdut.outn)" \
         "wrdata [file join $work_dir load.txt] v(xdut.outp)-v(xdut.outn) v(ifp)-v(ifn)" \
         "quit" ".endc" ".end"
     puts "running the whole circuit with a 1 MHz current into the outputs"
     flush stdout
     if {[catch {
-        simulate load $lines
+        check_draws load [simulate load $lines]
         lassign [extract::columns [file join $work_dir load.txt] 2] times out_diff if_diff
         set load [extract::load $times $out_diff $if_diff 1e6 $injected]
         set load_ac [dict get $load r]
@@ -281,51 +338,49 @@ if {$mode eq "gain"} {
     }
 }
 
-# Sweep the core at DC
-# The bias cell feeds the core, the LO node and the RF bases are held at
-# their resting levels, and the outputs are held at theirs, so the holding
-# sources' currents give each pair's balance, tail and slope, and each
-# load's resistance.
+# Sweep the core at DC inside the whole circuit
+# The deck holds the whole circuit's instances in their order, so the core
+# keeps this sample's draws, with the LO off. Sources after them hold the LO
+# node and the RF bases at their resting levels, and the outputs at theirs, so
+# the holding sources' currents give each pair's balance, tail and slope, and
+# each load's resistance.
 set span 0.24
 set sweep_step 2m
-set lines [list "* Priham core at DC for the model's pair offsets and loads"]
-foreach path $includes {
+set lines [list "* Priham core at DC in the whole circuit for the model's pair offsets and loads"]
+foreach path [concat $includes [list $top_level]] {
     lappend lines ".include \"$path\""
 }
-lappend lines "vcc vcc 0 {vdd}" "vdig vdig 0 {vdig}" \
-    "biref vcc iref I = 50u*((temper+273.15)/300.15)*(7.0/rsh_rsil)/(1+3.1e-3*(temper-27)+0.3e-6*(temper-27)*(temper-27))" \
-    "xbias vcc 0 iref vbn ibp ibd bias" \
-    "xcore vcc 0 vdig lo rfp rfn outp outn vbn ibp ibd t5 t4 t3 t2 t1 t0 core" \
-    "* middle code" \
-    "vt5 t5 0 {vdig}" "vt4 t4 0 0" "vt3 t3 0 0" "vt2 t2 0 0" "vt1 t1 0 0" "vt0 t0 0 0" \
-    [format "vlo lo 0 dc %.6f" $lo_level] \
-    [format "vrfp rfp 0 dc %.6f" $rf_level] \
-    [format "vrfn rfn 0 dc %.6f" $rf_level] \
-    [format "vop outp 0 dc %.6f" $outp_level] \
-    [format "von outn 0 dc %.6f" $outn_level] \
+lappend lines ".param vcc_v={vdd} trim_code=32 lo_amp=0 rf_amp=0 rf_freq=2.441e9 rf_phase=0" \
+    ".include \"$fixture\"" \
+    [format "vhold_lo xdut.lo 0 dc %.6f" $lo_level] \
+    [format "vhold_rfp rfp 0 dc %.6f" $rf_level] \
+    [format "vhold_rfn rfn 0 dc %.6f" $rf_level] \
+    [format "vhold_outp xdut.outp 0 dc %.6f" $outp_level] \
+    [format "vhold_outn xdut.outn 0 dc %.6f" $outn_level] \
     "* tighter than the header's, because the balance comes from a slope" \
     ".options reltol=1e-6 abstol=1e-14" \
-    ".control" "set num_threads=1" \
+    ".control" "set num_threads=1" {*}$area_alters \
     "* pair A, with pair B on its LO side" \
-    [format "alter vrfn dc = %.6f" [expr {$lo_level - 0.4}]] \
-    [format "dc vrfp %.6f %.6f %s" [expr {$lo_level - $span}] [expr {$lo_level + $span}] $sweep_step] \
-    "wrdata [file join $work_dir pair_a.txt] i(vop)-i(von)" \
+    [format "alter vhold_rfn dc = %.6f" [expr {$lo_level - 0.4}]] \
+    [format "dc vhold_rfp %.6f %.6f %s" [expr {$lo_level - $span}] [expr {$lo_level + $span}] $sweep_step] \
+    {*}$area_prints \
+    "wrdata [file join $work_dir pair_a.txt] i(vhold_outp)-i(vhold_outn)" \
     "* pair B, with pair A on its LO side" \
-    [format "alter vrfn dc = %.6f" $rf_level] \
-    [format "alter vrfp dc = %.6f" [expr {$lo_level - 0.4}]] \
-    [format "dc vrfn %.6f %.6f %s" [expr {$lo_level - $span}] [expr {$lo_level + $span}] $sweep_step] \
-    "wrdata [file join $work_dir pair_b.txt] i(vop)-i(von)" \
+    [format "alter vhold_rfn dc = %.6f" $rf_level] \
+    [format "alter vhold_rfp dc = %.6f" [expr {$lo_level - 0.4}]] \
+    [format "dc vhold_rfn %.6f %.6f %s" [expr {$lo_level - $span}] [expr {$lo_level + $span}] $sweep_step] \
+    "wrdata [file join $work_dir pair_b.txt] i(vhold_outp)-i(vhold_outn)" \
     "* loads, at the resting point" \
-    [format "alter vrfp dc = %.6f" $rf_level] \
-    [format "dc vop %.6f %.6f 5m" [expr {$outp_level - 0.01}] [expr {$outp_level + 0.01}]] \
-    "wrdata [file join $work_dir load_p.txt] i(vop)" \
-    [format "dc von %.6f %.6f 5m" [expr {$outn_level - 0.01}] [expr {$outn_level + 0.01}]] \
-    "wrdata [file join $work_dir load_n.txt] i(von)" \
+    [format "alter vhold_rfp dc = %.6f" $rf_level] \
+    [format "dc vhold_outp %.6f %.6f 5m" [expr {$outp_level - 0.01}] [expr {$outp_level + 0.01}]] \
+    "wrdata [file join $work_dir load_p.txt] i(vhold_outp)" \
+    [format "dc vhold_outn %.6f %.6f 5m" [expr {$outn_level - 0.01}] [expr {$outn_level + 0.01}]] \
+    "wrdata [file join $work_dir load_n.txt] i(vhold_outn)" \
     "quit" ".endc" ".end"
 puts "sweeping the core at DC"
 flush stdout
 if {[catch {
-    simulate core_dc $lines
+    check_draws core_dc [simulate core_dc $lines]
     foreach pair {a b} {
         lassign [extract::columns [file join $work_dir pair_$pair.txt] 1] sweep current
         set result [extract::pair $sweep $current $thermal_voltage]
@@ -442,7 +497,12 @@ if {[catch {
     set text [read $channel]
     close $channel
     set text [extract::bench_deck $text {*}$includes $top_level $fixture]
+    if {[regsub -line {^\.endc\s*$} $text [join [concat $area_prints [list .endc]] "\n"] text] != 1
+            || [regsub -line {^\.control\s*$} $text [join [concat [list .control] $area_alters] "\n"] text] != 1} {
+        error "$transistor_deck must hold a .control and an .endc line"
+    }
     set log [simulate circuit_two_tone [split $text "\n"]]
+    check_draws circuit_two_tone $log
     set circuit_iip2 [extract::echoed $log iip2_circuit_dbm]
     set circuit_im2 [extract::echoed $log im2_uv]
     puts [format "transistors: IM2 %.4f uV, IIP2 %.3f dBm; model %.3f dBm" $circuit_im2 $circuit_iip2 $iip2]

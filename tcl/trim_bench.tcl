@@ -3,10 +3,13 @@
 set tran_step 20p
 set tran_stop 100n
 set tran_start 80.33n
-set short_stop 65.57n
-set short_start 49.18n
-set lsb_guess 2.6e-3
-set held_nodes {xdut.outp xdut.outn}
+set lo_period [expr {1.0 / 1.22e9}]
+set window_periods 20
+set first_step_periods 60
+set step_periods 24
+set supply_periods 40
+set step_ratio 1.019
+set free_nodes {{^xdut\.xlo\.(m2|n1top|n2top|q2)$} {^t[0-5]$} {^trim[0-5]$} {\.xdac_t[tb][0-5]$}}
 set top_level spice/priham.spice
 set fixture benches/trim_fixture.spice
 set direction lowers
@@ -34,10 +37,11 @@ foreach {option value} $argv {
         -step      { set tran_step $value }
         -stop      { set tran_stop $value }
         -start     { set tran_start $value }
-        -short     { lassign [split $value ,] short_start short_stop }
-        -held      { set held_nodes [split $value ,] }
+        -window    { set window_periods $value }
+        -periods   { lassign [split $value ,] first_step_periods step_periods supply_periods }
+        -free      { set free_nodes [split $value ,] }
         -direction { set direction $value }
-        default    { fail "unknown option $option (known: -top -fixture -step -stop -start -short -held -direction)" }
+        default    { fail "unknown option $option (known: -top -fixture -step -stop -start -window -periods -free -direction)" }
     }
 }
 if {[llength $argv] % 2} {
@@ -81,77 +85,206 @@ proc seconds {text} {
     }
     fail "cannot read the time $text"
 }
-foreach {first last} [list $tran_start $tran_stop $short_start $short_stop] {
-    if {[seconds $first] >= [seconds $last]} {
-        fail "the saved window $first to $last is empty"
+if {[seconds $tran_start] >= [seconds $tran_stop]} {
+    fail "the saved window $tran_start to $tran_stop is empty"
+}
+
+# Later points restart at the LO's zero phase, so a settled state must end on a whole period
+set stop_periods [expr {[seconds $tran_stop] / $lo_period}]
+if {abs($stop_periods - round($stop_periods)) > 1e-4} {
+    fail "the first run ends $tran_stop after $stop_periods LO periods, not a whole number"
+}
+foreach periods [list $first_step_periods $step_periods $supply_periods] {
+    if {![string is integer -strict $periods] || ![string is integer -strict $window_periods] \
+            || $window_periods < 1 || $periods <= $window_periods} {
+        fail "a run of $periods LO periods leaves no settling before a window of $window_periods"
     }
 }
 
-# Start a point from the last state at the same supply and temperature
-# Each point is a fresh ngspice process with the same header, so it draws the
-# same mismatch sample from the header's seed. The first point runs from the
-# operating point with the LO off and settles for tran_start; turning the LO on
-# moves the differential output (c0 falls from 1), and that step settles with
-# the IF pole. Later points hold OUTP and OUTN at the last settled values
-# (shifted by the expected DAC step, or by the supply change) through .ic, so
-# they need only the short window.
-proc initial_state {vcc temp code} {
-    global states lsb_guess direction
-    set sign [expr {$direction eq "lowers" ? -1.0 : 1.0}]
-    if {[dict exists $states "$vcc $temp"]} {
-        lassign [dict get $states "$vcc $temp"] last_code outp outn
-        set step [expr {$sign * $lsb_guess * ($code - $last_code)}]
-        return [list [expr {$outp + $step / 2}] [expr {$outn - $step / 2}]]
+# Node lists of the state
+# A point after the first starts with every node held by .ic at a settled state
+# (see restart_values). Nodes between resistors alone have no matrix diagonal
+# under KLU, so .ic cannot hold them, and the trim inputs take their new levels
+# from the operating point.
+proc state_node {name} {
+    global free_nodes
+    if {[string first # $name] >= 0} {
+        return 0
     }
-    if {[dict size $states] > 0} {
-        lassign [lindex [dict keys $states] 0] last_vcc
-        lassign [lindex [dict values $states] 0] last_code outp outn
-        set step [expr {$sign * $lsb_guess * ($code - $last_code)}]
-        set shift [expr {$vcc - $last_vcc}]
-        return [list [expr {$outp + $shift + $step / 2}] [expr {$outn + $shift - $step / 2}]]
+    foreach pattern $free_nodes {
+        if {[regexp -- $pattern $name]} {
+            return 0
+        }
     }
-    return {}
+    return 1
 }
 
-# Write, run and measure one deck
-proc simulate {vcc temp code} {
-    global work_dir includes fixture tran_step tran_stop tran_start short_stop short_start simulator states held_nodes
-    set name [format "trim_c%02d_v%s_t%s" $code $vcc $temp]
-    set deck [file join $work_dir $name.sp]
-    set data [file join $work_dir $name.txt]
-    set log [file join $work_dir $name.log]
-
-    set start $tran_start
-    set stop $tran_stop
-    set held [initial_state $vcc $temp $code]
-    set lines [list "* Priham trim point, code $code, $vcc V, $temp C"]
+# Write the common part of a deck
+proc deck_head {title vcc code} {
+    global includes fixture
+    set lines [list "* $title"]
     foreach path $includes {
         lappend lines ".include \"$path\""
     }
     lappend lines ".param trim_code=$code vcc_v=$vcc" ".include \"$fixture\""
-    if {[llength $held]} {
-        lassign $held outp outn
-        lassign $held_nodes node_p node_n
-        lappend lines [format ".ic v(%s)=%.6f v(%s)=%.6f" $node_p $outp $node_n $outn]
-        set start $short_start
-        set stop $short_stop
-    }
-    lappend lines ".control" "set num_threads=1" "option temp=$temp" "save v(ifp) v(ifn) v([lindex $held_nodes 0]) v([lindex $held_nodes 1])" \
-        "tran $tran_step $stop $start" "wrdata $data v(ifp)-v(ifn) v([lindex $held_nodes 0]) v([lindex $held_nodes 1])" "quit" ".endc" ".end"
-    set channel [open $deck w]
+    return $lines
+}
+
+proc write_deck {path lines} {
+    set channel [open $path w]
     puts $channel [join $lines "\n"]
     close $channel
+}
+
+# Run one deck and refuse a silently dropped .ic
+proc run_deck {deck log name} {
+    global simulator
+    set text [measure::run_ngspice $simulator $deck $log $name]
+    if {[string match "*KLU mode cannot create a new element*" $text]} {
+        error "$name: a node held by .ic has no matrix diagonal under KLU (add it to free_nodes, see $log)"
+    }
+    return $text
+}
+
+# Read the first and the last line of a wrdata file with vector names
+proc read_ends {path} {
+    if {![file exists $path]} {
+        error "missing simulator output: $path"
+    }
+    set channel [open $path r]
+    set text [string trim [read $channel]]
+    close $channel
+    set lines [split $text "\n"]
+    if {[llength $lines] < 2} {
+        error "$path holds no values"
+    }
+    return [list [regexp -all -inline {\S+} [lindex $lines 0]] [regexp -all -inline {\S+} [lindex $lines end]]]
+}
+
+# Solve the operating point of a point with the LO off
+# Returns a dict of node voltages.
+proc operating_point {vcc temp code} {
+    global work_dir
+    set name [format "trim_c%02d_v%s_t%s_op" $code $vcc $temp]
+    set deck [file join $work_dir $name.sp]
+    set data [file join $work_dir $name.txt]
+    set lines [deck_head "Priham trim operating point, code $code, $vcc V, $temp C" $vcc $code]
+    lappend lines ".control" "set num_threads=1" "option temp=$temp" "op" "set wr_vecnames" "set wr_singlescale" \
+        "wrdata $data all" "quit" ".endc" ".end"
+    write_deck $deck $lines
+    file delete -force $data
+    run_deck $deck [file join $work_dir $name.log] $name
+
+    # Skip the scale column
+    lassign [read_ends $data] names values
+    if {[llength $names] != [llength $values] || [llength $names] < 2} {
+        error "$name: $data has [llength $names] names and [llength $values] values"
+    }
+    set voltages [dict create]
+    foreach node [lrange $names 1 end] value [lrange $values 1 end] {
+        if {[state_node $node]} {
+            dict set voltages $node [measure::number $value " for $node in $data"]
+        }
+    }
+    return $voltages
+}
+
+# Pick the settled point that a new point starts from
+# A code step starts from the last code at the same supply and temperature, a
+# supply step from the same code at the search supply and the same
+# temperature. A new temperature has no settled state, so it runs from the
+# operating point. Returns the kind of step and the settled record, or nothing.
+proc reference_point {vcc temp code} {
+    global last_points points search_vcc
+    if {[dict exists $last_points "$vcc $temp"]} {
+        return [list code [dict get $last_points "$vcc $temp"]]
+    }
+    if {[dict exists $points "$search_vcc $temp $code"]} {
+        return [list supply [dict get $points "$search_vcc $temp $code"]]
+    }
+    return {}
+}
+
+# Initial node voltages from a settled point
+# The settled state is shifted by the change of the LO-off operating point.
+# The LO changes the DAC's step at the outputs (about 2 % at tt), and the IF
+# pole settles an error at the outputs with about 15 ns, so a code step scales
+# the shift by the ratio of the settled to the operating-point step, learnt
+# from the last code step.
+proc restart_values {reference operating scale} {
+    set values [dict create]
+    set settled [dict get $reference state]
+    set old [dict get $reference operating]
+    dict for {node value} $operating {
+        if {[dict exists $settled $node] && [dict exists $old $node]} {
+            dict set values $node [expr {[dict get $settled $node] + $scale * ($value - [dict get $old $node])}]
+        }
+    }
+    return $values
+}
+
+# Differential output of an operating point
+proc operating_offset {operating} {
+    return [expr {[dict get $operating ifp] - [dict get $operating ifn]}]
+}
+
+# Write, run and measure one point
+proc simulate {vcc temp code} {
+    global work_dir tran_step tran_stop tran_start last_points points lo_period window_periods \
+        step_periods first_step_periods supply_periods step_ratio
+    set name [format "trim_c%02d_v%s_t%s" $code $vcc $temp]
+    set deck [file join $work_dir $name.sp]
+    set data [file join $work_dir $name.txt]
+    set state_file [file join $work_dir ${name}_state.txt]
+    set log [file join $work_dir $name.log]
+
+    set operating [operating_point $vcc $temp $code]
+    set nodes [dict keys $operating]
+    set lines [deck_head "Priham trim point, code $code, $vcc V, $temp C" $vcc $code]
+
+    # Choose the start and the run length
+    set start $tran_start
+    set stop $tran_stop
+    set reference [reference_point $vcc $temp $code]
+    if {[llength $reference]} {
+        lassign $reference kind settled
+        if {$kind eq "code"} {
+            set scale $step_ratio
+            set periods [expr {[info exists ::ratio_learnt] ? $step_periods : $first_step_periods}]
+        } else {
+            set scale 1.0
+            set periods $supply_periods
+        }
+        set held [restart_values $settled $operating $scale]
+        set fields {}
+        dict for {node value} $held {
+            lappend fields [format "v(%s)=%.9g" $node $value]
+        }
+        lappend lines ".ic [join $fields { }]"
+        set stop [format %.10g [expr {$periods * $lo_period}]]
+        set start [format %.10g [expr {($periods - $window_periods) * $lo_period}]]
+    }
+
+    # Save the output and the state at the end
+    set saved {}
+    foreach node $nodes {
+        lappend saved "v($node)"
+    }
+    lappend lines ".control" "set num_threads=1" "option temp=$temp" "save v(ifp) v(ifn) [join $saved { }]" \
+        "tran $tran_step $stop $start" "wrdata $data v(ifp)-v(ifn)" "set wr_vecnames" "set wr_singlescale" \
+        "wrdata $state_file [join $saved { }]" "quit" ".endc" ".end"
+    write_deck $deck $lines
 
     # Remove the old output so that a failed run cannot be read as this one
-    file delete -force $data
-    measure::run_ngspice $simulator $deck $log $name
+    file delete -force $data $state_file
+    run_deck $deck $log $name
 
     set rows [measure::read_wrdata $data]
     set times {}
     set values {}
     foreach row $rows {
-        if {[llength $row] != 6} {
-            error "$name: $data has [llength $row] columns, expected 6"
+        if {[llength $row] != 2} {
+            error "$name: $data has [llength $row] columns, expected 2"
         }
         lappend times [lindex $row 0]
         lappend values [lindex $row 1]
@@ -160,32 +293,50 @@ proc simulate {vcc temp code} {
     if {$last < [seconds $stop] * (1.0 - 1e-6)} {
         error "$name: waveform ends at $last s, before $stop"
     }
-    dict set states "$vcc $temp" [list $code [lindex $rows end 3] [lindex $rows end 5]]
-    return [measure::offset $times $values]
+    set offset [measure::offset $times $values]
+
+    # Keep the last state alone, to keep the run folder small
+    lassign [read_ends $state_file] names final
+    if {[llength $final] != [llength $nodes] + 1} {
+        error "$name: $state_file has [llength $final] columns, expected [expr {[llength $nodes] + 1}]"
+    }
+    if {abs([lindex $final 0] - $last) > 1e-15} {
+        error "$name: the state ends at [lindex $final 0] s, the waveform at $last s"
+    }
+    set state [dict create]
+    foreach node $nodes value [lrange $final 1 end] {
+        dict set state $node [measure::number $value " for $node in $state_file"]
+    }
+    write_deck $state_file [list [join $names " "] [join $final " "]]
+
+    # Learn the step ratio from a code step
+    if {[llength $reference] && $kind eq "code" && $code != [dict get $settled code]} {
+        set operating_step [expr {[operating_offset $operating] - [operating_offset [dict get $settled operating]]}]
+        if {abs($operating_step) > 0} {
+            set ratio [expr {($offset - [dict get $settled offset]) / $operating_step}]
+            set step_ratio [expr {min(max($ratio, 0.8), 1.2)}]
+            set ::ratio_learnt 1
+        }
+    }
+
+    set record [dict create code $code state $state operating $operating offset $offset]
+    dict set last_points "$vcc $temp" $record
+    dict set points "$vcc $temp $code" $record
+    return $offset
 }
 
 # Measure one code during the search
 proc search_point {code} {
-    global search_vcc search_temp lsb_guess first_point
+    global search_vcc search_temp
     set offset [simulate $search_vcc $search_temp $code]
-
-    # learn the step size from the first two codes
-    if {![info exists first_point]} {
-        set first_point [list $code $offset]
-    } elseif {[lindex $first_point 0] != $code} {
-        lassign $first_point first_code first_offset
-        set slope [expr {abs(($offset - $first_offset) / ($code - $first_code))}]
-        set lsb_guess [expr {min(max($slope, 0.5e-3), 3e-3)}]
-        unset first_point
-        set first_point [list $code $offset]
-    }
     puts [format "  code %2d at %s V, %s C: %+.3f mV" $code $search_vcc $search_temp [expr {1e3 * $offset}]]
     flush stdout
     return $offset
 }
 
-# Settled states by supply and temperature
-set states [dict create]
+# Settled states, the last by supply and temperature and every one by code
+set last_points [dict create]
+set points [dict create]
 
 # Report the run
 puts "trim bench: corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "unset"}],\
@@ -211,21 +362,31 @@ if {$code == 0 || $code == 63} {
 }
 
 # Check the code over supply and temperature
-# The search already simulated the chosen code at the search point, with the same deck.
+# The search already simulated the chosen code at the search point. The
+# checks run each temperature from its search supply, so that the other
+# supplies start from a settled state, and print in the usual order.
 puts "checking code $code over supply and temperature"
+set checked [dict create "$search_vcc $search_temp" [dict get $result offset]]
+foreach temp [concat [list $search_temp] $check_temp] {
+    foreach vcc [concat [list $search_vcc] $check_vcc] {
+        if {[dict exists $checked "$vcc $temp"] || $vcc ni $check_vcc || $temp ni $check_temp} {
+            continue
+        }
+        if {[catch {simulate $vcc $temp $code} offset]} {
+            fail $offset
+        }
+        dict set checked "$vcc $temp" $offset
+    }
+}
 set worst 0.0
 foreach vcc $check_vcc {
     foreach temp $check_temp {
-        if {$vcc == $search_vcc && $temp == $search_temp} {
-            set offset [dict get $result offset]
-        } elseif {[catch {simulate $vcc $temp $code} offset]} {
-            fail $offset
-        }
+        set offset [dict get $checked "$vcc $temp"]
         puts [format "  %s V, %s C: %+.3f mV" $vcc $temp [expr {1e3 * $offset}]]
-        flush stdout
         set worst [expr {max($worst, abs($offset))}]
     }
 }
+flush stdout
 
 puts [format "offset_before_mv = %.4f" [expr {1e3 * abs($untrimmed)}]]
 puts [format "offset_after_mv = %.4f" [expr {1e3 * $worst}]]

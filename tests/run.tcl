@@ -416,8 +416,9 @@ proc run_trim_bench {header fixture folder} {
     set settings [list SIGNOFF_HEADER [file join $::cases trim $header] \
         SIGNOFF_NETLIST [file join $::cases trim cells.spice] SIGNOFF_DIR [file join $::scratch $folder] \
         SIGNOFF_VDD 2.7 SIGNOFF_TEMP 27 SIGNOFF_SEED 1 SIGNOFF_CORNER tt SIGNOFF_VDIG 1.2]
-    # The synthetic fixture settles in a few ns, so 20 ns runs averaged from 10 ns are enough
-    set arguments [list -top [file join $::cases trim top.spice] -fixture [file join $::cases trim $fixture] -stop 20n -start 10n -short 10n,20n -held ifp,ifn]
+    # The synthetic fixture settles in a few ns, so 24 LO periods from the operating
+    # point and restarts of 16 to 24 periods, averaged over the last 12, are enough
+    set arguments [list -top [file join $::cases trim top.spice] -fixture [file join $::cases trim $fixture] -stop 19.672131n -start 9.836066n -periods 24,16,16 -window 12]
     return [run_script tcl/trim_bench.tcl $arguments $settings]
 }
 
@@ -730,21 +731,56 @@ test pair_devices_of_core {
     check {$pair_b eq {x346 x370}} "pair B read as {$pair_b}"
 }
 
+test tail_devices_of_core {
+    set devices [extract::tail_devices [case_text [file join $::cases model pair_cells.spice]]]
+    check {$devices eq {x419}} "tail devices read as {$devices}"
+    check {[extract::tail_devices [case_text [file join $::cases trim cells.spice]]] eq {}} "a netlist without a core gave tail devices"
+}
+
+test draws_same_part {
+    set paths {xdut.xcore.x322 xdut.xcore.x346 xdut.xcore.x419}
+    set circuit [extract::drawn_areas [case_text [file join $::cases model draws_circuit.log]]]
+    check {[dict keys $circuit] eq $paths} "devices read as {[dict keys $circuit]}"
+    near [dict get $circuit xdut.xcore.x346] 0.952301 1e-9 "area of x346"
+    set same [extract::drawn_areas [case_text [file join $::cases model draws_same.log]]]
+    check {[extract::same_draws $circuit $same core_dc $paths] == 3} "the same draws were not accepted"
+}
+
+test draws_other_part_refused {
+    set paths {xdut.xcore.x322 xdut.xcore.x346 xdut.xcore.x419}
+    set circuit [extract::drawn_areas [case_text [file join $::cases model draws_circuit.log]]]
+    set other [extract::drawn_areas [case_text [file join $::cases model draws_other.log]]]
+    must_fail {extract::same_draws $circuit $other core_dc $paths} {other draws .* 1 of 3 devices, first xdut.xcore.x346} "a deck with another part's draws"
+    must_fail {extract::same_draws $other $circuit core_dc $paths} {other draws} "the same two decks the other way round"
+    set missing [extract::drawn_areas [case_text [file join $::cases model draws_missing.log]]]
+    must_fail {extract::same_draws $circuit $missing core_dc $paths} {printed no area for xdut.xcore.x419} "a deck that printed one area fewer"
+    must_fail {extract::drawn_areas [case_text [file join $::cases model draws_garbled.log]]} {not a number} "a garbled area"
+    must_fail {extract::same_draws [dict create] [dict create] core_dc} {no drawn area} "two logs without areas"
+}
+
 test iip2_record_model_beside_transistors {
     set output_csv [file join $::scratch iip2_record.csv]
-    lassign [run_script tcl/iip2_record.tcl [list [file join $::cases iip2_record good] 3 $output_csv] {}] status output
+    lassign [run_script tcl/iip2_record.tcl [list [file join $::cases iip2_record good] 3 tt,slow $output_csv] {}] status output
     check {$status == 0} "the record failed: $output"
     set channel [open $output_csv r]
     set lines [split [string trim [read $channel]] "\n"]
     close $channel
-    check {[lrange $lines 2 end] eq {sample,model_dbm,transistors_dbm,model_minus_transistors_db 1,42.000,35.000,+7.000 2,41.000,44.000,-3.000 3,33.500,29.500,+4.000}} "record rows: [lrange $lines 2 end]"
-    check {[regexp {transistors: worst 29.50 dBm, median 35.00 dBm} $output]} "summary: $output"
-    check {[regexp {below \+30 dBm: 1 of 3} $output]} "count below 30 dBm: $output"
-    lassign [run_script tcl/iip2_record.tcl [list [file join $::cases iip2_record garbled] 2 $output_csv] {}] status output
+    set expected {corner,sample,model_dbm,transistors_dbm,model_minus_transistors_db
+        tt,1,42.000,35.000,+7.000 tt,2,41.000,44.000,-3.000 tt,3,33.500,29.500,+4.000
+        slow,1,40.000,31.000,+9.000 slow,2,37.000,36.000,+1.000 slow,3,45.500,40.000,+5.500}
+    check {[lrange $lines 2 end] eq [list {*}$expected]} "record rows: [lrange $lines 2 end]"
+    check {[regexp {tt transistors: worst 29.50 dBm, median 35.00 dBm} $output]} "tt summary: $output"
+    check {[regexp {slow transistors: worst 31.00 dBm, median 36.00 dBm} $output]} "slow summary: $output"
+    check {[regexp {slow model: worst 37.00 dBm} $output]} "slow model summary: $output"
+    check {[regexp {tt transistors below \+30 dBm: 1 of 3} $output]} "count below 30 dBm at tt: $output"
+    check {[regexp {slow transistors below \+30 dBm: 0 of 3} $output]} "count below 30 dBm at slow: $output"
+    lassign [run_script tcl/iip2_record.tcl [list [file join $::cases iip2_record good] 3 tt,fast $output_csv] {}] status output
+    check {$status != 0 && [regexp {no transistors figure for fast sample 1} $output]} "a corner that was not run: $output"
+    lassign [run_script tcl/iip2_record.tcl [list [file join $::cases iip2_record garbled] 2 tt $output_csv] {}] status output
     check {$status != 0 && [regexp {garbled} $output]} "a garbled record: $output"
-    lassign [run_script tcl/iip2_record.tcl [list [file join $::cases iip2_record short] 2 $output_csv] {}] status output
+    lassign [run_script tcl/iip2_record.tcl [list [file join $::cases iip2_record short] 2 tt $output_csv] {}] status output
     check {$status != 0 && [regexp {no transistors figure for tt sample 2} $output]} "a missing sample: $output"
-    lassign [run_script tcl/iip2_record.tcl [list [file join $::cases iip2_record none] 2 $output_csv] {}] status output
+    lassign [run_script tcl/iip2_record.tcl [list [file join $::cases iip2_record none] 2 tt $output_csv] {}] status output
     check {$status != 0 && [regexp {cannot read} $output]} "a missing folder: $output"
 }
 

@@ -11,6 +11,10 @@ Priham IIP2 on transistors, two tones at 2LO + 5 MHz and 2LO + 6 MHz
 * EMF in series with the same 100 ohm.
 irf2 rfn rfp dc 0 sin(0 0.2m 2.446e9 0 0 0)
 
+* AC current probes into the core's outputs, open at DC, for the load's pole
+iprobe_p 0 xdut.outp dc 0 ac 1
+iprobe_n 0 xdut.outn dc 0 ac 1 180
+
 .options klu
 
 .control
@@ -38,11 +42,24 @@ let w = 2*pi*6e6*tt
 let if_b = 2*sqrt(mean(vif*cos(w))^2 + mean(vif*sin(w))^2)
 let if_dc = mean(vif)
 
-* gain at 1 MHz from the two fundamentals, through the load's single pole
-* at 11.5 MHz (model bench, tt)
-let pole = 11.54e6
-let gain_a = if_a/tone_a*sqrt(1 + (5e6/pole)^2)/sqrt(1 + (1e6/pole)^2)
-let gain_b = if_b/tone_b*sqrt(1 + (6e6/pole)^2)/sqrt(1 + (1e6/pole)^2)
+* IF pole of the load at the corner's operating point, from the probes
+* alone (the fixture's RF source carries ac 1)
+set record_plot = $curplot
+save v(xdut.outp) v(xdut.outn)
+alter @vrf[acmag] = 0
+ac lin 3 1e3 1e6
+let load_ratio = (v(xdut.outp)[0] - v(xdut.outn)[0])/(v(xdut.outp)[2] - v(xdut.outn)[2])
+let pole = 1e6/imag(load_ratio)
+let pole_mhz = pole/1e6
+echo "if_pole_mhz = $&pole_mhz"
+
+* gain at 1 MHz from the two fundamentals, through that single pole
+let tone_a = {$record_plot}.tone_a
+let tone_b = {$record_plot}.tone_b
+let im2 = {$record_plot}.im2
+let if_dc = {$record_plot}.if_dc
+let gain_a = {$record_plot}.if_a/tone_a*sqrt(1 + (5e6/pole)^2)/sqrt(1 + (1e6/pole)^2)
+let gain_b = {$record_plot}.if_b/tone_b*sqrt(1 + (6e6/pole)^2)/sqrt(1 + (1e6/pole)^2)
 let gain_1 = (gain_a + gain_b)/2
 let intercept = tone_a*tone_b*gain_1/im2
 let iip2 = 10*log10(intercept^2/200/1e-3)

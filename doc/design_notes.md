@@ -30,7 +30,7 @@ With the LO node held through 1 mohm, 14 of the first 20 phases of the noise ben
 
 ## Trim runs too long for CI, then short ones reading low
 
-A trim step of 150 ns from the operating point took about 60 s, so 20 samples of 17 steps would have cost over five CPU-hours. The bench now runs the first step of a sample from the operating point (settled within 0.01 mV by 80 ns, from a 300 ns run of sample 1 at code 39) and starts every later step with OUTP and OUTN held by .ic at the last settled values, shifted by the expected DAC step or by the supply change. With a window of 30 to 50 ns those steps read 0.3 to 0.5 mV low against 200 ns runs of the same points (sample 1, code 39: -0.368 against -0.664 mV at 2.7 V and 27 C, -0.296 against -0.785 mV at 2.9 V and 85 C), because nodes other than the IF outputs still settle after the LO turns on. The window is now 49 to 66 ns (60 to 80 LO periods), and the same points read -0.598 and -0.648 mV, so a trim figure can still read up to about 0.15 mV low. A sample costs about 6 CPU-minutes. A larger time step does not help: 100 ns from the operating point took 35 s at 20, 30 and 40 ps alike.
+A trim step of 150 ns from the operating point took about 60 s, so 20 samples of 17 steps would have cost over five CPU-hours. The bench now runs the first step of a sample from the operating point (settled within 0.01 mV by 80 ns, from a 300 ns run of sample 1 at code 39) and starts every later step with OUTP and OUTN held by .ic at the last settled values, shifted by the expected DAC step or by the supply change. With a window of 30 to 50 ns those steps read 0.3 to 0.5 mV low against 200 ns runs of the same points (sample 1, code 39: -0.368 against -0.664 mV at 2.7 V and 27 C, -0.296 against -0.785 mV at 2.9 V and 85 C), because nodes other than the IF outputs still settle after the LO turns on. The window is now 49 to 66 ns (60 to 80 LO periods), and the same points read -0.598 and -0.648 mV, so a trim figure can still read up to about 0.15 mV low (a later check against settled runs found up to 0.54 mV, see Trim points restarted from a settled state). A sample costs about 6 CPU-minutes. A larger time step does not help: 100 ns from the operating point took 35 s at 20, 30 and 40 ps alike.
 
 ## Block designs
 
@@ -226,7 +226,7 @@ Samples 4 and 6 are those where the model and the transistors differ most. The r
 | bias | 57.77 dBm | 57.90 dBm |
 | IF buffer sinks | 53.32 dBm | 62.97 dBm |
 | none | 57.71 dBm | 57.71 dBm |
-| model, full sample (iip2 bench) | 48.0 dBm | 58.0 dBm |
+| model, full sample (iip2 bench, core-only DC deck, so another part's draws) | 48.0 dBm | 58.0 dBm |
 
 The tails alone make the most IM2 in both samples, and the pair units the next most. In sample 4 the two nearly cancel, and the MOS and passive draws move the result by a further 6 dB. The tails' own IM2 comes with no change of the IF offset (-1.70 mV against -1.44 mV without mismatch, sample 6), so it is not the offset term that the model carries.
 
@@ -306,7 +306,9 @@ Slips on the way:
 - After `save`, the AC run kept only the saved vectors, so i(vrf) was missing. A second `save i(vrf)` before the AC analysis adds it to the list.
 - The first check of the pairs' current accepted a record with no mean and returned terms of 1e17. The extraction now refuses a term of 1 or more.
 
-### Three attempts at the model's IIP2
+### Three attempts at the model's IIP2, made on other draws
+
+These three attempts were made before the repair in Model bench on the sample's own draws, so their model took its pair offsets, tails and load mismatch from a core-only deck that drew another part than the transistors. Their errors compare different parts, and the attempts at model_iip2_error are counted afresh on the repaired bench (IIP2 at every corner on the sample's own draws, below).
 
 The own row model_iip2_error asks the model's IIP2 to sit within 3 dB of the transistors' on tt samples 1 to 4 (iip2_error bench, which runs the model bench and the transistors' two tones on the same sample). Each attempt below added a term measured by block runs, with no constant fitted to the two-tone runs.
 
@@ -322,3 +324,82 @@ Attempt 1 is the sign-off run's iip2 bench, attempt 2 the model bench runs in bu
 ### Fault run stopped by a check of the pair sizes
 
 The first clean-clone CI run with each pair's own current series failed the planted fault lo_units: every one of its 60 iip2 runs stopped with "the netlist ... has 42 and 48 devices in its pairs", because the model bench refused pairs of unequal unit counts, which is exactly what the fault makes. Fix: the bench requires only that each pair has devices, and each pair's series is taken about its own mean. The next CI run (commit 7b7b526) caught the fault at every corner.
+
+## Trim points restarted from a settled state
+
+A trim point after the first held only OUTP and OUTN by .ic and left every other node at its LO-off operating point. Turning the LO on moves the RF bases' common mode by about 40 mV (time constant about 6 ns), changes every HBT's dissipation (self-heating settles with 12 ns and more), and an error left at the outputs settles with the IF pole (about 15 ns). After 49 ns those points still read 0.06 to 0.54 mV from runs of 180 LO periods from the operating point, and the error changes with the sample and the temperature, so it does not cancel between codes. On sample 1 at tt it chose the wrong code: codes 26 and 27 read +1.543 and -1.465 mV, where settled they read +1.240 and -1.768 mV (build/h_trim/explore).
+
+Fix: every point after the first starts with every node held by .ic at a settled state, shifted by the change of the LO-off operating point, v_start = v_settled(reference) + k (v_op(point) - v_op(reference)). Each point's operating point comes from its own short deck (about 0.6 s). A code step starts from the last code at the same supply and temperature, with k the ratio of the settled to the operating-point step of the last code step (1.019 before the first is measured, because the LO makes the DAC's step at the outputs about 2 % larger). A supply step starts from the same code at 2.7 V with k = 1. A new temperature has no settled state, so its 2.7 V point runs from the operating point like the first point (holding a 27 C state at 85 C left 0.18 mV after 60 periods). Every run ends on a whole LO period, so the held state matches the LO's phase at the restart. Four limiter nodes that only resistors touch have no matrix diagonal under KLU and cannot be held, and the trim inputs and DAC switch gates take their new levels from the operating point. The bench leaves these free and refuses a point where ngspice reports that it dropped a held node.
+
+| point | start | run, LO periods | window, LO periods |
+|---|---|---|---|
+| first point, and 2.7 V at -20 and 85 C | operating point | 122 (100 ns) | 24 |
+| first code step of the search | last code, k = 1.019 | 60 | 20 |
+| later code steps | last code, learnt k | 24 | 20 |
+| 2.5 and 2.9 V | same code at 2.7 V, k = 1 | 40 | 20 |
+
+Restarted points read within 0.01 mV of the settled runs (sample 1: code 27 at 2.7 V and 27 C -1.768 against -1.773 mV, code 26 at 2.5 V and -20 C +1.073 against +1.066 mV). On tt samples 1 to 3 (build/h_trim/before and after, `signoff sim signoff/priham.toml trim --samples 3`, extracted core) the first point, and so offset_before_mv, is unchanged, the codes are 26, 33 and 31 (27, 33 and 31 before), offset_after_mv is 1.255, 1.079 and 1.812 mV (1.933, 1.117 and 1.827 mV before), and a sample costs 2.8 instead of 4.5 CPU-minutes.
+
+Slip on the way: ngspice 45's snsave and snload would have resumed the exact state, but snload stopped with a segmentation fault when KLU was on (it ran without KLU, which is 1.5 times slower here).
+
+## Model bench on the sample's own draws
+
+The model bench measured each sample's pair offsets, tails and load mismatch on a DC deck that held the bias and the core alone, while its whole-circuit transient (and every transistor bench) held the bias, limiter, core, buffer, taps and capacitors. The kit draws mismatch instance by instance in the order that ngspice expands the netlist, so the core's devices took other draws in the DC deck, and the model was built for another part with the same sample number. Rebuilt with the same header, the core-only deck printed other area factors than the whole circuit for 13 of 15 core and bias devices checked (the bias agreed, because xbias comes first in both decks; build/h_audit/command).
+
+Fix: the DC deck now holds the whole circuit, fixture and top level, with the LO and RF sources at zero, and holds the LO node, the RF pins and the outputs by sources placed after every instance of the circuit, so no draw moves. After its first analysis every deck of the bench (the whole-circuit record, the LO-on load run, the DC sweep and, in error mode, the transistors' two tones) prints the area factor of all 96 pair units and 6 tail transistors (`print @q.xdut.xcore.X.qnpn13g2[area]`), and the bench exits non-zero when any differs from the whole circuit's record (extract::same_draws, with the Tcl tests draws_same_part and draws_other_part_refused on planted logs). The loads, bleeds and trim DAC are in the same deck, so they carry the sample's draws too. On tt sample 1 the bench now measures dA - dB = -1.904 mV, where the core-only deck gave -2.59 mV.
+
+Every other bench and script that runs with mismatch was looked through for decks of part of the circuit (tables, decks and scripts read in full; the listed runs rebuilt each deck in its script's form under signoff's header of tt samples 1 and 2 and printed the area factors of 19 devices of every block, build/h_audit/draws and build/h_audit/command). Only the model bench compared draws across decks of different instance lists, so nothing else was repaired.
+
+| bench or script | decks | whole circuit's instances and order | compares decks of one sample | action |
+|---|---|---|---|---|
+| trim (tcl/trim_bench.tcl), 20 samples | one deck a point (and one a point for its operating point), each the whole circuit | yes, by run (0 of 19 devices differ, a check point at 2.9 V and 85 C included) | yes, search and check points | none |
+| model, iip2, iip2_error (tcl/model_bench.tcl), fault lo_units | whole-circuit record, LO-on load run, DC sweep, the model's decks, transistors' two tones | DC sweep no before the fix (13 of 15 differ), the others yes (0 of 19) | yes | repaired, with the draw check |
+| iip2_circuit (`make model-check`, `make iip2-transistors`) and iip2_circuit_short | one deck, primitive sources after the circuit | yes, by run (0 of 19) | with the model, same sample | none |
+| iip2_groups (`make iip2-mechanism`) | areas, full, one deck a group on the nominal libraries with the areas set by alter | yes, by run (within the 7 decimals written) | yes, groups against full | none |
+| rf_leakage (`make leakage`), 20 samples | one deck, floating then centre-tapped by alterparam and reset | yes, by run (same areas after the reset) | no, one process | none |
+| offset_spread (`make offset-spread`), 200 samples | one deck of the fixture | yes | no | none |
+| unit_vbe, 2 samples | 192 npn13G2 units alone | no, by design (not the circuit) | no | none |
+| tcl/iip2_record.tcl, tcl/records.tcl, tcl/leakage_record.tcl | none, they read figures | inherit their benches' | model minus transistors (iip2 record) | records rerun on the repaired bench |
+
+Every other bench runs without mismatch. stability, buffer_gain, dac_step, core_mix and dac_full_scale are decks of part of the circuit with their own stand-ins, and rf_port adds a kit rppd, so if you run one of them with `--samples` it simulates another part than the whole-circuit benches of the same sample number. A new extraction that orders the core differently also gives every sample new draws, so compare figures of one sample within one build.
+
+
+## IIP2 at every corner on the sample's own draws
+
+`make iip2-transistors` now runs the transistors' two tones (benches/model/iip2_circuit.spice, one coherent microsecond, extracted core) and the model's iip2 bench on the same 20 samples at tt, slow and fast, and doc/records/iip2_transistors.csv holds one row a corner and sample. The two-tone deck now takes the IF pole that corrects its 5 and 6 MHz fundamentals to 1 MHz from AC probes on the outputs at the corner's operating point (10.93 to 11.02 MHz at slow, 11.50 to 11.59 MHz at tt, 12.28 to 12.41 MHz at fast), where it held tt's 11.54 MHz at every corner. The tt figures are the same as before to 0.01 dB (sample 1 35.217 dBm).
+
+| corner | transistors, worst of 20 | transistors, median | model, worst of 20 | model minus transistors | transistors below +30 dBm |
+|---|---|---|---|---|---|
+| tt | 35.22 dBm (sample 1) | 42.22 dBm | 40.75 dBm (sample 1) | -21.2 to +12.9 dB | none |
+| slow | 29.68 dBm (sample 1) | 37.24 dBm | 41.63 dBm (sample 1) | -15.6 to +19.9 dB | samples 1 and 20 (29.87 dBm) |
+| fast | 43.78 dBm (sample 1) | 52.14 dBm | 41.35 dBm (sample 1) | -24.8 to +4.8 dB | none |
+
+Run folders build/iip2_transistors/circuit and build/iip2_transistors/model, with the model bench repaired and the per-pair drive below. The model's worst sample is the transistors' worst at every corner, but sample by sample it is still far off, and at slow it is 12 to 20 dB optimistic on 15 of 20 samples. Two samples at slow fall below +30 dBm on transistors, so the iip2 row, which the specification judges on the model, passes a part whose transistors fail it. That is listed in signoff/pending (iip2_transistors_slow), and matched tails are the first repair.
+
+Checked and rejected on the way: a maximum step of 20 ps in place of 10 ps would halve a two-tone run, but read 52.06 dBm for tt sample 4 against 63.52 dBm (build/mb/step20), so every two-tone run keeps 10 ps.
+
+### Attempts at the model's IIP2 on the repaired bench
+
+| attempt | model | tt 1 | tt 2 | tt 3 | tt 4 | slow 1 | slow 2 |
+|---|---|---|---|---|---|---|---|
+| | transistors | 35.22 dBm | 39.57 dBm | 54.78 dBm | 63.52 dBm | 29.68 dBm | 33.81 dBm |
+| 0 | the landed model on the repaired bench, u = 0 | 41.51 dBm | 49.41 dBm | 53.89 dBm | 49.01 dBm | 42.73 dBm | 53.97 dBm |
+| 1 | each pair's own drive: the LO at the RF pins, RFP less RFN with the RF off, as a nine-harmonic series u(t), so pair A takes x - u/2 and pair B x + u/2 (finding 24) | 40.75 dBm (5.53 dB) | 49.27 dBm (9.70 dB) | 54.08 dBm (0.70 dB) | 48.01 dBm (15.52 dB) | 41.63 dBm (11.95 dB) | 53.69 dBm (19.88 dB) |
+
+The series u comes from the model bench's own whole-circuit record in iip2 and error modes (48.9 uV at LO and 26.2 uV at 2LO on tt sample 1). Gain mode leaves it at zero, because its record carries the RF tone next to 2LO. Row 0 is the same model parameters with u set to zero (build/iip2_transistors/model/spec/iip2/*/scratch_no_u). The per-pair drive moves the model by 0.2 to 1.1 dB and is kept. model_iip2_error and model_iip2_error_slow stay listed with the attempt 1 figures.
+
+### Where the IM2 appears
+
+Two runs of tt sample 1 with more nodes saved (build/mb/probe, the same two tones) give the 1 MHz phasors below. The RF pins carry 0.004 uV of differential IM2, so the IM2 is not rectified at the RF input and passed through c0. The RF bases, the LO node and RFB move together by -4.4 uV, and the drive (LO node less the RF bases' common mode) by 0.07 uV. The tail nodes carry 140.6 and 138.6 uV, the rectified v^2 of each pair's emitters. The pairs' collector currents at 1 MHz give each pair's own IM2 (LO device less RF device) of -51.7 nA for pair A and +20.6 nA for pair B, whose difference is the output's 72 nA, where the model's equations on the same parameters give -46.4 and -82.5 nA (build/mb/perpair.py). Pair A is near the model, and pair B is far off.
+
+### A tail step on transistors and in the model
+
+On the nominal circuit, X419 of tail A at area 1.1 raises tail A by 1.12 % (16 uA at tt). Its IM2 is the difference of the stepped and unstepped phasors at 1 MHz (transistor runs by the mechanism bench below, model runs by the model bench with `-area "xdut.xcore.x419 1.1"`, build/mb/step):
+
+| run | tt | slow |
+|---|---|---|
+| transistors, real tails | +9.91 + 0.35j uV | +18.33 + 1.55j uV |
+| transistors, tails replaced by ideal sinks of the same currents | -3.53 - 0.31j uV | -4.95 - 0.45j uV |
+| model | -2.24 - 0.04j uV | -3.02 - 0.08j uV |
+
+The model follows the circuit with ideal tails, and the real tails add +13 uV at tt and +23 uV at slow. The same step with every pair device's saved collector current (build/mb/side) shows where it acts: the LO-less-RF IM2 of pair A falls by 5.4 nA and that of pair B, whose tail did not move, rises by 4.8 nA, while the model moves pair A by +2.1 nA and pair B by -0.3 nA. The step therefore acts on the IM2 like a change of the pairs' offset difference, which the model's DC sweep does not see (it reads +0.0020 and -0.0003 mV with the step). Not the cause: the LO current that the step leaves at the outputs (9.0 uA at 1.22 GHz into the nominal circuit moved the IM2 by +0.64 - 0.47j uV, build/mb/side/inject.sp).
