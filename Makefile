@@ -18,7 +18,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/mag
 BLOCKS   := pairs tails loads trim_dac
 
 .PHONY: all model netlist layout extracted plots sim check signoff bench clean core_mix crossings offset-spread \
-        ports leakage model-check iip2-transistors iip2-mechanism sweeps records $(BENCHES)
+        ports leakage model-check iip2-transistors iip2-mechanism iip2-tail-step sweeps records $(BENCHES)
 
 all: netlist
 
@@ -98,6 +98,17 @@ iip2-transistors: netlist extracted model
 iip2-mechanism: netlist extracted
 	OMP_NUM_THREADS=1 $(SIGNOFF) sim benches/model/mechanism.toml iip2_groups --corner tt --samples 6 \
 	    -j $(IIP2_CORES) --out build/iip2_mechanism
+
+# two-tone IIP2 of the nominal circuit with one tail device stepped, at tt and
+# slow, with the tails, the pairs' beta and base resistance, or the LO path's
+# speed changed, outside CI (about 6 CPU-minutes a run)
+iip2-tail-step: netlist extracted
+	for case in "case1" "case2 --at ideal_tails=1" "case3_beta --at pair_ibei=1.19" "case3_rb --at pair_rb=0.961" \
+	        "case4 --at freq_scale=10" "case4_ideal --at freq_scale=10 --at ideal_tails=1"; do \
+	    set -- $$case; name=$$1; shift; \
+	    OMP_NUM_THREADS=1 $(SIGNOFF) sim benches/model/mechanism/tail_step.toml iip2_tail_step --corner tt,slow \
+	        --at step_area=1,1.1 "$$@" -j $(IIP2_CORES) --out build/h_mech/$$name || exit 1; \
+	done
 
 # the core's layout, drawn by its Magic script
 layout: build/layout/core.gds

@@ -248,7 +248,7 @@ Without mismatch the circuit's IM2 is dynamic, and with the tails' or the pairs'
 
 ### What is known and what is not
 
-The runs locate the missing IM2 in the DC current mismatch of the tails (the saturation-current run), with a second share from the pair units beyond the offsets that the model takes. The model's pairs do carry it_a and it_b, but a tanh pair turns a current mismatch into IM2 only through the mean of tanh'' over the drive, which the measured drive's even harmonics keep small: with sample 4's drive and no offsets, a 1 % tail mismatch gives 62 dBm in the model's equations, while one tail transistor's current step (about 1 %) gives 44 dBm on transistors. The term that makes the transistors 20 dB more sensitive to the tail current has not been found, so it is not in the model, and model_iip2_error stays listed. Not run: the same samples at ten times lower LO and RF frequencies, and a pair unit at area 1.1 against a series source.
+The runs locate the missing IM2 in the DC current mismatch of the tails (the saturation-current run), with a second share from the pair units beyond the offsets that the model takes. The model's pairs do carry it_a and it_b, but a tanh pair turns a current mismatch into IM2 only through the mean of tanh'' over the drive, which the measured drive's even harmonics keep small: with sample 4's drive and no offsets, a 1 % tail mismatch gives 62 dBm in the model's equations, while one tail transistor's current step (then taken as about 1 %) gives 44 dBm on transistors. That step is about 3.7 % of its tail, not 1 % (one device at area 1.1 raises its tail by 1.12 %, see The tail devices' charge, below), so the transistors are about 9 dB, not 20 dB, more sensitive than the model's equations. The term that makes them so has not been found, so it is not in the model, and model_iip2_error stays listed. Not run: the same samples at ten times lower LO and RF frequencies, and a pair unit at area 1.1 against a series source.
 
 ## Noise bench: the RF referred to the pins at 2.441 GHz
 
@@ -403,3 +403,25 @@ On the nominal circuit, X419 of tail A at area 1.1 raises tail A by 1.12 % (16 u
 | model | -2.24 - 0.04j uV | -3.02 - 0.08j uV |
 
 The model follows the circuit with ideal tails, and the real tails add +13 uV at tt and +23 uV at slow. The same step with every pair device's saved collector current (build/mb/side) shows where it acts: the LO-less-RF IM2 of pair A falls by 5.4 nA and that of pair B, whose tail did not move, rises by 4.8 nA, while the model moves pair A by +2.1 nA and pair B by -0.3 nA. The step therefore acts on the IM2 like a change of the pairs' offset difference, which the model's DC sweep does not see (it reads +0.0020 and -0.0003 mV with the step). Not the cause: the LO current that the step leaves at the outputs (9.0 uA at 1.22 GHz into the nominal circuit moved the IM2 by +0.64 - 0.47j uV, build/mb/side/inject.sp).
+
+### The tail devices' charge
+
+benches/model/mechanism/iip2_tail_step.spice is the two-tone deck with switches for these runs, and `make iip2-tail-step` runs them (benches/model/mechanism/tail_step.toml, about 6 CPU-minutes a run). Every run holds the nominal circuit (the kit's nominal libraries) and steps X419, one of tail A's three devices, from area 1 to 1.1 by alter, which raises tail A by 1.126 % at tt and 1.143 % at slow. The nominal circuit has its own IM2 (4.9 uV at tt, 7.6 uV at slow), so the step's own IM2 is the difference of the two runs' phasors, given below per % of tail current (extracted core, build/h_mech/CASE).
+
+| case | tt | slow |
+|---|---|---|
+| tail devices (case1) | 8.81 uV | 16.09 uV |
+| tails replaced by ideal sinks of the same DC currents, the devices left at area 1e-6 and their base current on VBN (case2) | 3.14 uV, opposite phase | 4.34 uV |
+| pair units' ibei times 1.19, slow's beta (case3_beta) | 9.77 uV | not run |
+| pair units' ibei times 2 (case3_beta2) | 9.03 uV | not run |
+| pair units' rbx and rbi times 0.961, slow's value (case3_rb) | 8.46 uV | not run |
+| pair units' rbx and rbi times 2 (case3_rb2) | 8.61 uV | not run |
+| LO, tones and the limiter's capacitors ten times slower, tail devices (case4, case4_slow) | 2.12 uV | 11.86 uV |
+| the same with ideal sinks (case4_ideal, case4_ideal_slow) | 5.39 uV | 7.33 uV |
+| tail devices' share, case1 less case2 as phasors | 11.94 uV | 20.43 uV |
+| tail devices' share ten times slower | 3.41 uV | 6.82 uV |
+
+The pairs' base current and base resistance do not set the extra IM2: doubling either moved the step's IM2 by 2 to 3 %, within the resolution of a two-run difference. With ideal sinks the pairs turn the current difference into 3 to 4 uV per % (62.5 dBm for 1 % alone at tt), as the model does (2.0 uV per % at tt and 2.7 at slow, build/mb/step). The tail devices add four to five times that, and their share falls by about 10 dB when every charge is ten times slower, so it is a charge effect of the tail devices, which the model's ideal tails leave out. It is 4.7 dB larger at slow than at tt, which carries most of the slow corner's 5.2 dB. At slow the tail devices' base-collector junctions sit forward biased by 0.29 V (tail node 0.570 V, VBN 0.863 V; zero at tt), which may add to their charge there, but no run tests it. Not run: the fast corner, steps other than 1.1, a split of the tail devices' charge into its capacitances and their output conductance, the pairs' stored charge alone, and mismatch samples. The ten times slower runs have 4 to 6 % larger drives with the tail devices and up to 15 % with ideal sinks, so their static parts carry that difference too. A first pair of slow runs read the LO node's capacitance at 50 MHz, where the limiter's lead network reads as 1.4 pF, and came out with a third of the drive; they are void (build/h_mech/void).
+
+The mechanism is therefore named as far as these runs go: the tails' current mismatch makes IM2 mostly through the tail devices' charge, which moves with the LO and the RF on the pairs' emitters, and acts on the two pairs in opposite senses. The model has no tail node, so its term is still to be written, and the matched tails of the next step shrink the mismatch that feeds it.
+
