@@ -286,8 +286,10 @@ covers it.
      - Each trim point after the first starts from a settled state of
        every node, which also removed a settling error of up to 0.54 mV,
        and a sample costs 2.8 instead of 4.5 CPU-minutes. The slow
-       iip2_error row is queued before the tt one. The README records
-       each bench's CPU-minutes.
+       iip2_error row is queued before the tt one. A clean clone took
+       28.1 minutes and 179.2 CPU-minutes with the two new slow samples,
+       within the limits but above the 25-minute and 170 CPU-minute aim.
+       The README records each bench's CPU-minutes.
      - clean-clone CI
    * - 26
      - The addendum to finding 15 compared pairs-only runs made with

@@ -28,38 +28,39 @@ Every figure below comes from the whole circuit with the core extracted from its
 | conversion gain, every corner, extracted core | at least 10 dB | 14.36 dB | 14.53 dB | 13.85 dB | extracted core | conversion |
 | gain change, LO 3 dB below to 3 dB above nominal | at most 1.5 dB | 0.050 dB | 0.055 dB | 0.030 dB | extracted core | lo_drive |
 | DSB noise figure, estimate from .noise | at most 14 dB (stretch 11 dB) | 11.80 dB | 11.59 dB | 12.43 dB | extracted core, estimate from .noise | noise, RF referred to the pins at 2.441 GHz and the source at 290 K |
-| offset after trim, 20 mismatch samples, 2.5 to 2.9 V and -20 to 85 C | at most 4 mV | 1.93 mV (worst sample) | | | extracted core | trim |
+| offset after trim, 20 mismatch samples, 2.5 to 2.9 V and -20 to 85 C | at most 4 mV | 1.88 mV (worst sample) | | | extracted core | trim |
 | offset before trim, 20 mismatch samples | reported | 0.14 to 22.85 mV | | | extracted core | trim |
-| IIP2 on the model, worst of 20 mismatch samples | at least +30 dBm (stretch +40 dBm) | 37.23 dBm | 39.88 dBm | 36.67 dBm | model with each sample's pair offsets, tails, pairs' currents and loads | iip2 |
-| IIP2 on transistors, 20 mismatch samples (outside CI, not a row) | | 35.21 dBm worst, 42.23 dBm median | | | extracted core | `make iip2-transistors` |
+| IIP2 on the model, worst of 20 mismatch samples | at least +30 dBm (stretch +40 dBm) | 40.75 dBm | 41.63 dBm | 41.35 dBm | model with each sample's pair offsets, tails, pairs' currents, loads and drives, on the sample's own draws | iip2 |
+| IIP2 on transistors, 20 mismatch samples (outside CI, not a row) | | 35.22 dBm worst, 42.22 dBm median | 29.68 dBm worst, 37.24 dBm median | 43.78 dBm worst, 52.14 dBm median | extracted core | `make iip2-transistors` |
 | supply current from VCC, VDIG and IREF, LO on, at typical | at most 9 mA | 6.88 mA | | | extracted core | supply |
 | largest Vce of any HBT, LO +3 dB, 2.5 and 2.9 V, -20 and 85 C | at most 1.4 V | 1.317 V | 1.318 V | 1.308 V | extracted core | vce |
-| model against transistors, conversion gain | within 1 dB | 0.075 dB | 0.043 dB | 0.110 dB | model and extracted core | model |
+| model against transistors, conversion gain | within 1 dB | 0.076 dB | 0.045 dB | 0.110 dB | model and extracted core | model |
 | phase margin of the base-current helper loop | at least 45 deg | 85.1 deg | 85.6 deg | 84.0 deg | schematic (bias block) | stability |
 | offset shift between a floating and a centre-tapped RF source, 3 mV pair offset (the project's own row) | at most 1.2 mV | 0.25 mV | 0.50 mV | 0.09 mV | extracted core | rf_cm |
-| model's IIP2 against the transistors', tt samples 1 to 4 (the project's own row) | within 3 dB | 14.20 dB (worst of 3.12, 6.00, 7.44 and 14.20 dB), unmet | | | model and extracted core | iip2_error |
+| model's IIP2 against the transistors', tt samples 1 to 4 (the project's own row) | within 3 dB | 15.52 dB (worst of 5.53, 9.70, 0.70 and 15.52 dB), unmet | | | model and extracted core | iip2_error |
+| model's IIP2 against the transistors', slow samples 1 and 2 (the project's own row) | within 3 dB | | 19.88 dB (worst of 11.95 and 19.88 dB), unmet | | model and extracted core | iip2_error |
 
 The model's gain is measured against the transistors with the RF input capacitance, each pair's current over the LO period and the load measured with the LO running (see Model); the landed model before those terms read 0.535, 0.489 and 0.585 dB above the transistors. The rf_cm bench holds the centre tap by 1 nF, precharged to the RF bases' DC level with the LO running; with the earlier 10 pF (13 ohm at the LO) it read 0.22, 0.47 and 0.11 mV.
 
-The drawn core alone passes `signoff run signoff/core.toml` (SIGNOFF PASS): zero DRC errors, an LVS match, and its own row, the DAC's full-scale step at DC on the extracted core, at least 60 mV, with 76 to 112 mV at the three corners. The three planted faults are caught: rf_antiphase (pair B's RF device on RFP, in schematic and layout) gives -64.5 dB on gain_typical, lo_units (QA_lo with 18 of its 24 units) pulls the model's IIP2 below +30 dBm at every corner (8, 2 and 9 of 20 samples at tt, slow and fast, worst 27.01, 29.79 and 26.58 dBm), and base_strap (one unit's base on the RFN track) fails LVS.
+The drawn core alone passes `signoff run signoff/core.toml` (SIGNOFF PASS): zero DRC errors, an LVS match, and its own row, the DAC's full-scale step at DC on the extracted core, at least 60 mV, with 76 to 112 mV at the three corners. The three planted faults are caught: rf_antiphase (pair B's RF device on RFP, in schematic and layout) gives -64.5 dB on gain_typical, lo_units (QA_lo with 18 of its 24 units) pulls the model's IIP2 below +30 dBm at every corner (12, 1 and 13 of 20 samples at tt, slow and fast, worst 27.20, 29.50 and 26.12 dBm), and base_strap (one unit's base on the RFN track) fails LVS.
 
 The noise bench also prints the conversion gain of its frozen LO points, referred to the source EMF, with the RF taken to the pins at 2.441 GHz: 13.88, 13.75 and 13.69 dB at tt, slow and fast (extracted core, estimate from .noise, build/noise_rf/tt, slow and fast). The conversion transient of the same runs gives 13.80, 13.94 and 13.30 dB referred to the EMF (14.36, 14.53 and 13.85 dB to the pins, whose 2.441 GHz amplitude is 0.838, 0.836 and 0.839 mV for the 0.894 mV EMF), so the two agree within 0.09 dB at tt but not at slow (-0.19 dB) or fast (+0.39 dB). Referred through the 1 MHz divider, as before, the frozen gain read 14.27, 14.17 and 14.06 dB (frozen_gain_quasi_static_db): the RF input is capacitive, and about 0.39 dB of the old gap of 0.47 dB at tt was that divider. Three recorded fixes did not bring the rest within 0.15 dB at every corner (doc/design_notes.md). The IF side agrees within 0.01 dB. The frozen hold sets the LO node, not the drive: the RF bases' common mode sits 8 to 18 mV lower in the held operating points than in the transient, and the held devices heat as each phase's static current sets, both of which the transient never sees. Holding the drive of the transient instead, with self-heating off in both analyses, leaves the frozen gain a uniform 0.32 to 0.35 dB above the transient at all three corners, a loss of the pairs at the LO rate that no frozen analysis holds. The noise figure may therefore be off by a few tenths of a dB either way (holding the drive, with self-heating on, gives 11.22, 10.75 and 12.12 dB; extracted core, estimate from .noise, build/noise_rf/explore/nd_tt, nd_slow and nd_fast).
 
-`signoff run signoff/priham.toml` ends in SIGNOFF OPEN. Every row of the specification is met and every planted fault is caught, and the one failing item is the project's own row model_iip2_error, which stays in signoff/pending after three recorded attempts at the model. Two stretch goals are not met (the noise figure of 11 dB, after three recorded attempts at a larger drive, and the IIP2 of +40 dBm, on the model on 12 of 60 runs and on transistors at tt on 8 of 20 samples). These stay in signoff/pending with their best figures, and CI prints that list.
+`signoff run signoff/priham.toml` ends in SIGNOFF OPEN. Every row of the specification is met and every planted fault is caught. The two failing items are the project's own rows model_iip2_error and model_iip2_error_slow, which stay in signoff/pending after one recorded attempt on the repaired model bench. The iip2 row passes on the model while two samples at slow fall below +30 dBm on transistors, which is listed too. Two stretch goals are not met on transistors (the noise figure of 11 dB, after three recorded attempts at a larger drive, and the IIP2 of +40 dBm, which the model meets on every run and the transistors miss at tt and slow). These stay in signoff/pending with their best figures, and CI prints that list.
 
-That CI run (`git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run`, on commit 7b7b526; later commits change only documents and signoff/pending, and a rerun on the last of them, 2f7cf62, took 29.5 minutes and 182.6 CPU-minutes with the same verdicts) took 29.1 minutes on 8 cores: 12 s for core.toml, 28.7 minutes for priham.toml (of which 5.7 minutes for the two planted faults, which rerun iip2 at every corner and sample and conversion at tt on patched copies) and about two minutes to build the netlists and the model and to draw and extract the core. Its processes used 186.6 CPU-minutes (183.3 user and 3.3 system), so a 2-core machine needs about 95 minutes. The iip2_error bench's four coherent microseconds of the whole circuit add about 21 CPU-minutes to the earlier budget. The times below are each bench's runs in the main part of that CI run, read from their run folders as the time from a run's first file to its last.
+That CI run (`git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run`, on commit 2a1aa2c; later commits change only documents, records, make targets outside CI and the mechanism bench) took 28.1 minutes on 8 cores: 12 s for core.toml, 27.6 minutes for priham.toml (21.1 minutes for the rows and 6.6 minutes for the two planted faults, which rerun iip2 at every corner and sample and conversion at tt on patched copies) and about a minute to build the netlists and the model and to draw and extract the core. Its processes used 179.2 CPU-minutes (175.8 user and 3.5 system), so a 2-core machine needs about 90 minutes. The trim bench now costs 54.8 CPU-minutes instead of 79.4, and the two slow iip2_error samples added 11 CPU-minutes. That is within the 30 minutes and 200 CPU-minutes that CI must keep, but above the aim of about 25 minutes and 170 CPU-minutes that leaves room for drawing the other blocks. signoff starts the runs in the order of the rows, and the project's own rows come after the locked ones, so the six coherent microseconds of iip2_error still start near the end of the rows' 21 minutes (slow first, being the longest). The times below are each bench's runs in the main part of that CI run, read from their run folders as the time from a run's first file to its last.
 
 | bench | runs | CPU-minutes | longest run |
 |---|---|---|---|
-| trim | 20 samples | 79.4 | 4.2 min |
-| iip2 | 60 (20 samples at 3 corners) | 22.5 | 0.4 min |
-| iip2_error | 4 samples at tt | 20.8 | 5.4 min |
-| vce | 12 (3 corners, 4 supply and temperature points) | 12.9 | 1.1 min |
-| model | 3 corners | 8.9 | 3.0 min |
-| conversion | 3 corners | 4.5 | 1.5 min |
+| trim | 20 samples | 54.8 | 2.9 min |
+| iip2_error | 6 (tt samples 1 to 4, slow samples 1 and 2) | 31.8 | 5.5 min |
+| iip2 | 60 (20 samples at 3 corners) | 26.5 | 0.6 min |
+| vce | 12 (3 corners, 4 supply and temperature points) | 13.0 | 1.2 min |
+| model | 3 corners | 9.0 | 3.1 min |
 | noise | 3 corners | 4.5 | 1.9 min |
-| lo_drive | 3 corners | 4.4 | 1.5 min |
-| rf_cm | 3 corners | 3.3 | 1.1 min |
+| conversion | 3 corners | 4.1 | 1.4 min |
+| lo_drive | 3 corners | 3.7 | 1.3 min |
+| rf_cm | 3 corners | 3.5 | 1.2 min |
 | supply | 1 | 0.2 | 0.2 min |
 | stability | 3 corners | under 0.1 | under 0.1 min |
 
@@ -79,7 +80,8 @@ On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT` and the tools below
 | `make offset-spread` | runs the untrimmed offset on 200 fixed-seed samples, outside CI |
 | `make model` | compiles the Verilog-A model (model/priham.va) with OpenVAF into build/model/priham.osdi |
 | `make model-check` | runs the whole circuit's two-tone IIP2 on transistors at tt, three mismatch samples and one without mismatch, beside the 200 ns record that was checked against it, outside CI (about 25 CPU-minutes) |
-| `make iip2-transistors` | runs the whole circuit's two-tone IIP2 on transistors and the model's IIP2 on 20 samples at tt and writes doc/records/iip2_transistors.csv, outside CI (about 105 CPU-minutes, `IIP2_CORES=6` by default) |
+| `make iip2-transistors` | runs the whole circuit's two-tone IIP2 on transistors and the model's IIP2 on 20 samples at tt, slow and fast and writes doc/records/iip2_transistors.csv, outside CI (about 330 CPU-minutes, `IIP2_CORES=6` by default) |
+| `make iip2-tail-step` | runs the two tones on the nominal circuit with one tail device stepped, at tt and slow, for each case of the mechanism runs, outside CI (about 6 CPU-minutes a run) |
 | `make iip2-mechanism` | runs the two-tone IIP2 on six samples with the HBT draws of one device group at a time (tcl/iip2_groups.tcl), outside CI (about 250 CPU-minutes) |
 | `make ports` | measures the RF, LO and IF port figures for the datasheet into doc/records/ports.csv, outside CI |
 | `make leakage` | measures LO and 2LO at the RF pins (20 samples), the current from each supply and the power-up time into doc/records/leakage.csv, outside CI |
@@ -128,10 +130,11 @@ Every bench is a plain ngspice deck (or a Tcl command) named in signoff/priham.t
 | noise_shares | one .noise at the balanced LO phase, grouped by block in tcl/noise_shares.tcl | tap_share_pct, source_share_pct |
 | trim | production trim on each mismatch sample (tcl/trim_bench.tcl) | offset_before_mv, offset_after_mv, trim_code |
 | model | tcl/model_bench.tcl -mode gain: the conversion record of the whole circuit, the model's parameters from it and from the core at DC, then the model with the same tone | gain_error_db, circuit_gain_db, model_gain_db |
-| iip2 | tcl/model_bench.tcl -mode iip2, for each mismatch sample: a 35 ns whole-circuit transient for the drive, AC for the loads, the core at DC for the sample's offsets, tails and load mismatch, then the model with one tone and with two tones at 2LO + 5 and 6 MHz | iip2_dbm, pair_offset_difference_mv |
-| iip2_error | tcl/model_bench.tcl -mode error, for tt samples 1 to 4: the iip2 mode's model figure, then the two tones on the whole circuit for one coherent microsecond | iip2_dbm, iip2_circuit_dbm, iip2_error_db |
-| iip2_circuit (benches/model) | the two tones on the whole circuit, one coherent microsecond, outside CI | iip2_circuit_dbm |
+| iip2 | tcl/model_bench.tcl -mode iip2, for each mismatch sample: a 35 ns whole-circuit transient for the drive and the LO at the RF pins, AC for the loads, the whole circuit at DC with its LO node, RF pins and outputs held for the sample's offsets, tails and load mismatch, a check that every deck carries the same draws, then the model with one tone and with two tones at 2LO + 5 and 6 MHz | iip2_dbm, pair_offset_difference_mv |
+| iip2_error | tcl/model_bench.tcl -mode error, for tt samples 1 to 4 and slow samples 1 and 2: the iip2 mode's model figure, then the two tones on the whole circuit for one coherent microsecond | iip2_dbm, iip2_circuit_dbm, iip2_error_db |
+| iip2_circuit (benches/model) | the two tones on the whole circuit, one coherent microsecond, the IF pole from AC probes at the corner's operating point, outside CI | iip2_circuit_dbm |
 | iip2_circuit_short (benches/model) | the same from 200 ns with the tones at 2LO + 15 and 20 MHz, which missed the coherent microsecond by up to 7.7 dB and is not used | iip2_circuit_dbm |
+| iip2_tail_step (benches/model/mechanism) | the two tones on the nominal circuit with one tail device at area 1 or 1.1, and switches for ideal tails, the pairs' beta and base resistance and a ten times slower LO path, outside CI | iip2_circuit_dbm, im2_re_uv, im2_im_uv, tail currents |
 | iip2_groups (benches/model/mechanism.toml) | tcl/iip2_groups.tcl: each HBT's area factor read from the sample, then the two tones with the kit's nominal libraries and one group's area factors set back by alter | iip2_GROUP_dbm |
 | supply | transient with the LO on, mean over 24 LO periods | current_ma |
 | vce | LO 3 dB above nominal, -30 dBm tone on 2LO at four phases; every HBT's largest Vce and Vbc (tcl/vce_post.tcl writes hbt_listing.txt) | vce_max_v, vbc_max_v |
@@ -172,21 +175,29 @@ Each block's shortest bench ran once at the crossings of the specification's ran
 
 ## Trim
 
-The production trim is `tcl/trim_bench.tcl`, run on every mismatch sample. At 27 C and 2.7 V, with the LO on and the RF port terminated, it sets TRIM[5:0] by successive approximation on the sign of the IF offset (six steps from the middle code), measures the two neighbouring codes and keeps the code with the smallest offset. It then measures the offset with that code at 2.5, 2.7 and 2.9 V and at -20, 27 and 85 C, and reports the largest. The offset is the mean of v(IFP) - v(IFN) over whole LO periods.
+The production trim is `tcl/trim_bench.tcl`, run on every mismatch sample. At 27 C and 2.7 V, with the LO on and the RF port terminated, it sets TRIM[5:0] by successive approximation on the sign of the IF offset (six steps from the middle code), measures the two neighbouring codes and keeps the code with the smallest offset. It then measures the offset with that code at 2.5, 2.7 and 2.9 V and at -20, 27 and 85 C, and reports the largest. The offset is the mean of v(IFP) - v(IFN) over whole LO periods. The bench runs the first point from the operating point for 122 LO periods and starts every later point from a settled state of every node, shifted by the change of the LO-off operating point, so that each point reads its settled offset within about 0.01 mV after 24 to 60 periods (design notes, Trim points restarted from a settled state).
 
 One step of the code moves the IF offset by 2.78 mV at tt and the full scale is +-87.6 mV (dac_step, extracted core), which shrinks with temperature like every offset term (+-72.3 mV at the slow crossing). `make offset-spread` gave an untrimmed offset of mean +0.06 mV and sigma 9.9 mV over 200 fixed-seed samples, from -25.7 to +27.8 mV (extracted core, tt, run folder build/offset_spread), so the range covers 8.9 sigma about zero on either side. The design notes break the sigma down by source.
 
 ## Model
 
-model/priham.va is the specification's OpenVAF model: two tanh pairs with input offsets, tail currents and slope factors, the loads with their mismatch, IF pole and resting current, the centre taps, the RF input's capacitance between the pins (c_in) and the followers' gain. Each pair's current is scaled over the LO period by its own Fourier series of nine harmonics about its mean (mac1 to mas9 and mbc1 to mbs9), measured from the summed collector currents of that pair's 48 devices. The LO drive is the measured LO node less the RF bases' common mode, given as a Fourier series of nine harmonics. OpenVAF models are continuous-time only, so the drive is a sum of cosines of `$abstime` and the model uses no event functions. tcl/model_bench.tcl takes every parameter from runs of the circuit at the corner and sample that signoff gives it (the design notes list which run measures which), writes them as a `.model` line into its run folder, and runs the model through the fixture's 100 ohm source. Its measurements (tone phasors, least-squares fits, the drive's series, each pair's balance from a DC sweep, the loads, IIP2) are in tcl/extract.tcl, with Tcl tests.
+model/priham.va is the specification's OpenVAF model: two tanh pairs with input offsets, tail currents and slope factors, the loads with their mismatch, IF pole and resting current, the centre taps, the RF input's capacitance between the pins (c_in) and the followers' gain. Each pair's current is scaled over the LO period by its own Fourier series of nine harmonics about its mean (mac1 to mas9 and mbc1 to mbs9), measured from the summed collector currents of that pair's 48 devices. The LO drive is the measured LO node less the RF bases' common mode, given as a Fourier series of nine harmonics, and each pair takes its own share of the LO that reaches the RF pins differentially (u0 to us9, RFP less RFN with the RF off), so pair A's drive is the LO node less RFP and pair B's the LO node less RFN. OpenVAF models are continuous-time only, so the drive is a sum of cosines of `$abstime` and the model uses no event functions. tcl/model_bench.tcl takes every parameter from runs of the circuit at the corner and sample that signoff gives it (the design notes list which run measures which). Every one of its decks holds the whole circuit in the same instance order, so that the kit draws the same mismatch in each, and prints the area factor of every pair and tail device; the bench refuses a run in which any deck's draws differ from the whole circuit's record. It writes the parameters as a `.model` line into its run folder, and runs the model through the fixture's 100 ohm source. Its measurements (tone phasors, least-squares fits, the drive's series, each pair's balance from a DC sweep, the loads, IIP2) are in tcl/extract.tcl, with Tcl tests.
 
 On the sign-off run the model's gain was 0.535, 0.489 and 0.585 dB above the transistors' (extracted core) at tt, slow and fast. Two causes were found and are now measured into the model. The pairs' current swings by about 10 % at LO and again at 2LO over the LO period, because VBN carries the LO and the tail nodes' capacitance charges as they follow it, and the model took a constant tail. ngspice's AC analysis also gets the self-heating HBTs' output conductance wrong, so the AC probe put the load about 2 % above what the IF sees with the LO running. The model bench now sums the pair devices' collector currents in its whole-circuit transient, and in gain mode it measures the load, its pole and the followers with a 1 MHz current into the outputs while the LO runs. With the RF input's capacitance (196.5, 204.8 and 188.5 fF at tt, slow and fast, AC at the operating point) the model's pins carry 0.837 mV for the transistors' 0.838 mV at tt. The model's gain is now 0.075, 0.043 and 0.110 dB below the transistors' (model bench, model and extracted core, run folders build/model_gain/after_tt, after_slow and after_fast). About 0.08 dB of the transistors' gain at tt is lost at 2.441 GHz inside the pairs (the design notes give the runs), which the model leaves out.
 
-The transistors' own IIP2 is the reference. `make iip2-transistors` runs the two tones on the whole circuit for one coherent microsecond on 20 samples at tt (extracted core) and the model's iip2 bench on the same samples, and doc/records/iip2_transistors.csv holds both. The transistors give 35.21 dBm at worst (sample 1) and 42.23 dBm as the median, and no sample falls below +30 dBm. The model gives 37.23 dBm at worst (sample 7) and 47.74 dBm as the median (run folders build/iip2_transistors/circuit and build/iip2_transistors/model, on the commit that CI ran). Sample by sample the model sits -17.0 to +20.0 dB from the transistors, so it does not predict one part's IIP2. Its worst of 20 lands 2.0 dB above the transistors' worst, which makes it a rough guide to a population's worst case and no more. The own row model_iip2_error (within 3 dB on samples 1 to 4) is not met and stays in signoff/pending with its best figure.
+The transistors' own IIP2 is the reference. `make iip2-transistors` runs the two tones on the whole circuit for one coherent microsecond on 20 samples at tt, slow and fast (extracted core) and the model's iip2 bench on the same samples, and doc/records/iip2_transistors.csv holds both, a row a corner and sample (run folders build/iip2_transistors/circuit and build/iip2_transistors/model, on the commit that CI ran).
 
-Runs that keep each sample's draws and put one device group's HBT mismatch back at a time (tcl/iip2_groups.tcl) show that the tails' DC current mismatch makes most of the missing IM2, and the pair units beyond their offsets most of the rest. The model's tanh pairs turn a tail mismatch into about 20 dB less IM2 than the transistors do, and the term that does it has not been found. The design notes give every run, the three attempts at the model and what was not run.
+| corner | transistors, worst of 20 | transistors, median | model, worst of 20 | model minus transistors |
+|---|---|---|---|---|
+| tt | 35.22 dBm | 42.22 dBm | 40.75 dBm | -21.2 to +12.9 dB |
+| slow | 29.68 dBm | 37.24 dBm | 41.63 dBm | -15.6 to +19.9 dB |
+| fast | 43.78 dBm | 52.14 dBm | 41.35 dBm | -24.8 to +4.8 dB |
 
-The planted fault lo_units (QA_lo with 18 of its 24 units, in schematic and layout) adds 7.4 mV to pair A's offset. With each pair's current over the LO period in the model, the fault's IIP2 falls below +30 dBm at every corner: on 8, 2 and 9 of 20 samples at tt, slow and fast, at worst 27.01, 29.79 and 26.58 dBm (the sign-off's fault run). The margin at slow is thin, 0.2 dB on its worst sample, because the drive's shape keeps K small there.
+The model's worst sample is the transistors' worst at every corner, but sample by sample the model does not predict one part's IIP2, and at slow it is 12 to 20 dB optimistic on most samples. Two samples at slow fall below +30 dBm on transistors (29.68 and 29.87 dBm) while the model, which the iip2 row judges, gives 41.63 and 45.87 dBm. That miss is listed in signoff/pending, and the matched tails of the next step are its first repair. The own rows model_iip2_error (tt samples 1 to 4) and model_iip2_error_slow (slow samples 1 and 2), each within 3 dB, are not met and stay listed with their figures.
+
+Runs of the nominal circuit with one tail device stepped (`make iip2-tail-step`) name the mechanism as far as they go: the pairs themselves turn a tail current difference into IM2 much as the model does, but the tail devices' charge adds four to five times as much, falls by about 10 dB when every charge is ten times slower, and grows by 4.7 dB from tt to slow. The pairs' base current and base resistance play no measurable part. The model has no tail node, so that term is not yet in it. The design notes give every run, the attempts at the model on the repaired bench and those made before it on other draws, and what was not run.
+
+The planted fault lo_units (QA_lo with 18 of its 24 units, in schematic and layout) adds 7.4 mV to pair A's offset, and the model's IIP2 falls below +30 dBm at every corner: on 12, 1 and 13 of 20 samples at tt, slow and fast, at worst 27.20, 29.50 and 26.12 dBm (the fault run of the CI run below). The margin at slow is 0.5 dB on its worst sample.
 
 ## Layout
 

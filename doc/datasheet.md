@@ -53,19 +53,21 @@ The figures come from one `signoff run signoff/priham.toml` in `.ci/run` on a cl
 | conversion gain, RF pins to IF at the load, 1 MHz IF | 13.85 dB (fast) | 14.36 dB | 14.53 dB (slow) | at least 13 dB at tt, 10 dB at every corner | extracted core | conversion |
 | gain change, LO 3 dB below to 3 dB above nominal | 0.030 dB (fast) | 0.050 dB | 0.055 dB (slow) | at most 1.5 dB | extracted core | lo_drive |
 | DSB noise figure, 100 ohm source at 290 K, estimate from .noise, RF referred to the pins at 2.441 GHz | 11.59 dB (slow) | 11.80 dB | 12.43 dB (fast) | at most 14 dB | extracted core, estimate from .noise | noise |
-| IF offset after the production trim, worst of 2.5 to 2.9 V and -20 to 85 C, 20 samples | 0.24 mV | 1.09 mV | 1.93 mV | at most 4 mV | extracted core | trim |
+| IF offset after the production trim, worst of 2.5 to 2.9 V and -20 to 85 C, 20 samples | 0.34 mV | 1.07 mV | 1.88 mV | at most 4 mV | extracted core | trim |
 | IF offset before trim, middle code, 2.7 V, 27 C, 20 samples | 0.14 mV | 7.7 mV | 22.85 mV | reported | extracted core | trim |
-| IIP2, referred to 100 ohm differential at the RF pins, model, 20 samples at each corner | 36.67 dBm (fast) | 47.74 dBm (tt median) | 62.91 dBm | at least +30 dBm | model | iip2 |
-| IIP2, referred to 100 ohm differential at the RF pins, transistors, 20 samples at tt | 35.21 dBm | 42.23 dBm (median) | 66.83 dBm | not a row; the specification judges the model | extracted core | `make iip2-transistors` (doc/records/iip2_transistors.csv) |
+| IIP2, referred to 100 ohm differential at the RF pins, model, 20 samples at each corner | 40.75 dBm (tt) | 49.13 dBm (tt median) | 62.94 dBm | at least +30 dBm | model | iip2 |
+| IIP2, referred to 100 ohm differential at the RF pins, transistors, 20 samples at tt | 35.22 dBm | 42.22 dBm (median) | 66.83 dBm | not a row; the specification judges the model | extracted core | `make iip2-transistors` (doc/records/iip2_transistors.csv) |
+| the same at slow | 29.68 dBm | 37.24 dBm (median) | 66.68 dBm | not a row | extracted core | `make iip2-transistors` |
+| the same at fast | 43.78 dBm | 52.14 dBm (median) | 72.04 dBm | not a row | extracted core | `make iip2-transistors` |
 | supply current, VCC, VDIG and IREF, LO on, tt | | 6.885 mA | | at most 9 mA | extracted core | supply |
 | largest Vce of any HBT, LO 3 dB above nominal, 2.5 and 2.9 V, -20 and 85 C | 1.182 V | | 1.318 V (slow, 2.9 V, 85 C) | at most 1.4 V | extracted core | vce |
-| model's conversion gain minus the transistors' | -0.110 dB (fast) | -0.075 dB | -0.043 dB (slow) | at most 1 dB either way | model and extracted core | model |
+| model's conversion gain minus the transistors' | -0.110 dB (fast) | -0.076 dB | -0.045 dB (slow) | at most 1 dB either way | model and extracted core | model |
 | phase margin of the bias helper loop | 84.0 deg (fast) | 85.1 deg | 85.6 deg (slow) | at least 45 deg | schematic (bias) | stability |
 | IF offset shift between a floating and a centre-tapped RF source, 3 mV pair offset | 0.09 mV (fast) | 0.25 mV | 0.50 mV (slow) | at most 1.2 mV (the project's own row) | extracted core | rf_cm |
 
-Two stretch goals are not met. The noise figure stays above 11 dB at every corner, and the IIP2 falls below +40 dBm on 12 of the model's 60 runs and on 8 of the 20 transistor samples at tt. Both stay listed in the project's pending list with their best figures.
+Two stretch goals are not met. The noise figure stays above 11 dB at every corner. The model's IIP2 stays above +40 dBm on all 60 runs, but the transistors fall below it on 8 of 20 samples at tt and 14 of 20 at slow. Both stay listed in the project's pending list with their best figures.
 
-Use the transistor IIP2 for your budget: 35.2 dBm is the worst of 20 samples at tt, and no sample falls below +30 dBm. The model's IIP2 does not predict one part's IIP2. On the same 20 samples it sits -17.0 to +20.0 dB from the transistors, and its worst of 20 (37.2 dBm at tt) lands 2.0 dB above theirs, so treat it as a rough guide to a population's worst case only. The IM2 that the model leaves out comes mostly from the mismatch of the tails' DC currents, which the model carries but turns into too little IM2.
+Use the transistor IIP2 for your budget, at the corner you run at: the worst of 20 samples is 35.2 dBm at tt, 29.7 dBm at slow and 43.8 dBm at fast, and two samples at slow (29.68 and 29.87 dBm) fall below +30 dBm. The model's IIP2 does not predict one part's IIP2. On the same samples it sits -21.2 to +12.9 dB from the transistors at tt, -15.6 to +19.9 dB at slow and -24.8 to +4.8 dB at fast, and its worst of 20 (40.8, 41.6 and 41.4 dBm) falls on the transistors' worst sample at every corner but reads 5.5 dB high at tt, 12.0 dB high at slow and 2.4 dB low at fast. The IM2 that the model leaves out comes mostly from the tails' current mismatch acting through the tail devices' charge (see the project's design notes), and it is largest at slow.
 
 ## Typical curves
 
@@ -160,7 +162,7 @@ These come from the dac_step bench (core at DC, extracted, `make dac_step CORNER
 
 Each code in between adds one step. The untrimmed offset of 200 fixed-seed samples had a sigma of 9.9 mV (`make offset-spread`), so the range covers about 8.9 sigma.
 
-The production trim (tcl/trim_bench.tcl) runs at 27 C and 2.7 V with the LO on and the RF port terminated. It searches TRIM[5:0] in six steps by the sign of the IF offset, measures the two neighbouring codes and keeps the best. On 20 samples the offset after trim stayed within 1.93 mV over 2.5 to 2.9 V and -20 to 85 C.
+The production trim (tcl/trim_bench.tcl) runs at 27 C and 2.7 V with the LO on and the RF port terminated. It searches TRIM[5:0] in six steps by the sign of the IF offset, measures the two neighbouring codes and keeps the best. On 20 samples the offset after trim stayed within 1.88 mV over 2.5 to 2.9 V and -20 to 85 C.
 
 ### Power-up
 
@@ -192,9 +194,10 @@ The model bench (tcl/model_bench.tcl) measures every parameter on the circuit at
 | it_a, it_b | 1.415 mA | tail currents |
 | n_a, n_b | 1.058 | slope factors of the pairs |
 | mac1 to mas9, mbc1 to mbs9 | 9.3 % at LO, 11.2 % at 2LO (both pairs) | each pair's current over the LO period, from its 48 devices' collector currents (iip2_error bench, tt sample 1) |
+| u0 to us9 | 48.9 uV at LO, 26.2 uV at 2LO | RFP less RFN with the LO on and the RF off, which gives each pair its own drive (iip2 bench, tt sample 1) |
 | r_p, r_n | 1056 ohm | loads as the IF sees them, from a 1 MHz current into the outputs with the LO running |
 | f_if | 12.09 MHz | IF pole of the loads, from the same run |
 | a_buf | 0.9494 | followers' gain at 1 MHz into the IF load, from the same run |
 | c_in | 196.5 fF | RF input between the pins, AC at 2.441 GHz at the operating point |
 
-The model is quasi-static. Its conversion gain is 0.04 to 0.11 dB below the transistors' (model bench at tt, slow and fast, sign-off run), and its IIP2 sits -17.0 to +20.0 dB from transistor two-tone runs of the same 20 samples at tt (`make iip2-transistors`). At the RF pins it presents the centre taps and c_in (196.5, 204.8 and 188.5 fF at tt, slow and fast), so a tone from your 100 ohm source reaches the pins with the circuit's amplitude within 0.2 %. The LO-on capacitance of the port figures above differs from c_in by 0.2 fF at most. The model has no noise, no LO or 2LO leakage, no other port impedance and no trim DAC, so its IF offset comes from the pairs and loads alone.
+The model is quasi-static. Its conversion gain is 0.04 to 0.11 dB below the transistors' (model bench at tt, slow and fast, sign-off run), and its IIP2 sits -24.8 to +19.9 dB from transistor two-tone runs of the same 20 samples at tt, slow and fast (`make iip2-transistors`). At the RF pins it presents the centre taps and c_in (196.5, 204.8 and 188.5 fF at tt, slow and fast), so a tone from your 100 ohm source reaches the pins with the circuit's amplitude within 0.2 %. The LO-on capacitance of the port figures above differs from c_in by 0.2 fF at most. The model has no noise, no LO or 2LO leakage, no other port impedance and no trim DAC, so its IF offset comes from the pairs and loads alone.
