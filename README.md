@@ -48,7 +48,7 @@ The noise bench also prints the conversion gain of its frozen LO points, referre
 
 `signoff run signoff/priham.toml` ends in SIGNOFF OPEN. Every row of the specification is met and every planted fault is caught. The two failing items are the project's own rows model_iip2_error and model_iip2_error_slow, which stay in signoff/pending after one recorded attempt on the repaired model bench. The iip2 row passes on the model while two samples at slow fall below +30 dBm on transistors, which is listed too. Two stretch goals are not met on transistors (the noise figure of 11 dB, after three recorded attempts at a larger drive, and the IIP2 of +40 dBm, which the model meets on every run and the transistors miss at tt and slow). These stay in signoff/pending with their best figures, and CI prints that list.
 
-That CI run (`git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run`, on commit 2a1aa2c; later commits change only documents, records, make targets outside CI and the mechanism bench) took 28.1 minutes on 8 cores: 12 s for core.toml, 27.6 minutes for priham.toml (21.1 minutes for the rows and 6.6 minutes for the two planted faults, which rerun iip2 at every corner and sample and conversion at tt on patched copies) and about a minute to build the netlists and the model and to draw and extract the core. Its processes used 179.2 CPU-minutes (175.8 user and 3.5 system), so a 2-core machine needs about 90 minutes. The trim bench now costs 54.8 CPU-minutes instead of 79.4, and the two slow iip2_error samples added 11 CPU-minutes. That is within the 30 minutes and 200 CPU-minutes that CI must keep, but above the aim of about 25 minutes and 170 CPU-minutes that leaves room for drawing the other blocks. signoff starts the runs in the order of the rows, and the project's own rows come after the locked ones, so the six coherent microseconds of iip2_error still start near the end of the rows' 21 minutes (slow first, being the longest). The times below are each bench's runs in the main part of that CI run, read from their run folders as the time from a run's first file to its last.
+That CI run (`git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run`, on commit 2a1aa2c; later commits change only documents, records, the wording of signoff/pending, make targets outside CI and the mechanism bench) took 28.1 minutes on 8 cores: 12 s for core.toml, 27.6 minutes for priham.toml (21.1 minutes for the rows and 6.6 minutes for the two planted faults, which rerun iip2 at every corner and sample and conversion at tt on patched copies) and about a minute to build the netlists and the model and to draw and extract the core. Its processes used 179.2 CPU-minutes (175.8 user and 3.5 system), so a 2-core machine needs about 90 minutes. The trim bench now costs 54.8 CPU-minutes instead of 79.4, and the two slow iip2_error samples added 11 CPU-minutes. That is within the 30 minutes and 200 CPU-minutes that CI must keep, but above the aim of about 25 minutes and 170 CPU-minutes that leaves room for drawing the other blocks. signoff starts the runs in the order of the rows, and the project's own rows come after the locked ones, so the six coherent microseconds of iip2_error still start near the end of the rows' 21 minutes (slow first, being the longest). The times below are each bench's runs in the main part of that CI run, read from their run folders as the time from a run's first file to its last.
 
 | bench | runs | CPU-minutes | longest run |
 |---|---|---|---|
