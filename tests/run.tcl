@@ -774,6 +774,9 @@ test iip2_record_model_beside_transistors {
     check {[regexp {slow model: worst 37.00 dBm} $output]} "slow model summary: $output"
     check {[regexp {tt transistors below \+30 dBm: 1 of 3} $output]} "count below 30 dBm at tt: $output"
     check {[regexp {slow transistors below \+30 dBm: 0 of 3} $output]} "count below 30 dBm at slow: $output"
+    check {[regexp {each pair of runs on the same draws} $output]} "draw check not reported: $output"
+    lassign [run_script tcl/iip2_record.tcl [list [file join $::cases iip2_record other_draws] 3 tt,slow $output_csv] {}] status output
+    check {$status != 0 && [regexp {slow sample 2 carries other draws} $output]} "runs of another part: $output"
     lassign [run_script tcl/iip2_record.tcl [list [file join $::cases iip2_record good] 3 tt,fast $output_csv] {}] status output
     check {$status != 0 && [regexp {no transistors figure for fast sample 1} $output]} "a corner that was not run: $output"
     lassign [run_script tcl/iip2_record.tcl [list [file join $::cases iip2_record garbled] 2 tt $output_csv] {}] status output

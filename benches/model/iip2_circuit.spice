@@ -42,6 +42,14 @@ let w = 2*pi*6e6*tt
 let if_b = 2*sqrt(mean(vif*cos(w))^2 + mean(vif*sin(w))^2)
 let if_dc = mean(vif)
 
+* print the drawn area of every pair and tail device of the core, so that
+* a record can check that its model runs carried this sample's draws
+let device = 322
+while device le 423
+  print @q.xdut.xcore.x{$&device}.qnpn13g2[area]
+  let device = device + 1
+end
+
 * IF pole of the load at the corner's operating point, from the probes
 * alone (the fixture's RF source carries ac 1)
 set record_plot = $curplot

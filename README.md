@@ -132,7 +132,7 @@ Every bench is a plain ngspice deck (or a Tcl command) named in signoff/priham.t
 | model | tcl/model_bench.tcl -mode gain: the conversion record of the whole circuit, the model's parameters from it and from the core at DC, then the model with the same tone | gain_error_db, circuit_gain_db, model_gain_db |
 | iip2 | tcl/model_bench.tcl -mode iip2, for each mismatch sample: a 35 ns whole-circuit transient for the drive and the LO at the RF pins, AC for the loads, the whole circuit at DC with its LO node, RF pins and outputs held for the sample's offsets, tails and load mismatch, a check that every deck carries the same draws, then the model with one tone and with two tones at 2LO + 5 and 6 MHz | iip2_dbm, pair_offset_difference_mv |
 | iip2_error | tcl/model_bench.tcl -mode error, for tt samples 1 to 4 and slow samples 1 and 2: the iip2 mode's model figure, then the two tones on the whole circuit for one coherent microsecond | iip2_dbm, iip2_circuit_dbm, iip2_error_db |
-| iip2_circuit (benches/model) | the two tones on the whole circuit, one coherent microsecond, the IF pole from AC probes at the corner's operating point, outside CI | iip2_circuit_dbm |
+| iip2_circuit (benches/model) | the two tones on the whole circuit, one coherent microsecond, the IF pole from AC probes at the corner's operating point, and the area factor of every pair and tail device printed, outside CI | iip2_circuit_dbm |
 | iip2_circuit_short (benches/model) | the same from 200 ns with the tones at 2LO + 15 and 20 MHz, which missed the coherent microsecond by up to 7.7 dB and is not used | iip2_circuit_dbm |
 | iip2_tail_step (benches/model/mechanism) | the two tones on the nominal circuit with one tail device at area 1 or 1.1, and switches for ideal tails, the pairs' beta and base resistance and a ten times slower LO path, outside CI | iip2_circuit_dbm, im2_re_uv, im2_im_uv, tail currents |
 | iip2_groups (benches/model/mechanism.toml) | tcl/iip2_groups.tcl: each HBT's area factor read from the sample, then the two tones with the kit's nominal libraries and one group's area factors set back by alter | iip2_GROUP_dbm |
@@ -185,7 +185,7 @@ model/priham.va is the specification's OpenVAF model: two tanh pairs with input 
 
 On the sign-off run the model's gain was 0.535, 0.489 and 0.585 dB above the transistors' (extracted core) at tt, slow and fast. Two causes were found and are now measured into the model. The pairs' current swings by about 10 % at LO and again at 2LO over the LO period, because VBN carries the LO and the tail nodes' capacitance charges as they follow it, and the model took a constant tail. ngspice's AC analysis also gets the self-heating HBTs' output conductance wrong, so the AC probe put the load about 2 % above what the IF sees with the LO running. The model bench now sums the pair devices' collector currents in its whole-circuit transient, and in gain mode it measures the load, its pole and the followers with a 1 MHz current into the outputs while the LO runs. With the RF input's capacitance (196.5, 204.8 and 188.5 fF at tt, slow and fast, AC at the operating point) the model's pins carry 0.837 mV for the transistors' 0.838 mV at tt. The model's gain is now 0.075, 0.043 and 0.110 dB below the transistors' (model bench, model and extracted core, run folders build/model_gain/after_tt, after_slow and after_fast). About 0.08 dB of the transistors' gain at tt is lost at 2.441 GHz inside the pairs (the design notes give the runs), which the model leaves out.
 
-The transistors' own IIP2 is the reference. `make iip2-transistors` runs the two tones on the whole circuit for one coherent microsecond on 20 samples at tt, slow and fast (extracted core) and the model's iip2 bench on the same samples, and doc/records/iip2_transistors.csv holds both, a row a corner and sample (run folders build/iip2_transistors/circuit and build/iip2_transistors/model, on the commit that CI ran).
+The transistors' own IIP2 is the reference. `make iip2-transistors` runs the two tones on the whole circuit for one coherent microsecond on 20 samples at tt, slow and fast (extracted core) and the model's iip2 bench on the same samples, and doc/records/iip2_transistors.csv holds both, a row a corner and sample (run folders build/iip2_transistors/circuit and build/iip2_transistors/model, on the commit that CI ran). The record writer now refuses a sample whose two runs printed different area factors for the pair and tail devices; this record was made before the two-tone deck printed them, and its draws were checked instead on the six samples that CI's iip2_error bench runs with its own draw check (the same IIP2 to 0.001 dB) and by the audit run in the design notes.
 
 | corner | transistors, worst of 20 | transistors, median | model, worst of 20 | model minus transistors |
 |---|---|---|---|---|

@@ -376,6 +376,8 @@ Every other bench runs without mismatch. stability, buffer_gain, dac_step, core_
 
 Run folders build/iip2_transistors/circuit and build/iip2_transistors/model, with the model bench repaired and the per-pair drive below. The model's worst sample is the transistors' worst at every corner, but sample by sample it is still far off, and at slow it is 12 to 20 dB optimistic on 15 of 20 samples. Two samples at slow fall below +30 dBm on transistors, so the iip2 row, which the specification judges on the model, passes a part whose transistors fail it. That is listed in signoff/pending (iip2_transistors_slow), and matched tails are the first repair.
 
+The two decks of a sample in this record (the two-tone deck and the model bench's whole-circuit record) must carry the same draws. The two-tone deck now prints the area factor of every pair and tail device after its transient, and tcl/iip2_record.tcl refuses a sample whose two runs printed different area factors (test iip2_record_model_beside_transistors, with a planted case of other draws). The record above was made before that check, so its transistor runs printed no areas. For it, the draws were checked in two other ways: the six samples that CI's iip2_error bench ran (tt 1 to 4, slow 1 and 2), whose model bench compares the two-tone deck's draws with its own record on every run, gave the same transistor IIP2 as the record to 0.001 dB, and the audit run above rebuilt the two-tone deck under signoff's header and found the same areas as the whole circuit on all 19 devices checked.
+
 Checked and rejected on the way: a maximum step of 20 ps in place of 10 ps would halve a two-tone run, but read 52.06 dBm for tt sample 4 against 63.52 dBm (build/mb/step20), so every two-tone run keeps 10 ps.
 
 ### Attempts at the model's IIP2 on the repaired bench
