@@ -413,10 +413,11 @@ proc extract::drawn_areas {text} {
     set areas [dict create]
     foreach {line path value} [regexp -all -line -inline {^@q\.(\S+)\.qnpn13g2\[area\] = (\S+)\s*$} $text] {
         set path [string tolower $path]
-        if {[dict exists $areas $path] && [dict get $areas $path] ne $value} {
+        set value [measure::number $value " for the area of $path"]
+        if {[dict exists $areas $path] && [dict get $areas $path] != $value} {
             error "drawn areas: $path printed twice with different values"
         }
-        dict set areas $path [measure::number $value " for the area of $path"]
+        dict set areas $path $value
     }
     return $areas
 }

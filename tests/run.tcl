@@ -744,6 +744,9 @@ test draws_same_part {
     near [dict get $circuit xdut.xcore.x346] 0.952301 1e-9 "area of x346"
     set same [extract::drawn_areas [case_text [file join $::cases model draws_same.log]]]
     check {[extract::same_draws $circuit $same core_dc $paths] == 3} "the same draws were not accepted"
+    set twice [extract::drawn_areas [case_text [file join $::cases model draws_twice.log]]]
+    check {[extract::same_draws $circuit $twice circuit_two_tone $paths] == 3} "a device printed twice with one value was not accepted"
+    must_fail {extract::drawn_areas [case_text [file join $::cases model draws_twice_other.log]]} {printed twice with different values} "a device printed twice with two values"
 }
 
 test draws_other_part_refused {

@@ -378,6 +378,8 @@ Run folders build/iip2_transistors/circuit and build/iip2_transistors/model, wit
 
 The two decks of a sample in this record (the two-tone deck and the model bench's whole-circuit record) must carry the same draws. The two-tone deck now prints the area factor of every pair and tail device after its transient, and tcl/iip2_record.tcl refuses a sample whose two runs printed different area factors (test iip2_record_model_beside_transistors, with a planted case of other draws). The record above was made before that check, so its transistor runs printed no areas. For it, the draws were checked in two other ways: the six samples that CI's iip2_error bench ran (tt 1 to 4, slow 1 and 2), whose model bench compares the two-tone deck's draws with its own record on every run, gave the same transistor IIP2 as the record to 0.001 dB, and the audit run above rebuilt the two-tone deck under signoff's header and found the same areas as the whole circuit on all 19 devices checked.
 
+Slip on the way: the first clean-clone CI run with the two-tone deck's own area prints stopped every iip2_error run with "xdut.xcore.x322 printed twice with different values", because the model bench adds its own prints to that deck and extract::drawn_areas compared the second print's text with the first's parsed number. The two rows' pending entries then covered runs that had measured nothing, and SIGNOFF OPEN did not show it. The comparison is now numeric, with a test of a device printed twice (draws_same_part), and the rows were read again in the next CI run.
+
 Checked and rejected on the way: a maximum step of 20 ps in place of 10 ps would halve a two-tone run, but read 52.06 dBm for tt sample 4 against 63.52 dBm (build/mb/step20), so every two-tone run keeps 10 ps.
 
 ### Attempts at the model's IIP2 on the repaired bench
