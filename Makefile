@@ -18,7 +18,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/mag
 BLOCKS   := pairs tails loads trim_dac
 
 .PHONY: all model netlist layout extracted plots sim check signoff bench clean core_mix crossings offset-spread \
-        ports leakage model-check iip2-transistors iip2-mechanism iip2-tail-step sweeps records $(BENCHES)
+        ports leakage model-check iip2-transistors iip2-mechanism iip2-tail-step tail-charge sweeps records $(BENCHES)
 
 all: netlist
 
@@ -109,6 +109,18 @@ iip2-tail-step: netlist extracted
 	    OMP_NUM_THREADS=1 $(SIGNOFF) sim benches/model/mechanism/tail_step.toml iip2_tail_step --corner tt,slow \
 	        --at step_area=1,1.1 "$$@" -j $(IIP2_CORES) --out build/h_mech/$$name || exit 1; \
 	done
+
+# the tail devices' share of a known tail step's IM2 on the nominal circuit at
+# each corner, for the model's tail-charge term, outside CI (12 runs of about
+# 6 CPU-minutes); writes model/tail_charge.csv, which the model bench reads
+TAIL_CHARGE_CORNERS ?= tt,slow,fast
+tail-charge: netlist extracted
+	for case in "case1" "case2 --at ideal_tails=1"; do \
+	    set -- $$case; name=$$1; shift; \
+	    OMP_NUM_THREADS=1 $(SIGNOFF) sim benches/model/mechanism/tail_step.toml iip2_tail_step --corner $(TAIL_CHARGE_CORNERS) \
+	        --at step_area=1,1.1 "$$@" -j $(IIP2_CORES) --out build/tail_charge/$$name || exit 1; \
+	done
+	tclsh tcl/tail_charge_record.tcl build/tail_charge $(TAIL_CHARGE_CORNERS) model/tail_charge.csv
 
 # the core's layout, drawn by its Magic script
 layout: build/layout/core.gds

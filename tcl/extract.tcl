@@ -492,3 +492,33 @@ proc extract::load {times out_diff if_diff frequency current} {
     return [dict create r [expr {$magnitude / cos($angle)}] f_if [expr {-$frequency / tan($angle)}] \
         a_buf [expr {[lindex $buffered 0] / $amplitude}]]
 }
+
+# The tail devices' charge term of one corner from make tail-charge's record
+# Returns {k_re k_im}: the IF phasor per unit of relative tail difference per
+# square volt of the tones at the pins. A corner the record lacks, a garbled
+# line or a corner listed twice is an error.
+proc extract::tail_charge {text corner} {
+    set header "corner,tail_step_pct,share_re_uv,share_im_uv,k_re_per_v,k_im_per_v"
+    set lines [lsearch -all -inline -not -regexp [split [string trim $text] "\n"] {^\s*(#|$)}]
+    if {[lindex $lines 0] ne $header} {
+        error "the tail-charge record does not start with \"$header\""
+    }
+    set found {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 6} {
+            error "the tail-charge record has a garbled line \"$line\""
+        }
+        set values [lmap field [lrange $fields 1 end] {measure::number $field " in the tail-charge record"}]
+        if {[lindex $fields 0] eq $corner} {
+            if {[llength $found]} {
+                error "the tail-charge record lists $corner twice"
+            }
+            set found [lrange $values 3 4]
+        }
+    }
+    if {![llength $found]} {
+        error "the tail-charge record has no row for corner \"$corner\""
+    }
+    return $found
+}

@@ -6,6 +6,7 @@ set top_level spice/priham.spice
 set fixture benches/fixture.spice
 set osdi build/model/priham.osdi
 set transistor_deck benches/model/iip2_circuit.spice
+set tail_charge model/tail_charge.csv
 set simulator ngspice
 set lo_hz 1.22e9
 set harmonics 9
@@ -43,7 +44,8 @@ foreach {option value} $argv {
         -osdi    { set osdi $value }
         -transistors { set transistor_deck $value }
         -area    { set area_steps $value }
-        default  { fail "unknown option $option (known: -mode -top -fixture -osdi -transistors -area)" }
+        -tail-charge { set tail_charge $value }
+        default  { fail "unknown option $option (known: -mode -top -fixture -osdi -transistors -area -tail-charge)" }
     }
 }
 if {[llength $argv] % 2} {
@@ -87,7 +89,7 @@ foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)] {
     }
     lappend includes [file normalize $path]
 }
-foreach name {top_level fixture osdi transistor_deck} {
+foreach name {top_level fixture osdi transistor_deck tail_charge} {
     if {![file readable [set $name]]} {
         fail "cannot read [set $name]"
     }
@@ -406,6 +408,34 @@ if {[catch {
         [expr {1e3 * [dict get $parameters i_load]}]]
 } message]} {
     fail "core DC run: $message"
+}
+
+# The tail devices' charge
+# The record holds, per corner, the IF phasor of the IM2 that the tail
+# devices add per unit of relative tail difference and per square volt of
+# the tones at the pins (make tail-charge, the nominal circuit with a known
+# tail step). The model takes it as a current at its outputs,
+# g_tc * delta * v_rf^2, so g_tc = -k / (a_buf * Z) with this sample's load Z
+# at 1 MHz; the quadrature part that a real g_tc leaves out is printed.
+if {[catch {
+    set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : ""}]
+    set channel [open $tail_charge r]
+    set k [extract::tail_charge [read $channel] $corner]
+    close $channel
+    set r_mean [expr {([dict get $parameters r_p] + [dict get $parameters r_n]) / 2.0}]
+    set ratio [expr {1e6 / [dict get $parameters f_if]}]
+    # The record's re + j im stands for re cos(w t) + im sin(w t), the
+    # conjugate of the usual phasor, so k / conj(Z) = k * (1 - j ratio) / r_mean.
+    set k_re [lindex $k 0]
+    set k_im [lindex $k 1]
+    set g_re [expr {-($k_re + $k_im * $ratio) / ([dict get $parameters a_buf] * $r_mean)}]
+    set g_im [expr {-($k_im - $k_re * $ratio) / ([dict get $parameters a_buf] * $r_mean)}]
+    dict set parameters g_tc $g_re
+    set left_out [expr {hypot($g_re, $g_im) > 0 ? 100.0 * abs($g_im) / hypot($g_re, $g_im) : 0.0}]
+    puts [format "tail charge at %s: k %+.4g %+.4gj per V, g_tc %.5g A/V^2, quadrature part left out %.1f %%" \
+        $corner $k_re $k_im $g_re $left_out]
+} message]} {
+    fail "tail charge: $message"
 }
 
 # Keep the parameters in the run folder

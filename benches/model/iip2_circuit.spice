@@ -35,7 +35,9 @@ let tone_a = 2*sqrt(mean(vrf*cos(w))^2 + mean(vrf*sin(w))^2)
 let w = 2*pi*2.446e9*tt
 let tone_b = 2*sqrt(mean(vrf*cos(w))^2 + mean(vrf*sin(w))^2)
 let w = 2*pi*1e6*tt
-let im2 = 2*sqrt(mean(vif*cos(w))^2 + mean(vif*sin(w))^2)
+let im2_re = 2*mean(vif*cos(w))
+let im2_im = 2*mean(vif*sin(w))
+let im2 = sqrt(im2_re^2 + im2_im^2)
 let w = 2*pi*5e6*tt
 let if_a = 2*sqrt(mean(vif*cos(w))^2 + mean(vif*sin(w))^2)
 let w = 2*pi*6e6*tt
@@ -75,11 +77,15 @@ let iip2 = 10*log10(intercept^2/200/1e-3)
 let tone_a_mv = 1e3*tone_a
 let tone_b_mv = 1e3*tone_b
 let im2_uv = 1e6*im2
+let im2_re_uv = 1e6*{$record_plot}.im2_re
+let im2_im_uv = 1e6*{$record_plot}.im2_im
 let if_dc_mv = 1e3*if_dc
 let gain_db = 20*log10(gain_1)
 echo "tone_a_mv = $&tone_a_mv"
 echo "tone_b_mv = $&tone_b_mv"
 echo "im2_uv = $&im2_uv"
+echo "im2_re_uv = $&im2_re_uv"
+echo "im2_im_uv = $&im2_im_uv"
 echo "if_dc_mv = $&if_dc_mv"
 echo "gain_1mhz_db = $&gain_db"
 echo "iip2_circuit_dbm = $&iip2"
