@@ -18,7 +18,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/mag
 BLOCKS   := pairs tails loads trim_dac
 
 .PHONY: all model netlist layout extracted plots sim check signoff bench clean core_mix crossings offset-spread \
-        ports leakage model-check iip2-transistors iip2-mechanism iip2-tail-step tail-charge sweeps records $(BENCHES)
+        ports leakage model-check iip2-transistors iip2-mechanism iip2-tail-step charge sweeps records $(BENCHES)
 
 all: netlist
 
@@ -110,17 +110,15 @@ iip2-tail-step: netlist extracted
 	        --at step_area=1,1.1 "$$@" -j $(IIP2_CORES) --out build/h_mech/$$name || exit 1; \
 	done
 
-# the tail devices' share of a known tail step's IM2 on the nominal circuit at
-# each corner, for the model's tail-charge term, outside CI (12 runs of about
-# 6 CPU-minutes); writes model/tail_charge.csv, which the model bench reads
-TAIL_CHARGE_CORNERS ?= tt,slow,fast
-tail-charge: netlist extracted
-	for case in "case1" "case2 --at ideal_tails=1"; do \
-	    set -- $$case; name=$$1; shift; \
-	    OMP_NUM_THREADS=1 $(SIGNOFF) sim benches/model/mechanism/tail_step.toml iip2_tail_step --corner $(TAIL_CHARGE_CORNERS) \
-	        --at step_area=1,1.1 "$$@" -j $(IIP2_CORES) --out build/tail_charge/$$name || exit 1; \
-	done
-	tclsh tcl/tail_charge_record.tcl build/tail_charge $(TAIL_CHARGE_CORNERS) model/tail_charge.csv
+# the model's charge term: the nominal circuit's two tones on the transistors
+# and on the model without the term, as it is, with a pair-unit step and with
+# a tail step, at each corner, outside CI (9 runs of about 7 CPU-minutes);
+# writes model/charge.csv, which the model bench reads
+CHARGE_CORNERS ?= tt,slow,fast
+charge: netlist extracted model
+	OMP_NUM_THREADS=1 $(SIGNOFF) sim benches/model/charge.toml charge_nominal charge_pair charge_tail \
+	    --corner $(CHARGE_CORNERS) -j $(IIP2_CORES) --out build/charge
+	tclsh tcl/charge_record.tcl build/charge $(CHARGE_CORNERS) model/charge.csv
 
 # the core's layout, drawn by its Magic script
 layout: build/layout/core.gds

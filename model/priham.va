@@ -71,16 +71,20 @@ module priham_model(rfp, rfn, ifp, ifn);
     parameter real mac8 = 0.0, mas8 = 0.0, mbc8 = 0.0, mbs8 = 0.0;
     parameter real mac9 = 0.0, mas9 = 0.0, mbc9 = 0.0, mbs9 = 0.0;
 
-    // tail devices' charge: the tails' current difference turns the square of
-    // the RF at the pins into a differential current at the outputs,
-    // i_tc = g_tc * (it_a - it_b) / ((it_a + it_b) / 2) * v_pins^2
-    parameter real g_tc = 0.0;
+    // IM2 that the quasi-static pairs leave out (the pairs' and tails' charge):
+    // a differential current at the outputs from the square of the RF at the
+    // pins, on the nominal circuit and per unit of the pairs' offset
+    // difference and of the tails' relative current difference,
+    // i_ch = (g_0 + g_d * (d_a - d_b) + g_t * (it_a - it_b) / ((it_a + it_b) / 2)) * v_pins^2
+    parameter real g_0 = 0.0;
+    parameter real g_d = 0.0;
+    parameter real g_t = 0.0;
 
     // IF buffer
     parameter real a_buf = 0.9;
     parameter real v_if = 1.0;
 
-    real w, t, x, u, m_a, m_b, v_rf, v_a, v_b, t_a, t_b, i_p, i_n, i_q, i_tc, r_mean;
+    real w, t, x, u, m_a, m_b, v_rf, v_a, v_b, t_a, t_b, i_p, i_n, i_q, i_ch, r_mean;
 
     analog begin
         w = 2 * `M_PI * f_lo;
@@ -151,12 +155,12 @@ module priham_model(rfp, rfn, ifp, ifn);
         i_n = it_a * m_a / 2 * (1 - t_a) + it_b * m_b / 2 * (1 + t_b);
         i_q = (it_a + it_b) / 2;
 
-        // tail devices' charge, the LO at the pins left out
-        i_tc = g_tc * (it_a - it_b) / i_q * V(rfp, rfn) * V(rfp, rfn);
+        // IM2 left out by the quasi-static pairs, the LO at the pins left out
+        i_ch = (g_0 + g_d * (d_a - d_b) + g_t * (it_a - it_b) / i_q) * V(rfp, rfn) * V(rfp, rfn);
 
         // loads below the supply, each with its share of the IF pole
-        I(outp) <+ V(outp) / r_p + ddt(V(outp)) / (2 * `M_PI * f_if * r_p) + (i_p - i_q + i_load) + i_tc / 2;
-        I(outn) <+ V(outn) / r_n + ddt(V(outn)) / (2 * `M_PI * f_if * r_n) + (i_n - i_q + i_load) - i_tc / 2;
+        I(outp) <+ V(outp) / r_p + ddt(V(outp)) / (2 * `M_PI * f_if * r_p) + (i_p - i_q + i_load) + i_ch / 2;
+        I(outn) <+ V(outn) / r_n + ddt(V(outn)) / (2 * `M_PI * f_if * r_n) + (i_n - i_q + i_load) - i_ch / 2;
 
         // followers, referred to a matched resting output
         r_mean = (r_p + r_n) / 2;

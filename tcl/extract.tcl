@@ -493,32 +493,33 @@ proc extract::load {times out_diff if_diff frequency current} {
         a_buf [expr {[lindex $buffered 0] / $amplitude}]]
 }
 
-# The tail devices' charge term of one corner from make tail-charge's record
-# Returns {k_re k_im}: the IF phasor per unit of relative tail difference per
-# square volt of the tones at the pins. A corner the record lacks, a garbled
-# line or a corner listed twice is an error.
-proc extract::tail_charge {text corner} {
-    set header "corner,tail_step_pct,share_re_uv,share_im_uv,k_re_per_v,k_im_per_v"
+# The charge term of one corner from make charge's record
+# Returns a dict k_0, k_d and k_t, each {re im}: the IF phasor per square volt
+# of the tones at the pins on the nominal circuit, per volt of the pairs'
+# offset difference and per unit of the tails' relative current difference.
+# A corner the record lacks, a garbled line or a corner listed twice is an error.
+proc extract::charge {text corner} {
+    set header "corner,k0_re,k0_im,kd_re,kd_im,kt_re,kt_im"
     set lines [lsearch -all -inline -not -regexp [split [string trim $text] "\n"] {^\s*(#|$)}]
     if {[lindex $lines 0] ne $header} {
-        error "the tail-charge record does not start with \"$header\""
+        error "the charge record does not start with \"$header\""
     }
     set found {}
     foreach line [lrange $lines 1 end] {
         set fields [split $line ,]
-        if {[llength $fields] != 6} {
-            error "the tail-charge record has a garbled line \"$line\""
+        if {[llength $fields] != 7} {
+            error "the charge record has a garbled line \"$line\""
         }
-        set values [lmap field [lrange $fields 1 end] {measure::number $field " in the tail-charge record"}]
+        set values [lmap field [lrange $fields 1 end] {measure::number $field " in the charge record"}]
         if {[lindex $fields 0] eq $corner} {
             if {[llength $found]} {
-                error "the tail-charge record lists $corner twice"
+                error "the charge record lists $corner twice"
             }
-            set found [lrange $values 3 4]
+            set found [dict create k_0 [lrange $values 0 1] k_d [lrange $values 2 3] k_t [lrange $values 4 5]]
         }
     }
     if {![llength $found]} {
-        error "the tail-charge record has no row for corner \"$corner\""
+        error "the charge record has no row for corner \"$corner\""
     }
     return $found
 }

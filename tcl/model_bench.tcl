@@ -6,7 +6,7 @@ set top_level spice/priham.spice
 set fixture benches/fixture.spice
 set osdi build/model/priham.osdi
 set transistor_deck benches/model/iip2_circuit.spice
-set tail_charge model/tail_charge.csv
+set charge model/charge.csv
 set simulator ngspice
 set lo_hz 1.22e9
 set harmonics 9
@@ -44,8 +44,8 @@ foreach {option value} $argv {
         -osdi    { set osdi $value }
         -transistors { set transistor_deck $value }
         -area    { set area_steps $value }
-        -tail-charge { set tail_charge $value }
-        default  { fail "unknown option $option (known: -mode -top -fixture -osdi -transistors -area -tail-charge)" }
+        -charge  { set charge $value }
+        default  { fail "unknown option $option (known: -mode -top -fixture -osdi -transistors -area -charge)" }
     }
 }
 if {[llength $argv] % 2} {
@@ -89,7 +89,11 @@ foreach path [list $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)] {
     }
     lappend includes [file normalize $path]
 }
-foreach name {top_level fixture osdi transistor_deck tail_charge} {
+# -charge off leaves the charge term out, for the runs that measure it
+foreach name {top_level fixture osdi transistor_deck charge} {
+    if {$name eq "charge" && $charge eq "off"} {
+        continue
+    }
     if {![file readable [set $name]]} {
         fail "cannot read [set $name]"
     }
@@ -410,32 +414,39 @@ if {[catch {
     fail "core DC run: $message"
 }
 
-# The tail devices' charge
-# The record holds, per corner, the IF phasor of the IM2 that the tail
-# devices add per unit of relative tail difference and per square volt of
-# the tones at the pins (make tail-charge, the nominal circuit with a known
-# tail step). The model takes it as a current at its outputs,
-# g_tc * delta * v_rf^2, so g_tc = -k / (a_buf * Z) with this sample's load Z
-# at 1 MHz; the quadrature part that a real g_tc leaves out is printed.
-if {[catch {
+# IM2 that the quasi-static pairs leave out
+# The record holds, per corner, IF phasors per square volt of the tones at
+# the pins: k_0 on the nominal circuit, k_d per volt of the pairs' offset
+# difference and k_t per unit of the tails' relative current difference, each
+# the transistors' IM2 less the model's without this term (make charge, the
+# nominal circuit with a known pair-unit step and a known tail step). The
+# model takes each as a current at its outputs, g * v_rf^2, with
+# g = -k / (a_buf * Z) through this sample's load Z at 1 MHz; the quadrature
+# part that a real g leaves out is printed.
+if {$charge eq "off"} {
+    puts "charge term: off"
+} elseif {[catch {
     set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : ""}]
-    set channel [open $tail_charge r]
-    set k [extract::tail_charge [read $channel] $corner]
+    set channel [open $charge r]
+    set record [extract::charge [read $channel] $corner]
     close $channel
     set r_mean [expr {([dict get $parameters r_p] + [dict get $parameters r_n]) / 2.0}]
     set ratio [expr {1e6 / [dict get $parameters f_if]}]
-    # The record's re + j im stands for re cos(w t) + im sin(w t), the
-    # conjugate of the usual phasor, so k / conj(Z) = k * (1 - j ratio) / r_mean.
-    set k_re [lindex $k 0]
-    set k_im [lindex $k 1]
-    set g_re [expr {-($k_re + $k_im * $ratio) / ([dict get $parameters a_buf] * $r_mean)}]
-    set g_im [expr {-($k_im - $k_re * $ratio) / ([dict get $parameters a_buf] * $r_mean)}]
-    dict set parameters g_tc $g_re
-    set left_out [expr {hypot($g_re, $g_im) > 0 ? 100.0 * abs($g_im) / hypot($g_re, $g_im) : 0.0}]
-    puts [format "tail charge at %s: k %+.4g %+.4gj per V, g_tc %.5g A/V^2, quadrature part left out %.1f %%" \
-        $corner $k_re $k_im $g_re $left_out]
+    set scale [expr {[dict get $parameters a_buf] * $r_mean}]
+    set report {}
+    foreach term {0 d t} {
+        # The record's re + j im stands for re cos(w t) + im sin(w t), the
+        # conjugate of the usual phasor, so k / conj(Z) = k * (1 - j ratio) / r_mean.
+        lassign [dict get $record k_$term] k_re k_im
+        set g_re [expr {-($k_re + $k_im * $ratio) / $scale}]
+        set g_im [expr {-($k_im - $k_re * $ratio) / $scale}]
+        dict set parameters g_$term $g_re
+        set left_out [expr {hypot($g_re, $g_im) > 0 ? 100.0 * abs($g_im) / hypot($g_re, $g_im) : 0.0}]
+        lappend report [format "g_%s %.5g (quadrature part left out %.1f %%)" $term $g_re $left_out]
+    }
+    puts "charge term at $corner: [join $report {, }]"
 } message]} {
-    fail "tail charge: $message"
+    fail "charge term: $message"
 }
 
 # Keep the parameters in the run folder
@@ -501,7 +512,7 @@ if {[catch {
     lassign [run_model model_two_tone [list 2.445e9 $iip2_tone_v 2.446e9 $iip2_tone_v]] times if_diff rf_diff
     set tone_a [lindex [extract::phasor $times $rf_diff 2.445e9] 0]
     set tone_b [lindex [extract::phasor $times $rf_diff 2.446e9] 0]
-    set im2 [lindex [extract::phasor $times $if_diff 1e6] 0]
+    lassign [extract::phasor $times $if_diff 1e6] im2 im2_angle
     set if_a [lindex [extract::phasor $times $if_diff 5e6] 0]
     set if_b [lindex [extract::phasor $times $if_diff 6e6] 0]
     set iip2 [extract::iip2_dbm $tone_a $tone_b $im2 $model_gain]
@@ -511,6 +522,11 @@ if {[catch {
     fail "model two-tone run: $message"
 }
 puts [format "pair_offset_difference_mv = %.4f" [expr {1e3 * ([dict get $parameters d_a] - [dict get $parameters d_b])}]]
+puts [format "tail_difference_pct = %.4f" [expr {200.0 * ([dict get $parameters it_a] - [dict get $parameters it_b]) \
+    / ([dict get $parameters it_a] + [dict get $parameters it_b])}]]
+# the IM2 phasor as re cos(w t) + im sin(w t), as the two-tone deck prints it
+puts [format "model_im2_re_uv = %.5f" [expr {1e6 * $im2 * cos($im2_angle)}]]
+puts [format "model_im2_im_uv = %.5f" [expr {-1e6 * $im2 * sin($im2_angle)}]]
 puts [format "model_gain_db = %.4f" $model_gain_db]
 puts [format "iip2_dbm = %.3f" $iip2]
 if {$mode eq "iip2"} {
@@ -540,4 +556,9 @@ if {[catch {
     fail "transistor two-tone run: $message"
 }
 puts [format "iip2_circuit_dbm = %.3f" $circuit_iip2]
+foreach name {im2_re_uv im2_im_uv tone_a_mv tone_b_mv} {
+    if {[catch {puts [format "circuit_%s = %.5f" $name [extract::echoed $log $name]]} message]} {
+        fail "transistor two-tone run: $message"
+    }
+}
 puts [format "iip2_error_db = %.3f" [expr {abs($iip2 - $circuit_iip2)}]]

@@ -248,7 +248,7 @@ Without mismatch the circuit's IM2 is dynamic, and with the tails' or the pairs'
 
 ### What is known and what is not
 
-The runs locate the missing IM2 in the DC current mismatch of the tails (the saturation-current run), with a second share from the pair units beyond the offsets that the model takes. The model's pairs do carry it_a and it_b, but a tanh pair turns a current mismatch into IM2 only through the mean of tanh'' over the drive, which the measured drive's even harmonics keep small: with sample 4's drive and no offsets, a 1 % tail mismatch gives 62 dBm in the model's equations, while one tail transistor's current step (then taken as about 1 %) gives 44 dBm on transistors. That step is about 3.7 % of its tail, not 1 % (one device at area 1.1 raises its tail by 1.12 %, see The tail devices' charge, below), so the transistors are about 9 dB, not 20 dB, more sensitive than the model's equations. The term that makes them so has not been found, so it is not in the model, and model_iip2_error stays listed. Not run: the same samples at ten times lower LO and RF frequencies, and a pair unit at area 1.1 against a series source.
+The runs locate the missing IM2 in the DC current mismatch of the tails (the saturation-current run), with a second share from the pair units beyond the offsets that the model takes. The model's pairs do carry it_a and it_b, but a tanh pair turns a current mismatch into IM2 only through the mean of tanh'' over the drive, which the measured drive's even harmonics keep small: with sample 4's drive and no offsets, a 1 % tail mismatch gives 62 dBm in the model's equations, while one tail transistor's current step (then taken as about 1 %) gives 44 dBm on transistors. That step is about 3.7 % of its tail, not 1 % (one device at area 1.1 raises its tail by 1.12 %, see The tail devices' charge, below), so the transistors are about 9 dB, not 20 dB, more sensitive than the model's equations. The term that makes them so has not been found, so it is not in the model, and model_iip2_error stays listed. Not run: the same samples at ten times lower LO and RF frequencies, and a pair unit at area 1.1 against a series source. (Later, on the repaired bench: the tail devices' charge below names the tails' part, and a pair-unit step shows the pairs' part with the other sign from the model's; the charge term puts both in the model.)
 
 ## Noise bench: the RF referred to the pins at 2.441 GHz
 
@@ -389,8 +389,12 @@ Checked and rejected on the way: a maximum step of 20 ps in place of 10 ps would
 | | transistors | 35.22 dBm | 39.57 dBm | 54.78 dBm | 63.52 dBm | 29.68 dBm | 33.81 dBm |
 | 0 | the landed model on the repaired bench, u = 0 | 41.51 dBm | 49.41 dBm | 53.89 dBm | 49.01 dBm | 42.73 dBm | 53.97 dBm |
 | 1 | each pair's own drive: the LO at the RF pins, RFP less RFN with the RF off, as a nine-harmonic series u(t), so pair A takes x - u/2 and pair B x + u/2 (finding 24) | 40.75 dBm (5.53 dB) | 49.27 dBm (9.70 dB) | 54.08 dBm (0.70 dB) | 48.01 dBm (15.52 dB) | 41.63 dBm (11.95 dB) | 53.69 dBm (19.88 dB) |
+| 2 | attempt 1 and the tail devices' share of a nominal tail step (real tails less ideal sinks, `make tail-charge` at f640e4f) as a current g_tc (it_a - it_b) / mean * v_pins^2 at the outputs | 69.88 dBm (34.66 dB) | 51.61 dBm (12.04 dB) | 50.89 dBm (3.88 dB) | 37.45 dBm (26.07 dB) | 42.66 dBm (12.98 dB) | 41.37 dBm (7.56 dB) |
+| 3 | attempt 1 and the charge term: the transistors' IM2 less the model's on the nominal circuit, per unit of the pairs' offset difference and of the tails' current difference, from three nominal runs (`make charge`), as a current (g_0 + g_d (d_a - d_b) + g_t (it_a - it_b) / mean) v_pins^2 at the outputs | 34.93 dBm (0.29 dB) | 39.99 dBm (0.43 dB) | 50.51 dBm (4.27 dB) | 64.69 dBm (1.17 dB) | 29.54 dBm (0.14 dB) | 34.31 dBm (0.50 dB) |
 
-The series u comes from the model bench's own whole-circuit record in iip2 and error modes (48.9 uV at LO and 26.2 uV at 2LO on tt sample 1). Gain mode leaves it at zero, because its record carries the RF tone next to 2LO. Row 0 is the same model parameters with u set to zero (build/iip2_transistors/model/spec/iip2/*/scratch_no_u). The per-pair drive moves the model by 0.2 to 1.1 dB and is kept. model_iip2_error and model_iip2_error_slow stay listed with the attempt 1 figures.
+The series u comes from the model bench's own whole-circuit record in iip2 and error modes (48.9 uV at LO and 26.2 uV at 2LO on tt sample 1). Gain mode leaves it at zero, because its record carries the RF tone next to 2LO. Row 0 is the same model parameters with u set to zero (build/iip2_transistors/model/spec/iip2/*/scratch_no_u). The per-pair drive moves the model by 0.2 to 1.1 dB and is kept.
+
+Rows 2 and 3 are the iip2_error bench at tt and slow, samples 1 to 4 (build/att/a2 and build/att/a3; the transistors' figures are the same to 0.001 dB in every run, and every run checked that its decks carried the same draws). Attempt 2 made the model worse: the samples' IM2 does not follow their tail difference alone (next sections). Attempt 3 is kept. It meets model_iip2_error_slow (0.50 dB at most) and misses model_iip2_error by 1.27 dB on tt sample 3, whose IM2 is only 7.5 uV, so that 5 uV of error is 4.3 dB. On slow samples 3 and 4, outside the row, it reads 1.88 and 10.08 dB: sample 4's transistors make 1.4 uV (66.68 dBm), where the model gives 6.9 uV. The model's IIP2 is therefore good to about 1 dB where the IM2 is large, which is where the iip2 row's worst samples are, and off by several dB on samples whose IM2 nearly cancels. model_iip2_error stays listed after three recorded attempts with its best figure, 4.27 dB. `make iip2-transistors` gives the model's error on 20 samples at every corner with attempt 3 (doc/records/iip2_transistors.csv).
 
 ### Where the IM2 appears
 
@@ -427,5 +431,36 @@ benches/model/mechanism/iip2_tail_step.spice is the two-tone deck with switches 
 
 The pairs' base current and base resistance do not set the extra IM2: doubling either moved the step's IM2 by 2 to 3 %, within the resolution of a two-run difference. With ideal sinks the pairs turn the current difference into 3 to 4 uV per % (62.5 dBm for 1 % alone at tt), as the model does (2.0 uV per % at tt and 2.7 at slow, build/mb/step). The tail devices add four to five times that, and their share falls by about 10 dB when every charge is ten times slower, so it is a charge effect of the tail devices, which the model's ideal tails leave out. It is 4.7 dB larger at slow than at tt, which carries most of the slow corner's 5.2 dB. At slow the tail devices' base-collector junctions sit forward biased by 0.29 V (tail node 0.570 V, VBN 0.863 V; zero at tt), which may add to their charge there, but no run tests it. Not run: the fast corner, steps other than 1.1, a split of the tail devices' charge into its capacitances and their output conductance, the pairs' stored charge alone, and mismatch samples. The ten times slower runs have 4 to 6 % larger drives with the tail devices and up to 15 % with ideal sinks, so their static parts carry that difference too. A first pair of slow runs read the LO node's capacitance at 50 MHz, where the limiter's lead network reads as 1.4 pF, and came out with a third of the drive; they are void (build/h_mech/void).
 
-The mechanism is therefore named as far as these runs go: the tails' current mismatch makes IM2 mostly through the tail devices' charge, which moves with the LO and the RF on the pairs' emitters, and acts on the two pairs in opposite senses. The model has no tail node, so its term is still to be written, and the matched tails of the next step shrink the mismatch that feeds it.
+The mechanism is therefore named as far as these runs go: the tails' current mismatch makes IM2 mostly through the tail devices' charge, which moves with the LO and the RF on the pairs' emitters, and acts on the two pairs in opposite senses. The matched tails of the next step shrink the mismatch that feeds it.
+
+### The tail share alone does not follow the samples (attempt 2)
+
+`make tail-charge` (at f640e4f, since replaced by `make charge`) ran the runs above at tt, slow and fast and wrote the tail devices' share per unit of tail difference: 13.44 + 0.66j uV at tt, 23.28 + 2.01j uV at slow and 6.04 + 0.81j uV at fast for steps of 1.120, 1.137 and 1.105 % (20 mV tones; phasors written re cos + im sin). Added to the model as a current at the outputs, it made the model worse on four of six samples (row 2 above). The samples' IM2 less the model's, per % of the sample's tail difference, is 34, 28, 9 and -4 uV on tt samples 1 to 4 (build/att/a1, build/att/predict.py), so the tails alone cannot be the missing part.
+
+### A pair-unit step has the other sign on transistors
+
+On the nominal circuit, X346, one of the 24 units of pair A's LO device, at area 2 moves the pairs' offset difference by -1.10 mV at tt, -0.93 mV at slow and -1.32 mV at fast (model bench, error mode, `-area`; build/att/unit at tt, then the charge record's runs in build/charge). The step's IM2, stepped less unstepped:
+
+| run | tt | slow | fast |
+|---|---|---|---|
+| transistors | +28.22 + 2.35j uV | +56.90 + 4.70j uV | +9.04 - 0.09j uV |
+| model, attempt 1 | -17.79 - 1.47j uV | -11.99 - 0.97j uV | -18.15 - 1.43j uV |
+
+The transistors turn a pair offset into IM2 of the other sign and 1.6 (tt), 4.7 (slow) and 0.5 (fast) times the size that the model's tanh pairs give, which hardly move with the corner. With that and the tail step, tt samples 1 to 4 fall in line: the nominal circuit's -5.0 uV, plus -25.7 uV per mV of offset difference, plus 8.85 uV per % of tail difference, gives 72.0, -40.7, 12.3 and 0.0 uV against the transistors' 71.1, -41.6, 7.5 and -2.6 uV. Both steps act through what the quasi-static pairs leave out, the charge that the running LO moves through the pairs and the tails.
+
+Checked and ruled out on the way:
+- An offset with the LO on. Each pair's offset that makes the model's tanh give the pair's own mean current split over the whole-circuit record (LO running, RF off) differs from the DC sweep's by a common 0.06 to 0.12 mV on both pairs, and the difference d_a - d_b by at most 0.012 mV (tt and slow samples 1 to 4, build/att/dyn). The IM2 is not a static offset seen with the LO on.
+- IM2 carried back to the pins. The transistors' pins carry 0.03 to 0.52 uV at 2LO - 1 MHz and 2LO + 1 MHz (tt samples 1 and 4, build/att/pins), which the mixer's gain of about 5 turns into at most 2.6 uV of IM2, against 71 uV on sample 1.
+
+### The charge term (attempt 3)
+
+model/priham.va takes the IM2 that its quasi-static pairs leave out as a current at its outputs, i_ch = (g_0 + g_d (d_a - d_b) + g_t (it_a - it_b) / mean) v_pins^2. `make charge` measures its coefficients at tt, slow and fast by three runs of the model bench in error mode on the nominal circuit, with the term off: as it is, with X346 at area 2 and with X419 at area 1.1 (benches/model/charge.toml, 9 runs of about 7 CPU-minutes, build/charge). tcl/charge_record.tcl takes the transistors' IM2 less the model's in each run, solves the two steps for the offset and tail parts, divides by the tones' product at the pins and writes model/charge.csv (generated, with its generator named in the file). The model bench reads its corner's row and turns each k into g = -k / (a_buf Z) through the sample's own load Z at 1 MHz, with the sample's own d_a - d_b and tail difference from its DC sweep. The coefficients are measured on the nominal circuit only, so every sample's figure is a prediction; none is fitted to a sample's two-tone run.
+
+| corner | k_0 (per V^2) | k_d (per V^3) | k_t (per V^2) | pair step | tail step |
+|---|---|---|---|---|---|
+| tt | -0.00735 + 0.00100j | -119.6 - 9.9j | +3.174 + 0.265j | -1.099 mV | +1.119 % |
+| slow | -0.00958 + 0.00190j | -211.4 - 17.4j | +5.403 + 0.413j | -0.935 mV | +1.135 % |
+| fast | -0.00198 + 0.00267j | -58.7 - 2.9j | +1.054 - 0.170j | -1.319 mV | +1.104 % |
+
+The offset part grows 1.8 times from tt to slow and falls to half at fast, as the transistors' IIP2 falls at slow and rises at fast. The term is linear in the offset and tail differences, and the samples' IM2 is not quite: tt sample 3 keeps 5 uV of error. Not run: steps of other sizes, a pair-unit step on pair B, and steps of the loads, the limiter or the buffer, which the term leaves to the model's own equations.
 
