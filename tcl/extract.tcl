@@ -523,3 +523,20 @@ proc extract::charge {text corner} {
     }
     return $found
 }
+
+# A print of the circuit that a run simulated: an MD5 of its cells' netlist,
+# without the line that names the bench, and of the top level's text, so
+# that a record measured on one circuit is not used on another
+proc extract::circuit_print {netlist_text top_text} {
+    package require md5
+    set lines [lsearch -all -inline -not -glob [split $netlist_text "\n"] {\* The cells of bench *}]
+    return [string tolower [md5::md5 -hex "[join $lines "\n"]\n$top_text"]]
+}
+
+# The circuit print that make charge's record names on its "# circuit: " line
+proc extract::charge_circuit {text} {
+    if {![regexp -line {^# circuit: ([0-9a-f]{32})\s*$} $text -> print]} {
+        error "the charge record names no circuit"
+    }
+    return $print
+}

@@ -99,6 +99,26 @@ foreach name {top_level fixture osdi transistor_deck charge} {
     }
     set $name [file normalize [set $name]]
 }
+# The charge record must come from this circuit
+if {$charge ne "off"} {
+    if {[catch {
+        set channel [open $charge r]
+        set charge_text [read $channel]
+        close $channel
+        set channel [open [lindex $includes 1] r]
+        set netlist_print [read $channel]
+        close $channel
+        set channel [open $top_level r]
+        set top_print [read $channel]
+        close $channel
+        set circuit_print [extract::circuit_print $netlist_print $top_print]
+        if {[extract::charge_circuit $charge_text] ne $circuit_print} {
+            error "$charge was measured on another circuit than this run's (print $circuit_print); run make charge again"
+        }
+    } message]} {
+        fail "charge record: $message"
+    }
+}
 if {[auto_execok $simulator] eq ""} {
     fail "$simulator is not installed"
 }
@@ -427,9 +447,7 @@ if {$charge eq "off"} {
     puts "charge term: off"
 } elseif {[catch {
     set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : ""}]
-    set channel [open $charge r]
-    set record [extract::charge [read $channel] $corner]
-    close $channel
+    set record [extract::charge $charge_text $corner]
     set r_mean [expr {([dict get $parameters r_p] + [dict get $parameters r_n]) / 2.0}]
     set ratio [expr {1e6 / [dict get $parameters f_if]}]
     set scale [expr {[dict get $parameters a_buf] * $r_mean}]

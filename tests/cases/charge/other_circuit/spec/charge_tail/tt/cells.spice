@@ -1,0 +1,5 @@
+* The cells of bench charge_tail
+* core
+.subckt core a b c
+x1 a b c vss npn13g2 nx=2
+.ends
