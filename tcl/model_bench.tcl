@@ -112,11 +112,16 @@ if {$charge ne "off"} {
         set top_print [read $channel]
         close $channel
         set circuit_print [extract::circuit_print $netlist_print $top_print]
-        if {[extract::charge_circuit $charge_text] ne $circuit_print} {
-            error "$charge was measured on another circuit than this run's (print $circuit_print); run make charge again"
-        }
+        set record_print [extract::charge_circuit $charge_text]
     } message]} {
         fail "charge record: $message"
+    }
+    # A record of another circuit is used as it is, so that a planted fault's
+    # copy keeps the design's coefficients; the own row charge_record_current
+    # judges this figure on the design itself.
+    set charge_matches [expr {$record_print eq $circuit_print}]
+    if {!$charge_matches} {
+        puts "charge record: $charge was measured on another circuit (print $record_print) than this run's (print $circuit_print); make charge measures it again"
     }
 }
 if {[auto_execok $simulator] eq ""} {
@@ -463,6 +468,7 @@ if {$charge eq "off"} {
         lappend report [format "g_%s %.5g (quadrature part left out %.1f %%)" $term $g_re $left_out]
     }
     puts "charge term at $corner: [join $report {, }]"
+    puts "charge_record_matches = $charge_matches"
 } message]} {
     fail "charge term: $message"
 }

@@ -697,8 +697,13 @@ test model_bench_failed_simulation {
     set channel [open $record w]
     puts $channel "# circuit: 0123456789abcdef0123456789abcdef\ncorner,k0_re,k0_im,kd_re,kd_im,kt_re,kt_im\ntt,0,0,0,0,0,0"
     close $channel
+    lassign [run_script tcl/model_bench.tcl [list -mode iip2 -charge $record -osdi [file join $::cases model header_broken.spice]] $settings] status output
+    check {$status != 0 && [regexp {measured on another circuit} $output]} "a charge record of another circuit is not reported: $output"
+    set channel [open $record w]
+    puts $channel "corner,k0_re,k0_im,kd_re,kd_im,kt_re,kt_im\ntt,0,0,0,0,0,0"
+    close $channel
     lassign [run_script tcl/model_bench.tcl [list -mode iip2 -charge $record] $settings] status output
-    check {$status != 0 && [regexp {measured on another circuit} $output]} "a charge record of another circuit: $output"
+    check {$status != 0 && [regexp {names no circuit} $output]} "a charge record without its circuit: $output"
     lassign [run_script tcl/model_bench.tcl [list -mode none] $settings] status output
     check {$status != 0 && [regexp {gain, iip2 or error} $output]} "an unknown mode: $output"
 }
