@@ -18,7 +18,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/mag
 BLOCKS   := pairs tails loads trim_dac
 
 .PHONY: all model netlist layout extracted plots sim check signoff bench clean core_mix crossings offset-spread \
-        ports leakage model-check iip2-transistors iip2-mechanism iip2-tail-step charge sweeps records $(BENCHES)
+        ports leakage model-check iip2-transistors iip2-mechanism iip2-tail-step iip2-pair-step charge sweeps records $(BENCHES)
 
 all: netlist
 
@@ -108,6 +108,15 @@ iip2-tail-step: netlist extracted
 	    set -- $$case; name=$$1; shift; \
 	    OMP_NUM_THREADS=1 $(SIGNOFF) sim benches/model/mechanism/tail_step.toml iip2_tail_step --corner tt,slow \
 	        --at step_area=1,1.1 "$$@" -j $(IIP2_CORES) --out build/h_mech/$$name || exit 1; \
+	done
+
+# the same with one unit of pair A's LO device stepped in place of the tail,
+# with the tail devices, with ideal sinks and ten times slower, outside CI
+iip2-pair-step: netlist extracted
+	for case in "pair_case1" "pair_case2 --at ideal_tails=1" "pair_case4 --at freq_scale=10"; do \
+	    set -- $$case; name=$$1; shift; \
+	    OMP_NUM_THREADS=1 $(SIGNOFF) sim benches/model/mechanism/tail_step.toml iip2_tail_step --corner tt,slow \
+	        --at step_area=1 --at pair_step_area=1,2 "$$@" -j $(IIP2_CORES) --out build/h_mech/$$name || exit 1; \
 	done
 
 # the model's charge term: the nominal circuit's two tones on the transistors

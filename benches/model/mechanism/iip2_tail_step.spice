@@ -9,8 +9,10 @@ Priham IIP2 mechanism, one tail device stepped, two tones at 2LO + 5 and 6 MHz
 * pair_ibei      scale of the pair devices' ibei (forward beta down by about its inverse)
 * pair_rb        scale of the pair devices' rbx and rbi
 * freq_scale     LO, RF, tone offsets and the limiter's poles divided by it
-.param step_area=1 ideal_tails=0 pair_ibei=1 pair_rb=1 freq_scale=1
+* pair_step_area area factor of X346, one of the 24 units of pair A's LO device
+.param step_area=1 ideal_tails=0 pair_ibei=1 pair_rb=1 freq_scale=1 pair_step_area=1
 .csparam step_area=step_area
+.csparam pair_step_area=pair_step_area
 .csparam ideal_tails=ideal_tails
 .csparam pair_ibei=pair_ibei
 .csparam pair_rb=pair_rb
@@ -54,8 +56,9 @@ let t_step = 10e-12*freq_scale
 let t_start = 0.1e-6*freq_scale
 let t_stop = 1.1e-6*freq_scale
 
-* step one device of tail A
+* step one device of tail A, and one unit of pair A's LO device
 alter @q.xdut.xcore.x419.qnpn13g2[area] = $&step_area
+alter @q.xdut.xcore.x346.qnpn13g2[area] = $&pair_step_area
 
 * scale the 96 pair units' models (X322 to X417)
 if pair_ibei ne 1 or pair_rb ne 1
@@ -92,6 +95,8 @@ let ita_op_ua = 1e6*ita_op
 let itb_op_ua = 1e6*itb_op
 let ibt_op_ua = 1e6*ibt_op
 echo "x419_area = $&area_step"
+let pair_area_step = @q.xdut.xcore.x346.qnpn13g2[area]
+echo "x346_area = $&pair_area_step"
 echo "tail_a_op_ua = $&ita_op_ua"
 echo "tail_b_op_ua = $&itb_op_ua"
 echo "tail_base_op_ua = $&ibt_op_ua"
