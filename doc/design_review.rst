@@ -262,7 +262,14 @@ covers it.
        the model beside them. The transistors' worst is 35.22, 29.68 and
        43.78 dBm, and samples 1 and 20 fall below +30 dBm at slow. That
        is listed; the matched tails of the next step are the repair.
-     - doc/records/iip2_transistors.csv
+       The model's charge term (attempt 3, measured on the nominal circuit
+       at each corner by a pair-unit step and a tail step) makes the
+       model's worst and median of 20 follow the transistors' within
+       0.4 dB at every corner, so the iip2 row now fails at slow on the
+       model too (29.54 dBm); that is listed. model_iip2_error_slow is met
+       (0.50 dB), and model_iip2_error is listed at 4.27 dB after three
+       attempts.
+     - doc/records/iip2_transistors.csv; iip2 and iip2_error benches
    * - 23
      - Each tail is three Nx = 10 instances, one 10 % draw each, so the
        tails differ by about 2.9 % (sigma), and the note's "about 1 %" for

@@ -204,7 +204,9 @@ proc extract::drive {times values frequency harmonics periods} {
 # from the points within 10 % of it, which a constant or a linear term from
 # the tails' output resistance does not move.
 # Returns a dict: balance (the swept voltage at balance), tail, slope, n.
-proc extract::pair {sweep current thermal_voltage} {
+# With ends {low high}, the currents of a separate run at the two ends of a
+# wider span, the tail comes from those, so that the fine sweep can be narrow.
+proc extract::pair {sweep current thermal_voltage {ends {}}} {
     set count [llength $sweep]
     if {$count != [llength $current] || $count < 9} {
         error "a pair sweep needs equal voltage and current lists of nine or more points"
@@ -258,7 +260,14 @@ proc extract::pair {sweep current thermal_voltage} {
     }
     set vertex [expr {-$b / (2.0 * $c)}]
     set slope [expr {1.0 / ($a - $b * $b / (4.0 * $c)) ** 2}]
-    set tail [expr {abs([lindex $current end] - [lindex $current 0]) / 2.0}]
+    if {[llength $ends]} {
+        if {[llength $ends] != 2} {
+            error "the pair's ends need two currents, got [llength $ends]"
+        }
+        set tail [expr {abs([lindex $ends 1] - [lindex $ends 0]) / 2.0}]
+    } else {
+        set tail [expr {abs([lindex $current end] - [lindex $current 0]) / 2.0}]
+    }
     return [dict create balance [expr {$origin + $vertex}] tail $tail slope $slope \
         n [expr {$tail / (2.0 * $thermal_voltage * $slope)}]]
 }

@@ -375,7 +375,10 @@ if {$mode eq "gain"} {
 # node and the RF bases at their resting levels, and the outputs at theirs, so
 # the holding sources' currents give each pair's balance, tail and slope, and
 # each load's resistance.
+# The balance and slope come from a fine sweep near the balance, the tail
+# from a run at the two ends of the wide span, where the pair is switched.
 set span 0.24
+set fine_span 0.06
 set sweep_step 2m
 set lines [list "* Priham core at DC in the whole circuit for the model's pair offsets and loads"]
 foreach path [concat $includes [list $top_level]] {
@@ -393,14 +396,18 @@ lappend lines ".param vcc_v={vdd} trim_code=32 lo_amp=0 rf_amp=0 rf_freq=2.441e9
     ".control" "set num_threads=1" {*}$area_alters \
     "* pair A, with pair B on its LO side" \
     [format "alter vhold_rfn dc = %.6f" [expr {$lo_level - 0.4}]] \
-    [format "dc vhold_rfp %.6f %.6f %s" [expr {$lo_level - $span}] [expr {$lo_level + $span}] $sweep_step] \
+    [format "dc vhold_rfp %.6f %.6f %s" [expr {$lo_level - $fine_span}] [expr {$lo_level + $fine_span}] $sweep_step] \
     {*}$area_prints \
     "wrdata [file join $work_dir pair_a.txt] i(vhold_outp)-i(vhold_outn)" \
+    [format "dc vhold_rfp %.6f %.6f %.6f" [expr {$lo_level - $span}] [expr {$lo_level + $span}] [expr {2 * $span}]] \
+    "wrdata [file join $work_dir pair_a_ends.txt] i(vhold_outp)-i(vhold_outn)" \
     "* pair B, with pair A on its LO side" \
     [format "alter vhold_rfn dc = %.6f" $rf_level] \
     [format "alter vhold_rfp dc = %.6f" [expr {$lo_level - 0.4}]] \
-    [format "dc vhold_rfn %.6f %.6f %s" [expr {$lo_level - $span}] [expr {$lo_level + $span}] $sweep_step] \
+    [format "dc vhold_rfn %.6f %.6f %s" [expr {$lo_level - $fine_span}] [expr {$lo_level + $fine_span}] $sweep_step] \
     "wrdata [file join $work_dir pair_b.txt] i(vhold_outp)-i(vhold_outn)" \
+    [format "dc vhold_rfn %.6f %.6f %.6f" [expr {$lo_level - $span}] [expr {$lo_level + $span}] [expr {2 * $span}]] \
+    "wrdata [file join $work_dir pair_b_ends.txt] i(vhold_outp)-i(vhold_outn)" \
     "* loads, at the resting point" \
     [format "alter vhold_rfp dc = %.6f" $rf_level] \
     [format "dc vhold_outp %.6f %.6f 5m" [expr {$outp_level - 0.01}] [expr {$outp_level + 0.01}]] \
@@ -414,7 +421,11 @@ if {[catch {
     check_draws core_dc [simulate core_dc $lines]
     foreach pair {a b} {
         lassign [extract::columns [file join $work_dir pair_$pair.txt] 1] sweep current
-        set result [extract::pair $sweep $current $thermal_voltage]
+        lassign [extract::columns [file join $work_dir pair_${pair}_ends.txt] 1] end_sweep end_current
+        if {[llength $end_current] != 2} {
+            error "pair_${pair}_ends.txt holds [llength $end_current] points, not the two ends"
+        }
+        set result [extract::pair $sweep $current $thermal_voltage $end_current]
         dict set parameters it_$pair [dict get $result tail]
         dict set parameters n_$pair [dict get $result n]
         dict set parameters d_$pair [expr {$lo_level - [dict get $result balance]}]

@@ -654,6 +654,22 @@ test pair_offset_either_sign {
     }
 }
 
+test pair_offset_from_narrow_sweep {
+    # the fine sweep within 60 mV of the LO level, the tail from the ends of 240 mV
+    set vt 0.025865
+    foreach offset {1.7e-3 -2.3e-3} {
+        lassign [pair_sweep 1.59 $offset 1.42e-3 1.06] sweep current
+        set fine_sweep [lrange $sweep 90 150]
+        set fine_current [lrange $current 90 150]
+        set ends [list [lindex $current 0] [lindex $current end]]
+        set result [extract::pair $fine_sweep $fine_current $vt $ends]
+        near [expr {1.59 - [dict get $result balance]}] $offset 5e-6 "offset for $offset V"
+        near [dict get $result tail] 1.42e-3 3e-6 "tail for $offset V"
+        near [dict get $result n] 1.06 0.01 "slope factor for $offset V"
+        must_fail {extract::pair $fine_sweep $fine_current $vt [lrange $ends 0 0]} {two currents} "one end"
+    }
+}
+
 test pair_sweep_bad {
     lassign [pair_sweep 1.59 0.3 1.42e-3 1.06] sweep current
     must_fail {extract::pair $sweep $current 0.025865} {does not balance} "a pair outside the sweep"

@@ -30,23 +30,24 @@ Every figure below comes from the whole circuit with the core extracted from its
 | DSB noise figure, estimate from .noise | at most 14 dB (stretch 11 dB) | 11.80 dB | 11.59 dB | 12.43 dB | extracted core, estimate from .noise | noise, RF referred to the pins at 2.441 GHz and the source at 290 K |
 | offset after trim, 20 mismatch samples, 2.5 to 2.9 V and -20 to 85 C | at most 4 mV | 1.88 mV (worst sample) | | | extracted core | trim |
 | offset before trim, 20 mismatch samples | reported | 0.14 to 22.85 mV | | | extracted core | trim |
-| IIP2 on the model, worst of 20 mismatch samples | at least +30 dBm (stretch +40 dBm) | 40.75 dBm | 41.63 dBm | 41.35 dBm | model with each sample's pair offsets, tails, pairs' currents, loads and drives, on the sample's own draws | iip2 |
+| IIP2 on the model, worst of 20 mismatch samples | at least +30 dBm (stretch +40 dBm) | 34.92 dBm | 29.54 dBm, unmet (samples 1 and 20) | 44.16 dBm | model with each sample's pair offsets, tails, pairs' currents, loads, drives and charge term, on the sample's own draws | iip2 |
 | IIP2 on transistors, 20 mismatch samples (outside CI, not a row) | | 35.22 dBm worst, 42.22 dBm median | 29.68 dBm worst, 37.24 dBm median | 43.78 dBm worst, 52.14 dBm median | extracted core | `make iip2-transistors` |
 | supply current from VCC, VDIG and IREF, LO on, at typical | at most 9 mA | 6.88 mA | | | extracted core | supply |
 | largest Vce of any HBT, LO +3 dB, 2.5 and 2.9 V, -20 and 85 C | at most 1.4 V | 1.317 V | 1.318 V | 1.308 V | extracted core | vce |
 | model against transistors, conversion gain | within 1 dB | 0.076 dB | 0.045 dB | 0.110 dB | model and extracted core | model |
 | phase margin of the base-current helper loop | at least 45 deg | 85.1 deg | 85.6 deg | 84.0 deg | schematic (bias block) | stability |
 | offset shift between a floating and a centre-tapped RF source, 3 mV pair offset (the project's own row) | at most 1.2 mV | 0.25 mV | 0.50 mV | 0.09 mV | extracted core | rf_cm |
-| model's IIP2 against the transistors', tt samples 1 to 4 (the project's own row) | within 3 dB | 15.52 dB (worst of 5.53, 9.70, 0.70 and 15.52 dB), unmet | | | model and extracted core | iip2_error |
-| model's IIP2 against the transistors', slow samples 1 and 2 (the project's own row) | within 3 dB | | 19.88 dB (worst of 11.95 and 19.88 dB), unmet | | model and extracted core | iip2_error |
+| model's IIP2 against the transistors', tt samples 1 to 4 (the project's own row) | within 3 dB | 4.27 dB (worst of 0.29, 0.43, 4.27 and 1.17 dB), unmet after three attempts | | | model and extracted core | iip2_error |
+| model's IIP2 against the transistors', slow samples 1 and 2 (the project's own row) | within 3 dB | | 0.50 dB (worst of 0.14 and 0.50 dB) | | model and extracted core | iip2_error |
+| the model's charge record names this circuit (the project's own row) | 1 | 1 | | | model/charge.csv against the iip2 bench's netlist | iip2 |
 
 The model's gain is measured against the transistors with the RF input capacitance, each pair's current over the LO period and the load measured with the LO running (see Model); the landed model before those terms read 0.535, 0.489 and 0.585 dB above the transistors. The rf_cm bench holds the centre tap by 1 nF, precharged to the RF bases' DC level with the LO running; with the earlier 10 pF (13 ohm at the LO) it read 0.22, 0.47 and 0.11 mV.
 
-The drawn core alone passes `signoff run signoff/core.toml` (SIGNOFF PASS): zero DRC errors, an LVS match, and its own row, the DAC's full-scale step at DC on the extracted core, at least 60 mV, with 76 to 112 mV at the three corners. The three planted faults are caught: rf_antiphase (pair B's RF device on RFP, in schematic and layout) gives -64.5 dB on gain_typical, lo_units (QA_lo with 18 of its 24 units) pulls the model's IIP2 below +30 dBm at every corner (12, 1 and 13 of 20 samples at tt, slow and fast, worst 27.20, 29.50 and 26.12 dBm), and base_strap (one unit's base on the RFN track) fails LVS.
+The drawn core alone passes `signoff run signoff/core.toml` (SIGNOFF PASS): zero DRC errors, an LVS match, and its own row, the DAC's full-scale step at DC on the extracted core, at least 60 mV, with 76 to 112 mV at the three corners. Of the three planted faults, rf_antiphase (pair B's RF device on RFP, in schematic and layout) gives -64.5 dB on gain_typical and base_strap (one unit's base on the RFN track) fails LVS, so both are caught. lo_units (QA_lo with 18 of its 24 units) pulls the model's IIP2 below +30 dBm on all 20 samples at tt and slow (worst 23.16 and 17.66 dBm) but on none at fast (worst 31.83 dBm), and signoff cannot judge it while iip2 fails at slow without it; it is listed.
 
 The noise bench also prints the conversion gain of its frozen LO points, referred to the source EMF, with the RF taken to the pins at 2.441 GHz: 13.88, 13.75 and 13.69 dB at tt, slow and fast (extracted core, estimate from .noise, build/noise_rf/tt, slow and fast). The conversion transient of the same runs gives 13.80, 13.94 and 13.30 dB referred to the EMF (14.36, 14.53 and 13.85 dB to the pins, whose 2.441 GHz amplitude is 0.838, 0.836 and 0.839 mV for the 0.894 mV EMF), so the two agree within 0.09 dB at tt but not at slow (-0.19 dB) or fast (+0.39 dB). Referred through the 1 MHz divider, as before, the frozen gain read 14.27, 14.17 and 14.06 dB (frozen_gain_quasi_static_db): the RF input is capacitive, and about 0.39 dB of the old gap of 0.47 dB at tt was that divider. Three recorded fixes did not bring the rest within 0.15 dB at every corner (doc/design_notes.md). The IF side agrees within 0.01 dB. The frozen hold sets the LO node, not the drive: the RF bases' common mode sits 8 to 18 mV lower in the held operating points than in the transient, and the held devices heat as each phase's static current sets, both of which the transient never sees. Holding the drive of the transient instead, with self-heating off in both analyses, leaves the frozen gain a uniform 0.32 to 0.35 dB above the transient at all three corners, a loss of the pairs at the LO rate that no frozen analysis holds. The noise figure may therefore be off by a few tenths of a dB either way (holding the drive, with self-heating on, gives 11.22, 10.75 and 12.12 dB; extracted core, estimate from .noise, build/noise_rf/explore/nd_tt, nd_slow and nd_fast).
 
-`signoff run signoff/priham.toml` ends in SIGNOFF OPEN. Every row of the specification is met and every planted fault is caught. The two failing items are the project's own rows model_iip2_error and model_iip2_error_slow, which stay in signoff/pending after one recorded attempt on the repaired model bench. The iip2 row passes on the model while two samples at slow fall below +30 dBm on transistors, which is listed too. Two stretch goals are not met on transistors (the noise figure of 11 dB, after three recorded attempts at a larger drive, and the IIP2 of +40 dBm, which the model meets on every run and the transistors miss at tt and slow). These stay in signoff/pending with their best figures, and CI prints that list.
+`signoff run signoff/priham.toml` ends in SIGNOFF OPEN. One row of the specification is not met: iip2 at slow, where the model, now with its charge term, reads 29.54 and 29.68 dBm on samples 1 and 20, as the transistors read 29.68 and 29.87 dBm; no design change has been tried yet, and the matched tails of the next step are its repair. Every other row is met. While iip2 fails without the fault, signoff cannot judge the planted fault lo_units (its copy reads 17.66 dBm at worst), and the planted fault rf_antiphase is caught. The project's own row model_iip2_error stays listed after three recorded attempts (best 4.27 dB against 3 dB); model_iip2_error_slow and charge_record_current are met. Two stretch goals are not met (the noise figure of 11 dB, after three recorded attempts at a larger drive, and the IIP2 of +40 dBm, which no attempt has aimed at yet). All of these stay in signoff/pending with their figures, and CI prints that list.
 
 That CI run (`git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run`, on commit 2a1aa2c; later commits change only documents, records, the wording of signoff/pending, make targets outside CI and the mechanism bench) took 28.1 minutes on 8 cores: 12 s for core.toml, 27.6 minutes for priham.toml (21.1 minutes for the rows and 6.6 minutes for the two planted faults, which rerun iip2 at every corner and sample and conversion at tt on patched copies) and about a minute to build the netlists and the model and to draw and extract the core. Its processes used 179.2 CPU-minutes (175.8 user and 3.5 system), so a 2-core machine needs about 90 minutes. The trim bench now costs 54.8 CPU-minutes instead of 79.4, and the two slow iip2_error samples added 11 CPU-minutes. That is within the 30 minutes and 200 CPU-minutes that CI must keep, but above the aim of about 25 minutes and 170 CPU-minutes that leaves room for drawing the other blocks. signoff starts the runs in the order of the rows, and the project's own rows come after the locked ones, so the six coherent microseconds of iip2_error still start near the end of the rows' 21 minutes (slow first, being the longest). The times below are each bench's runs in the main part of that CI run, read from their run folders as the time from a run's first file to its last.
 
@@ -82,6 +83,8 @@ On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT` and the tools below
 | `make model-check` | runs the whole circuit's two-tone IIP2 on transistors at tt, three mismatch samples and one without mismatch, beside the 200 ns record that was checked against it, outside CI (about 25 CPU-minutes) |
 | `make iip2-transistors` | runs the whole circuit's two-tone IIP2 on transistors and the model's IIP2 on 20 samples at tt, slow and fast and writes doc/records/iip2_transistors.csv, outside CI (about 330 CPU-minutes, `IIP2_CORES=6` by default) |
 | `make iip2-tail-step` | runs the two tones on the nominal circuit with one tail device stepped, at tt and slow, for each case of the mechanism runs, outside CI (about 6 CPU-minutes a run) |
+| `make iip2-pair-step` | the same with one unit of pair A's LO device at area 2, with the tail devices, with ideal sinks and ten times slower, outside CI |
+| `make charge` | measures the model's charge term on the nominal circuit at tt, slow and fast (model bench in error mode, as it is, with a pair-unit step and with a tail step) and writes model/charge.csv, outside CI (9 runs, about 65 CPU-minutes) |
 | `make iip2-mechanism` | runs the two-tone IIP2 on six samples with the HBT draws of one device group at a time (tcl/iip2_groups.tcl), outside CI (about 250 CPU-minutes) |
 | `make ports` | measures the RF, LO and IF port figures for the datasheet into doc/records/ports.csv, outside CI |
 | `make leakage` | measures LO and 2LO at the RF pins (20 samples), the current from each supply and the power-up time into doc/records/leakage.csv, outside CI |
@@ -112,7 +115,7 @@ The project needs ngspice 45, xschem, Magic, Netgen, OpenVAF, KLayout's Python m
 | spice/ | the hand-written top level priham.spice and one estimated wire-load file per undrawn block |
 | layout/ | one Magic Tcl script per drawn block (pairs, tails, loads, trim_dac) and core.tcl, which places and wires them; pcells.py writes the kit's KLayout PCells to GDS, plot.py draws the layout picture |
 | benches/ | ngspice decks, one per bench, and the shared fixture (sources and the baseband filter load) |
-| model/ | the Verilog-A model of the mixer |
+| model/ | the Verilog-A model of the mixer, and the record of its charge term (charge.csv, generated by `make charge` with tcl/charge_record.tcl) |
 | tcl/ | measurements and scripts: offset, noise folding, worst-case pick, production trim, Vce listing, merging of the extracted netlist, the model's parameter extraction, and the record writers |
 | tests/ | the Tcl tests and their inputs (tests/cases), and the planted faults (tests/faults) |
 | signoff/ | the sign-off configurations (priham.toml for the rows, core.toml for the drawn core), the locked limits and the pending list |
@@ -130,8 +133,9 @@ Every bench is a plain ngspice deck (or a Tcl command) named in signoff/priham.t
 | noise_shares | one .noise at the balanced LO phase, grouped by block in tcl/noise_shares.tcl | tap_share_pct, source_share_pct |
 | trim | production trim on each mismatch sample (tcl/trim_bench.tcl) | offset_before_mv, offset_after_mv, trim_code |
 | model | tcl/model_bench.tcl -mode gain: the conversion record of the whole circuit, the model's parameters from it and from the core at DC, then the model with the same tone | gain_error_db, circuit_gain_db, model_gain_db |
-| iip2 | tcl/model_bench.tcl -mode iip2, for each mismatch sample: a 35 ns whole-circuit transient for the drive and the LO at the RF pins, AC for the loads, the whole circuit at DC with its LO node, RF pins and outputs held for the sample's offsets, tails and load mismatch, a check that every deck carries the same draws, then the model with one tone and with two tones at 2LO + 5 and 6 MHz | iip2_dbm, pair_offset_difference_mv |
-| iip2_error | tcl/model_bench.tcl -mode error, for tt samples 1 to 4 and slow samples 1 and 2: the iip2 mode's model figure, then the two tones on the whole circuit for one coherent microsecond | iip2_dbm, iip2_circuit_dbm, iip2_error_db |
+| iip2 | tcl/model_bench.tcl -mode iip2, for each mismatch sample: a 35 ns whole-circuit transient for the drive and the LO at the RF pins, AC for the loads, the whole circuit at DC with its LO node, RF pins and outputs held for the sample's offsets, tails and load mismatch, a check that every deck carries the same draws, the charge term from model/charge.csv, then the model with one tone and with two tones at 2LO + 5 and 6 MHz | iip2_dbm, pair_offset_difference_mv, tail_difference_pct, charge_record_matches |
+| iip2_error | tcl/model_bench.tcl -mode error, for tt samples 1 to 4 and slow samples 1 and 2: the iip2 mode's model figure, then the two tones on the whole circuit for one coherent microsecond | iip2_dbm, iip2_circuit_dbm, iip2_error_db, both IM2 phasors |
+| charge_nominal, charge_pair, charge_tail (benches/model/charge.toml) | tcl/model_bench.tcl -mode error -charge off on the nominal circuit, as it is, with X346 at area 2 and with X419 at area 1.1, for tcl/charge_record.tcl, outside CI | the same |
 | iip2_circuit (benches/model) | the two tones on the whole circuit, one coherent microsecond, the IF pole from AC probes at the corner's operating point, and the area factor of every pair and tail device printed, outside CI | iip2_circuit_dbm |
 | iip2_circuit_short (benches/model) | the same from 200 ns with the tones at 2LO + 15 and 20 MHz, which missed the coherent microsecond by up to 7.7 dB and is not used | iip2_circuit_dbm |
 | iip2_tail_step (benches/model/mechanism) | the two tones on the nominal circuit with one tail device at area 1 or 1.1, and switches for ideal tails, the pairs' beta and base resistance and a ten times slower LO path, outside CI | iip2_circuit_dbm, im2_re_uv, im2_im_uv, tail currents |
@@ -183,21 +187,23 @@ One step of the code moves the IF offset by 2.78 mV at tt and the full scale is 
 
 model/priham.va is the specification's OpenVAF model: two tanh pairs with input offsets, tail currents and slope factors, the loads with their mismatch, IF pole and resting current, the centre taps, the RF input's capacitance between the pins (c_in) and the followers' gain. Each pair's current is scaled over the LO period by its own Fourier series of nine harmonics about its mean (mac1 to mas9 and mbc1 to mbs9), measured from the summed collector currents of that pair's 48 devices. The LO drive is the measured LO node less the RF bases' common mode, given as a Fourier series of nine harmonics, and each pair takes its own share of the LO that reaches the RF pins differentially (u0 to us9, RFP less RFN with the RF off), so pair A's drive is the LO node less RFP and pair B's the LO node less RFN. OpenVAF models are continuous-time only, so the drive is a sum of cosines of `$abstime` and the model uses no event functions. tcl/model_bench.tcl takes every parameter from runs of the circuit at the corner and sample that signoff gives it (the design notes list which run measures which). Every one of its decks holds the whole circuit in the same instance order, so that the kit draws the same mismatch in each, and prints the area factor of every pair and tail device; the bench refuses a run in which any deck's draws differ from the whole circuit's record. It writes the parameters as a `.model` line into its run folder, and runs the model through the fixture's 100 ohm source. Its measurements (tone phasors, least-squares fits, the drive's series, each pair's balance from a DC sweep, the loads, IIP2) are in tcl/extract.tcl, with Tcl tests.
 
+The model's quasi-static pairs leave out IM2 that the transistors make through their charge, so the model adds it as a current at its outputs, i_ch = (g_0 + g_d (d_a - d_b) + g_t (it_a - it_b) / mean) v_pins^2, the charge term. `make charge` measures its coefficients at tt, slow and fast on the nominal circuit, by the model bench in error mode with the term off: as it is, with one unit of pair A's LO device at area 2 (the offset difference moves by about 1.1 mV) and with one tail device at area 1.1 (the tails' difference moves by about 1.1 %). Each run's transistor IM2 less the model's, per square volt of the tones at the pins, goes into model/charge.csv (generated by tcl/charge_record.tcl, and naming an MD5 print of the circuit it was measured on), and the model bench turns it into g through each sample's own load. The sample's own offset and tail differences come from its DC sweep, so no coefficient is fitted to a sample. The own row charge_record_current checks on every sign-off that the record names the circuit that the iip2 bench simulates; a planted fault's copy uses the design's record as it is.
+
 On the sign-off run the model's gain was 0.535, 0.489 and 0.585 dB above the transistors' (extracted core) at tt, slow and fast. Two causes were found and are now measured into the model. The pairs' current swings by about 10 % at LO and again at 2LO over the LO period, because VBN carries the LO and the tail nodes' capacitance charges as they follow it, and the model took a constant tail. ngspice's AC analysis also gets the self-heating HBTs' output conductance wrong, so the AC probe put the load about 2 % above what the IF sees with the LO running. The model bench now sums the pair devices' collector currents in its whole-circuit transient, and in gain mode it measures the load, its pole and the followers with a 1 MHz current into the outputs while the LO runs. With the RF input's capacitance (196.5, 204.8 and 188.5 fF at tt, slow and fast, AC at the operating point) the model's pins carry 0.837 mV for the transistors' 0.838 mV at tt. The model's gain is now 0.075, 0.043 and 0.110 dB below the transistors' (model bench, model and extracted core, run folders build/model_gain/after_tt, after_slow and after_fast). About 0.08 dB of the transistors' gain at tt is lost at 2.441 GHz inside the pairs (the design notes give the runs), which the model leaves out.
 
-The transistors' own IIP2 is the reference. `make iip2-transistors` runs the two tones on the whole circuit for one coherent microsecond on 20 samples at tt, slow and fast (extracted core) and the model's iip2 bench on the same samples, and doc/records/iip2_transistors.csv holds both, a row a corner and sample (run folders build/iip2_transistors/circuit and build/iip2_transistors/model, on the commit that CI ran). The record writer now refuses a sample whose two runs printed different area factors for the pair and tail devices; this record was made before the two-tone deck printed them, and its draws were checked instead on the six samples that CI's iip2_error bench runs with its own draw check (the same IIP2 to 0.001 dB) and by the audit run in the design notes.
+The transistors' own IIP2 is the reference. `make iip2-transistors` runs the two tones on the whole circuit for one coherent microsecond on 20 samples at tt, slow and fast (extracted core) and the model's iip2 bench on the same samples, and doc/records/iip2_transistors.csv holds both, a row a corner and sample (run folders build/iip2_transistors/circuit and build/iip2_transistors/model, with the circuit, model and charge record of commit 793b17e, the one CI ran). Every sample's two runs printed the same area factors for all pair and tail devices, which the record writer checks.
 
-| corner | transistors, worst of 20 | transistors, median | model, worst of 20 | model minus transistors |
-|---|---|---|---|---|
-| tt | 35.22 dBm | 42.22 dBm | 40.75 dBm | -21.2 to +12.9 dB |
-| slow | 29.68 dBm | 37.24 dBm | 41.63 dBm | -15.6 to +19.9 dB |
-| fast | 43.78 dBm | 52.14 dBm | 41.35 dBm | -24.8 to +4.8 dB |
+| corner | transistors, worst of 20 | transistors, median | model, worst of 20 | model, median | model minus transistors | model within 3 dB |
+|---|---|---|---|---|---|---|
+| tt | 35.22 dBm | 42.22 dBm | 34.92 dBm | 42.12 dBm | -16.6 to +5.4 dB | 15 of 20 |
+| slow | 29.68 dBm | 37.24 dBm | 29.54 dBm | 36.88 dBm | -10.1 to +6.6 dB | 18 of 20 |
+| fast | 43.78 dBm | 52.14 dBm | 44.16 dBm | 52.30 dBm | -11.5 to +8.9 dB | 12 of 20 |
 
-The model's worst sample is the transistors' worst at every corner, but sample by sample the model does not predict one part's IIP2, and at slow it is 12 to 20 dB optimistic on most samples. Two samples at slow fall below +30 dBm on transistors (29.68 and 29.87 dBm) while the model, which the iip2 row judges, gives 41.63 and 45.87 dBm. That miss is listed in signoff/pending, and the matched tails of the next step are its first repair. The own rows model_iip2_error (tt samples 1 to 4) and model_iip2_error_slow (slow samples 1 and 2), each within 3 dB, are not met and stay listed with their figures.
+With the charge term the model's worst and median of 20 sit within 0.4 dB of the transistors' at every corner, and it falls and rises with the corner as they do. Sample by sample it is within 3 dB on 45 of 60 runs. The errors of 10 dB and more are on samples whose IM2 nearly cancels (66 to 72 dBm on transistors), where the model reads low. Sample 6 is the one below 45 dBm on transistors where the model is more than 3 dB off: it reads 5.4, 6.6 and 8.3 dB high at tt, slow and fast (transistors 40.45, 38.32 and 44.50 dBm), so the model's IIP2 of one part can be optimistic by that much. Two samples at slow fall below +30 dBm on transistors (29.68 and 29.87 dBm), and now on the model as well (29.54 and 29.68 dBm), so the iip2 row, which the specification judges on the model, is not met at slow. That miss is listed in signoff/pending, and the matched tails of the next step are its first repair; no design change was made here. The own row model_iip2_error (tt samples 1 to 4, within 3 dB) is not met after three recorded attempts (best 4.27 dB, on sample 3, which makes only 7.5 uV of IM2), and model_iip2_error_slow (slow samples 1 and 2) is met with 0.50 dB.
 
-Runs of the nominal circuit with one tail device stepped (`make iip2-tail-step`) name the mechanism as far as they go: the pairs themselves turn a tail current difference into IM2 much as the model does, but the tail devices' charge adds four to five times as much, falls by about 10 dB when every charge is ten times slower, and grows by 4.7 dB from tt to slow. The pairs' base current and base resistance play no measurable part. The model has no tail node, so that term is not yet in it. The design notes give every run, the attempts at the model on the repaired bench and those made before it on other draws, and what was not run.
+Runs of the nominal circuit with one device stepped name the mechanism as far as they go. A tail step (`make iip2-tail-step`): the pairs themselves turn a tail current difference into IM2 much as the model's equations do, but the tail devices' charge adds four to five times as much, falls by about 10 dB when every charge is ten times slower, and grows by 4.7 dB from tt to slow; the pairs' base current and base resistance play no measurable part. A pair-unit step (`make charge`): the transistors turn a pair offset into IM2 of the other sign from the model's tanh pairs, 1.6 times as large at tt, 4.7 times at slow and 0.5 times at fast. The design notes give every run, the three attempts at the model and those made before the draw repair on other draws, and what was not run.
 
-The planted fault lo_units (QA_lo with 18 of its 24 units, in schematic and layout) adds 7.4 mV to pair A's offset, and the model's IIP2 falls below +30 dBm at every corner: on 12, 1 and 13 of 20 samples at tt, slow and fast, at worst 27.20, 29.50 and 26.12 dBm (the fault run of the CI run below). The margin at slow is 0.5 dB on its worst sample.
+The planted fault lo_units (QA_lo with 18 of its 24 units, in schematic and layout) adds 7.4 mV to pair A's offset. With the charge term the model's IIP2 falls below +30 dBm on all 20 samples at tt and slow (worst 23.16 and 17.66 dBm) and on none at fast (worst 31.83 dBm), because the transistors, and now the model, turn an offset into about a quarter as much IM2 at fast as at tt (pair-unit step: 25.7 uV per mV at tt, 6.9 uV per mV at fast) (the fault run of the clean-clone CI run of 793b17e). Before the charge term it was caught at every corner, by 0.5 dB at slow. While the iip2 row fails at slow without the fault, signoff cannot judge it, and it is listed.
 
 ## Layout
 

@@ -55,7 +55,7 @@ The figures come from one `signoff run signoff/priham.toml` in `.ci/run` on a cl
 | DSB noise figure, 100 ohm source at 290 K, estimate from .noise, RF referred to the pins at 2.441 GHz | 11.59 dB (slow) | 11.80 dB | 12.43 dB (fast) | at most 14 dB | extracted core, estimate from .noise | noise |
 | IF offset after the production trim, worst of 2.5 to 2.9 V and -20 to 85 C, 20 samples | 0.34 mV | 1.07 mV | 1.88 mV | at most 4 mV | extracted core | trim |
 | IF offset before trim, middle code, 2.7 V, 27 C, 20 samples | 0.14 mV | 7.7 mV | 22.85 mV | reported | extracted core | trim |
-| IIP2, referred to 100 ohm differential at the RF pins, model, 20 samples at each corner | 40.75 dBm (tt) | 49.13 dBm (tt median) | 62.94 dBm | at least +30 dBm | model | iip2 |
+| IIP2, referred to 100 ohm differential at the RF pins, model, 20 samples at each corner | 29.54 dBm (slow; 34.92 dBm at tt, 44.16 dBm at fast) | 42.12 dBm (tt median) | 71.38 dBm | at least +30 dBm, not met at slow (samples 1 and 20) | model | iip2 |
 | IIP2, referred to 100 ohm differential at the RF pins, transistors, 20 samples at tt | 35.22 dBm | 42.22 dBm (median) | 66.83 dBm | not a row; the specification judges the model | extracted core | `make iip2-transistors` (doc/records/iip2_transistors.csv) |
 | the same at slow | 29.68 dBm | 37.24 dBm (median) | 66.68 dBm | not a row | extracted core | `make iip2-transistors` |
 | the same at fast | 43.78 dBm | 52.14 dBm (median) | 72.04 dBm | not a row | extracted core | `make iip2-transistors` |
@@ -65,9 +65,9 @@ The figures come from one `signoff run signoff/priham.toml` in `.ci/run` on a cl
 | phase margin of the bias helper loop | 84.0 deg (fast) | 85.1 deg | 85.6 deg (slow) | at least 45 deg | schematic (bias) | stability |
 | IF offset shift between a floating and a centre-tapped RF source, 3 mV pair offset | 0.09 mV (fast) | 0.25 mV | 0.50 mV (slow) | at most 1.2 mV (the project's own row) | extracted core | rf_cm |
 
-Two stretch goals are not met. The noise figure stays above 11 dB at every corner. The model's IIP2 stays above +40 dBm on all 60 runs, but the transistors fall below it on 8 of 20 samples at tt and 14 of 20 at slow. Both stay listed in the project's pending list with their best figures.
+The IIP2 row is not met at slow: two of 20 samples fall below +30 dBm on the model (29.54 and 29.68 dBm) and on the transistors (29.68 and 29.87 dBm). It stays listed in the project's pending list until the tails are redrawn. Two stretch goals are not met. The noise figure stays above 11 dB at every corner. The IIP2 falls below +40 dBm on 8 of 20 samples at tt and 13 of 20 at slow on the model, and on 8 and 14 on the transistors. Both stay listed with their best figures.
 
-Use the transistor IIP2 for your budget, at the corner you run at: the worst of 20 samples is 35.2 dBm at tt, 29.7 dBm at slow and 43.8 dBm at fast, and two samples at slow (29.68 and 29.87 dBm) fall below +30 dBm. The model's IIP2 does not predict one part's IIP2. On the same samples it sits -21.2 to +12.9 dB from the transistors at tt, -15.6 to +19.9 dB at slow and -24.8 to +4.8 dB at fast, and its worst of 20 (40.8, 41.6 and 41.4 dBm) falls on the transistors' worst sample at every corner but reads 5.5 dB high at tt, 12.0 dB high at slow and 2.4 dB low at fast. The IM2 that the model leaves out comes mostly from the tails' current mismatch acting through the tail devices' charge (see the project's design notes), and it is largest at slow.
+Use the transistor IIP2 for your budget, at the corner you run at: the worst of 20 samples is 35.2 dBm at tt, 29.7 dBm at slow and 43.8 dBm at fast, and two samples at slow (29.68 and 29.87 dBm) fall below +30 dBm. The model, with its charge term, gives a worst of 34.9, 29.5 and 44.2 dBm and a median of 42.1, 36.9 and 52.3 dBm, within 0.4 dB of the transistors' worst and median at every corner (`make iip2-transistors`, doc/records/iip2_transistors.csv). It is good for the spread of IIP2 over parts and corners, less so for one part: it is within 3 dB of the transistors on 45 of 60 sample runs, reads up to 16.6 dB low on parts whose IM2 nearly cancels, and reads 5.4 to 8.3 dB high on one part (sample 6) at every corner. The IM2 that the tanh pairs leave out comes from the tails' current mismatch through the tail devices' charge and from the pairs' offsets, which the transistors turn into IM2 of the other sign (see the project's design notes).
 
 ## Typical curves
 
@@ -183,7 +183,7 @@ The supply_current row (6.885 mA at tt) is the mean current from VCC, VDIG and I
 
 ## Verilog-A model
 
-model/priham.va is a behavioural model of the whole IP for your system simulations, compiled for ngspice with `make model` (OpenVAF, build/model/priham.osdi, loaded with `pre_osdi`). Its module priham_model has the pins RFP, RFN, IFP and IFN. Inside are the two tanh pairs with input offsets d_a and d_b, tail currents it_a and it_b and slope factors n_a and n_b, the two loads r_p and r_n with the IF pole f_if and their resting current i_load, the centre taps r_tap, the RF input's capacitance c_in between the pins and the followers' gain a_buf about the output level v_if. The LO drive is given as a Fourier series at f_lo (x0, xc1 to xc9, xs1 to xs9), the LO node less the RF bases' common mode. The pairs' current is scaled over the LO period by a second series about its mean (mc1 to mc9, ms1 to ms9), because the tails follow the LO on VBN and the tail nodes' capacitance. The model reads the thermal voltage from the simulation temperature.
+model/priham.va is a behavioural model of the whole IP for your system simulations, compiled for ngspice with `make model` (OpenVAF, build/model/priham.osdi, loaded with `pre_osdi`). Its module priham_model has the pins RFP, RFN, IFP and IFN. Inside are the two tanh pairs with input offsets d_a and d_b, tail currents it_a and it_b and slope factors n_a and n_b, a charge term (g_0, g_d, g_t) for the IM2 that the tanh pairs leave out, the two loads r_p and r_n with the IF pole f_if and their resting current i_load, the centre taps r_tap, the RF input's capacitance c_in between the pins and the followers' gain a_buf about the output level v_if. The LO drive is given as a Fourier series at f_lo (x0, xc1 to xc9, xs1 to xs9), the LO node less the RF bases' common mode. The pairs' current is scaled over the LO period by a second series about its mean (mc1 to mc9, ms1 to ms9), because the tails follow the LO on VBN and the tail nodes' capacitance. The model reads the thermal voltage from the simulation temperature.
 
 The model bench (tcl/model_bench.tcl) measures every parameter on the circuit at a corner and writes it as a `.model` line in model_parameters.txt in its run folder, which you can include as it is. These parameters came from the model bench at tt (run folder build/model_gain/after_tt, extracted core):
 
@@ -199,5 +199,6 @@ The model bench (tcl/model_bench.tcl) measures every parameter on the circuit at
 | f_if | 12.09 MHz | IF pole of the loads, from the same run |
 | a_buf | 0.9494 | followers' gain at 1 MHz into the IF load, from the same run |
 | c_in | 196.5 fF | RF input between the pins, AC at 2.441 GHz at the operating point |
+| g_0, g_d, g_t | 7.07e-6 A/V^2, 0.117 A/V^3, -3.11e-3 A/V^2 | the charge term, i_ch = (g_0 + g_d (d_a - d_b) + g_t (it_a - it_b) / mean) v_pins^2 into the outputs: the transistors' IM2 less the tanh pairs' on the nominal circuit, as it is and per unit of a pair-unit step and a tail step (`make charge`, model/charge.csv), through this sample's load (iip2_error bench, tt sample 1) |
 
-The model is quasi-static. Its conversion gain is 0.04 to 0.11 dB below the transistors' (model bench at tt, slow and fast, sign-off run), and its IIP2 sits -24.8 to +19.9 dB from transistor two-tone runs of the same 20 samples at tt, slow and fast (`make iip2-transistors`). At the RF pins it presents the centre taps and c_in (196.5, 204.8 and 188.5 fF at tt, slow and fast), so a tone from your 100 ohm source reaches the pins with the circuit's amplitude within 0.2 %. The LO-on capacitance of the port figures above differs from c_in by 0.2 fF at most. The model has no noise, no LO or 2LO leakage, no other port impedance and no trim DAC, so its IF offset comes from the pairs and loads alone.
+The model is quasi-static, apart from its charge term. Its conversion gain is 0.04 to 0.11 dB below the transistors' (model bench at tt, slow and fast, sign-off run), and its IIP2 sits -16.6 to +8.9 dB from transistor two-tone runs of the same 20 samples at tt, slow and fast, within 3 dB on 45 of 60 (`make iip2-transistors`). At the RF pins it presents the centre taps and c_in (196.5, 204.8 and 188.5 fF at tt, slow and fast), so a tone from your 100 ohm source reaches the pins with the circuit's amplitude within 0.2 %. The LO-on capacitance of the port figures above differs from c_in by 0.2 fF at most. The model has no noise, no LO or 2LO leakage, no other port impedance and no trim DAC, so its IF offset comes from the pairs and loads alone.

@@ -462,5 +462,23 @@ model/priham.va takes the IM2 that its quasi-static pairs leave out as a current
 | slow | -0.00958 + 0.00190j | -211.4 - 17.4j | +5.403 + 0.413j | -0.935 mV | +1.135 % |
 | fast | -0.00198 + 0.00267j | -58.7 - 2.9j | +1.054 - 0.170j | -1.319 mV | +1.104 % |
 
-The offset part grows 1.8 times from tt to slow and falls to half at fast, as the transistors' IIP2 falls at slow and rises at fast. The term is linear in the offset and tail differences, and the samples' IM2 is not quite: tt sample 3 keeps 5 uV of error. Not run: steps of other sizes, a pair-unit step on pair B, and steps of the loads, the limiter or the buffer, which the term leaves to the model's own equations.
+The offset part grows 1.8 times from tt to slow and falls to half at fast, as the transistors' IIP2 falls at slow and rises at fast.
 
+`make iip2-transistors` with the charge term (the same transistor runs, every sample's two runs on the same draws by the record's check; build/iip2_transistors, circuit, model and record of commit 793b17e):
+
+| corner | transistors, worst / median of 20 | model, worst / median of 20 | model minus transistors | within 3 dB |
+|---|---|---|---|---|
+| tt | 35.22 / 42.22 dBm | 34.92 / 42.12 dBm | -16.6 to +5.4 dB | 15 of 20 |
+| slow | 29.68 / 37.24 dBm | 29.54 / 36.88 dBm | -10.1 to +6.6 dB | 18 of 20 |
+| fast | 43.78 / 52.14 dBm | 44.16 / 52.30 dBm | -11.5 to +8.9 dB | 12 of 20 |
+
+The errors of 10 dB and more fall on samples whose transistors make little IM2 (66 to 72 dBm). Sample 6 reads 5.4, 6.6 and 8.3 dB high at tt, slow and fast (transistors 40.45, 38.32 and 44.50 dBm), the one sample below 45 dBm that the model gets more than 3 dB wrong. With the term the model's samples 1 and 20 at slow read 29.54 and 29.68 dBm, so the iip2 row fails at slow as the transistors do; it is listed in signoff/pending, and the tails of the next step are its repair. The term is linear in the offset and tail differences, and the samples' IM2 is not quite: tt sample 3 keeps 5 uV of error. Not run: steps of other sizes, a pair-unit step on pair B, and steps of the loads, the limiter or the buffer, which the term leaves to the model's own equations.
+
+## CI on a slower day
+
+The clean-clone CI of 793b17e took 32.1 minutes and 205 CPU-minutes, over both limits, although it ran only one iip2 run more than the run of 2a1aa2c (28.1 minutes, 179.2 CPU-minutes). Every bench took 13 to 22 % more CPU time (trim 61.7 against 54.8 CPU-minutes, iip2_error 37.6 against 31.8), while one conversion run alone took 82 s, as before: the machine was slower under eight runs at once. Since the iip2 row now fails at slow without the planted fault lo_units, signoff still reruns iip2 on the fault's copy (60 runs, four at a time, about 7 minutes at the end) but can judge nothing from it, which is listed.
+
+Cuts tried, each checked against the runs it replaces:
+- The model bench's DC sweep of each pair now runs 2 mV steps only within 60 mV of the LO level, and reads the tail from a separate run at the two ends of the 240 mV span, in place of 241 points across it. Offsets, tails and slope factors agree to 0.0001 uV and 1e-7, and the IIP2 to 0.001 dB, on samples 1 to 4 at tt, slow and fast (build/att/narrow against build/iip2_transistors/model); the DC deck takes about 6 s in place of 8 s. Kept.
+- The trim bench's first point at -20 and 85 C restarted from the 27 C settled state, shifted by the change of the LO-off operating point, for 60 LO periods, in place of 122 periods from the operating point. It read 2.012 mV in place of 1.876 mV at 2.7 V and 85 C on tt sample 5 (build/att/trimT), so the restart does not settle across a temperature step. Rejected.
+- The model's time step of 8 ps in place of 4 ps moved the model's IIP2 by up to 2.9 dB (fast sample 3, build/att/step8). Rejected.
