@@ -201,7 +201,7 @@ The transistors' own IIP2 is the reference. `make iip2-transistors` runs the two
 
 With the charge term the model's worst and median of 20 sit within 0.4 dB of the transistors' at every corner, and it falls and rises with the corner as they do. Sample by sample it is within 3 dB on 45 of 60 runs. The errors of 10 dB and more are on samples whose IM2 nearly cancels (66 to 72 dBm on transistors), where the model reads low. Sample 6 is the one below 45 dBm on transistors where the model is more than 3 dB off: it reads 5.4, 6.6 and 8.3 dB high at tt, slow and fast (transistors 40.45, 38.32 and 44.50 dBm), so the model's IIP2 of one part can be optimistic by that much. Two samples at slow fall below +30 dBm on transistors (29.68 and 29.87 dBm), and now on the model as well (29.54 and 29.68 dBm), so the iip2 row, which the specification judges on the model, is not met at slow. That miss is listed in signoff/pending, and the matched tails of the next step are its first repair; no design change was made here. The own row model_iip2_error (tt samples 1 to 4, within 3 dB) is not met after three recorded attempts (best 4.27 dB, on sample 3, which makes only 7.5 uV of IM2), and model_iip2_error_slow (slow samples 1 and 2) is met with 0.50 dB.
 
-Runs of the nominal circuit with one device stepped name the mechanism as far as they go. A tail step (`make iip2-tail-step`): the pairs themselves turn a tail current difference into IM2 much as the model's equations do, but the tail devices' charge adds four to five times as much, falls by about 10 dB when every charge is ten times slower, and grows by 4.7 dB from tt to slow; the pairs' base current and base resistance play no measurable part. A pair-unit step (`make charge`): the transistors turn a pair offset into IM2 of the other sign from the model's tanh pairs, 1.6 times as large at tt, 4.7 times at slow and 0.5 times at fast. The design notes give every run, the three attempts at the model and those made before the draw repair on other draws, and what was not run.
+Runs of the nominal circuit with one device stepped name the mechanism as far as they go. A tail step (`make iip2-tail-step`): the pairs themselves turn a tail current difference into IM2 much as the model's equations do, but the tail devices' charge adds four to five times as much, falls by about 10 dB when every charge is ten times slower, and grows by 4.7 dB from tt to slow; the pairs' base current and base resistance play no measurable part. A pair-unit step (`make charge`, `make iip2-pair-step`): the transistors turn a pair offset into IM2 of the other sign from the model's tanh pairs, 1.6 times as large at tt, 4.7 times at slow and 0.5 times at fast; with ideal tails it is much the same, and ten times slower it takes the model's sign and about its size, so that part is the pairs' own charge. The design notes give every run, the three attempts at the model and those made before the draw repair on other draws, and what was not run.
 
 The planted fault lo_units (QA_lo with 18 of its 24 units, in schematic and layout) adds 7.4 mV to pair A's offset. With the charge term the model's IIP2 falls below +30 dBm on all 20 samples at tt and slow (worst 23.16 and 17.66 dBm) and on none at fast (worst 31.83 dBm), because the transistors, and now the model, turn an offset into about a quarter as much IM2 at fast as at tt (pair-unit step: 25.7 uV per mV at tt, 6.9 uV per mV at fast) (the fault run of the clean-clone CI run of 793b17e). Before the charge term it was caught at every corner, by 0.5 dB at slow. While the iip2 row fails at slow without the fault, signoff cannot judge it, and it is listed.
 

@@ -446,7 +446,16 @@ On the nominal circuit, X346, one of the 24 units of pair A's LO device, at area
 | transistors | +28.22 + 2.35j uV | +56.90 + 4.70j uV | +9.04 - 0.09j uV |
 | model, attempt 1 | -17.79 - 1.47j uV | -11.99 - 0.97j uV | -18.15 - 1.43j uV |
 
-The transistors turn a pair offset into IM2 of the other sign and 1.6 (tt), 4.7 (slow) and 0.5 (fast) times the size that the model's tanh pairs give, which hardly move with the corner. With that and the tail step, tt samples 1 to 4 fall in line: the nominal circuit's -5.0 uV, plus -25.7 uV per mV of offset difference, plus 8.85 uV per % of tail difference, gives 72.0, -40.7, 12.3 and 0.0 uV against the transistors' 71.1, -41.6, 7.5 and -2.6 uV. Both steps act through something that the quasi-static pairs leave out. For the tail step the runs above name the tail devices' charge; for the pair step no run yet tells which charge sets its sign (ideal tails and ten times slower runs of the pair step were not made).
+The transistors turn a pair offset into IM2 of the other sign and 1.6 (tt), 4.7 (slow) and 0.5 (fast) times the size that the model's tanh pairs give, which hardly move with the corner. With that and the tail step, tt samples 1 to 4 fall in line: the nominal circuit's -5.0 uV, plus -25.7 uV per mV of offset difference, plus 8.85 uV per % of tail difference, gives 72.0, -40.7, 12.3 and 0.0 uV against the transistors' 71.1, -41.6, 7.5 and -2.6 uV. Both steps act through something that the quasi-static pairs leave out. For the tail step the runs above name the tail devices' charge. For the pair step, `make iip2-pair-step` (the mechanism deck with X346 at area 1 and 2, nominal circuit, build/h_mech/pair_case1, pair_case2 and pair_case4) gives the step's IM2, stepped less unstepped:
+
+| case | tt | slow |
+|---|---|---|
+| tail devices (pair_case1) | +28.13 + 1.93j uV | +56.90 + 4.70j uV |
+| tails replaced by ideal sinks of the same DC currents (pair_case2) | +32.72 + 2.60j uV | +62.08 + 5.38j uV |
+| LO, tones and the limiter's capacitors ten times slower, tail devices (pair_case4) | -12.40 - 2.28j uV | -9.29 + 4.36j uV |
+| model, attempt 1 (table above) | -17.79 - 1.47j uV | -11.99 - 0.97j uV |
+
+The tail devices do not set the pair step's IM2 (ideal sinks give 16 % and 9 % more). Ten times slower, the transistors give the model's sign and about its size, so the quasi-static pairs are right at low frequency, and at 2.44 GHz the pairs' own charge turns the offset's IM2 over and makes it 2 to 5 times larger. The slower runs carry 4 to 6 % more drive, as noted for the tail step. So the missing IM2 has two parts: the tails' current difference through the tail devices' charge, and the pairs' offset through the pairs' own charge.
 
 Checked and ruled out on the way:
 - An offset with the LO on. Each pair's offset that makes the model's tanh give the pair's own mean current split over the whole-circuit record (LO running, RF off) differs from the DC sweep's by a common 0.06 to 0.12 mV on both pairs, and the difference d_a - d_b by at most 0.012 mV (tt and slow samples 1 to 4, build/att/dyn). The IM2 is not a static offset seen with the LO on.
