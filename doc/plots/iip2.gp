@@ -7,7 +7,7 @@ load "doc/plots/style.gp"
 stats record using "sample" nooutput
 samples = int(STATS_max)
 
-set title sprintf("IIP2 at the RF pins (100 ohm differential), %d mismatch samples per corner\nmodel with each sample's pair offsets; iip2 bench of signoff/priham.toml in %s", samples, folders(record)) font ",8"
+set title sprintf("IIP2 at the RF pins (100 ohm differential), %d mismatch samples per corner\nmodel with each sample's offsets, tails and charge term; iip2 bench, %s", samples, folders(record)) font ",8"
 set xlabel "mismatch sample"
 set ylabel "IIP2, dBm"
 set xrange [0.5:samples + 0.5]

@@ -34,7 +34,7 @@ Every figure below comes from the whole circuit with the core extracted from its
 | IIP2 on transistors, 20 mismatch samples (outside CI, not a row) | | 35.22 dBm worst, 42.22 dBm median | 29.68 dBm worst, 37.24 dBm median | 43.78 dBm worst, 52.14 dBm median | extracted core | `make iip2-transistors` |
 | supply current from VCC, VDIG and IREF, LO on, at typical | at most 9 mA | 6.88 mA | | | extracted core | supply |
 | largest Vce of any HBT, LO +3 dB, 2.5 and 2.9 V, -20 and 85 C | at most 1.4 V | 1.317 V | 1.318 V | 1.308 V | extracted core | vce |
-| model against transistors, conversion gain | within 1 dB | 0.076 dB | 0.045 dB | 0.110 dB | model and extracted core | model |
+| model against transistors, conversion gain | within 1 dB | 0.076 dB | 0.045 dB | 0.111 dB | model and extracted core | model |
 | phase margin of the base-current helper loop | at least 45 deg | 85.1 deg | 85.6 deg | 84.0 deg | schematic (bias block) | stability |
 | offset shift between a floating and a centre-tapped RF source, 3 mV pair offset (the project's own row) | at most 1.2 mV | 0.25 mV | 0.50 mV | 0.09 mV | extracted core | rf_cm |
 | model's IIP2 against the transistors', tt samples 1 to 4 (the project's own row) | within 3 dB | 4.27 dB (worst of 0.29, 0.43, 4.27 and 1.17 dB), unmet after three attempts | | | model and extracted core | iip2_error |
@@ -49,21 +49,23 @@ The noise bench also prints the conversion gain of its frozen LO points, referre
 
 `signoff run signoff/priham.toml` ends in SIGNOFF OPEN. One row of the specification is not met: iip2 at slow, where the model, now with its charge term, reads 29.54 and 29.68 dBm on samples 1 and 20, as the transistors read 29.68 and 29.87 dBm; no design change has been tried yet, and the matched tails of the next step are its repair. Every other row is met. While iip2 fails without the fault, signoff cannot judge the planted fault lo_units (its copy reads 17.66 dBm at worst), and the planted fault rf_antiphase is caught. The project's own row model_iip2_error stays listed after three recorded attempts (best 4.27 dB against 3 dB); model_iip2_error_slow and charge_record_current are met. Two stretch goals are not met (the noise figure of 11 dB, after three recorded attempts at a larger drive, and the IIP2 of +40 dBm, which no attempt has aimed at yet). All of these stay in signoff/pending with their figures, and CI prints that list.
 
-That CI run (`git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run`, on commit 2a1aa2c; later commits change only documents, records, the wording of signoff/pending, make targets outside CI and the mechanism bench) took 28.1 minutes on 8 cores: 12 s for core.toml, 27.6 minutes for priham.toml (21.1 minutes for the rows and 6.6 minutes for the two planted faults, which rerun iip2 at every corner and sample and conversion at tt on patched copies) and about a minute to build the netlists and the model and to draw and extract the core. Its processes used 179.2 CPU-minutes (175.8 user and 3.5 system), so a 2-core machine needs about 90 minutes. The trim bench now costs 54.8 CPU-minutes instead of 79.4, and the two slow iip2_error samples added 11 CPU-minutes. That is within the 30 minutes and 200 CPU-minutes that CI must keep, but above the aim of about 25 minutes and 170 CPU-minutes that leaves room for drawing the other blocks. signoff starts the runs in the order of the rows, and the project's own rows come after the locked ones, so the six coherent microseconds of iip2_error still start near the end of the rows' 21 minutes (slow first, being the longest). The times below are each bench's runs in the main part of that CI run, read from their run folders as the time from a run's first file to its last.
+That CI run (`git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run`, on commit 743c76b; the later commit changes only the design notes and this file) exits 0, with core.toml in SIGNOFF PASS and priham.toml in SIGNOFF OPEN, every failing item listed. It took 36.6 minutes on 8 cores: 15 s for core.toml, 36.0 minutes for priham.toml (26.7 minutes for the rows and 9.4 minutes for the two planted faults, which rerun iip2 at every corner and sample and conversion at tt on patched copies) and about a minute to build. Its processes used 228.5 CPU-minutes (224.2 user and 4.3 system). **That is over the 30 minutes and 200 CPU-minutes that CI must keep.** The same benches took 28.1 minutes and 179.2 CPU-minutes on commit 2a1aa2c, and the clean-clone run of 793b17e, two hours before this one, took 32.1 minutes and 205 CPU-minutes; since 2a1aa2c CI has gained one iip2 run and lost about 2 s of each iip2 run's DC sweep, while every bench's runs took 13 to 38 % longer, and one conversion run alone took 82 s at 05:10 and 90 s at 06:08 on this machine. So most of the overrun is the machine's speed on the day, but CI has no margin left for it, and the planted fault lo_units, which signoff cannot judge while iip2 fails at slow, still costs 35 CPU-minutes at four runs at a time. Bringing CI back within the budget is open (design notes, CI on a slower day). signoff starts the runs in the order of the rows, and the project's own rows come after the locked ones, so the six coherent microseconds of iip2_error start near the end of the rows (from 16.8 minutes). The times below are each bench's runs in that CI run, read from their run folders as the time from a run's first file to its last.
 
 | bench | runs | CPU-minutes | longest run |
 |---|---|---|---|
-| trim | 20 samples | 54.8 | 2.9 min |
-| iip2_error | 6 (tt samples 1 to 4, slow samples 1 and 2) | 31.8 | 5.5 min |
-| iip2 | 60 (20 samples at 3 corners) | 26.5 | 0.6 min |
-| vce | 12 (3 corners, 4 supply and temperature points) | 13.0 | 1.2 min |
-| model | 3 corners | 9.0 | 3.1 min |
-| noise | 3 corners | 4.5 | 1.9 min |
-| conversion | 3 corners | 4.1 | 1.4 min |
-| lo_drive | 3 corners | 3.7 | 1.3 min |
-| rf_cm | 3 corners | 3.5 | 1.2 min |
-| supply | 1 | 0.2 | 0.2 min |
-| stability | 3 corners | under 0.1 | under 0.1 min |
+| trim | 20 samples | 64.0 | 3.6 min |
+| iip2_error | 6 (tt samples 1 to 4, slow samples 1 and 2) | 43.8 | 7.6 min |
+| iip2 | 61 (20 samples at 3 corners, and tt without mismatch for charge_record_current) | 31.9 | 0.7 min |
+| vce | 12 (3 corners, 4 supply and temperature points) | 16.8 | 1.6 min |
+| model | 3 corners | 12.4 | 4.2 min |
+| noise | 3 corners | 5.3 | 2.3 min |
+| conversion | 3 corners | 5.3 | 1.8 min |
+| lo_drive | 3 corners | 5.0 | 1.7 min |
+| rf_cm | 3 corners | 4.6 | 1.6 min |
+| supply | 1 | 0.3 | 0.3 min |
+| stability | 3 corners | 0.1 | under 0.1 min |
+| fault lo_units: iip2 on the patched copy | 60 | 35.3 | 0.7 min |
+| fault rf_antiphase: conversion on the patched copy | 1 | 1.9 | 1.9 min |
 
 ## Set-up
 

@@ -485,7 +485,7 @@ The errors of 10 dB and more fall on samples whose transistors make little IM2 (
 
 ## CI on a slower day
 
-The clean-clone CI of 793b17e took 32.1 minutes and 205 CPU-minutes, over both limits, although it ran only one iip2 run more than the run of 2a1aa2c (28.1 minutes, 179.2 CPU-minutes). Every bench took 13 to 22 % more CPU time (trim 61.7 against 54.8 CPU-minutes, iip2_error 37.6 against 31.8), while one conversion run alone took 82 s, as before: the machine was slower under eight runs at once. Since the iip2 row now fails at slow without the planted fault lo_units, signoff still reruns iip2 on the fault's copy (60 runs, four at a time, about 7 minutes at the end) but can judge nothing from it, which is listed.
+The clean-clone CI of 793b17e took 32.1 minutes and 205 CPU-minutes, and that of 743c76b, with the cut below, 36.6 minutes and 228.5 CPU-minutes, over both limits each time, although it ran only one iip2 run more than the run of 2a1aa2c (28.1 minutes, 179.2 CPU-minutes). Every bench took 13 to 22 % more CPU time (trim 61.7 against 54.8 CPU-minutes, iip2_error 37.6 against 31.8), while one conversion run alone took 82 s, as before: the machine was slower under eight runs at once. Two hours later the same conversion run alone took 90 s, and every bench of the 743c76b run took 13 to 38 % longer than on 2a1aa2c. CI has no margin for such a day. Not yet tried: starting the coherent microseconds of iip2_error earlier (signoff runs the project's own rows after the locked ones), a cheaper record for the vce bench's four phases, and a trim bench that restarts a new temperature with enough periods to settle. Since the iip2 row now fails at slow without the planted fault lo_units, signoff still reruns iip2 on the fault's copy (60 runs, four at a time, about 7 minutes at the end) but can judge nothing from it, which is listed.
 
 Cuts tried, each checked against the runs it replaces:
 - The model bench's DC sweep of each pair now runs 2 mV steps only within 60 mV of the LO level, and reads the tail from a separate run at the two ends of the 240 mV span, in place of 241 points across it. Offsets, tails and slope factors agree to 0.0001 uV and 1e-7, and the IIP2 to 0.001 dB, on samples 1 to 4 at tt, slow and fast (build/att/narrow against build/iip2_transistors/model); the DC deck takes about 6 s in place of 8 s. Kept.
