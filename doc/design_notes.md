@@ -461,6 +461,16 @@ Checked and ruled out on the way:
 - An offset with the LO on. Each pair's offset that makes the model's tanh give the pair's own mean current split over the whole-circuit record (LO running, RF off) differs from the DC sweep's by a common 0.06 to 0.12 mV on both pairs, and the difference d_a - d_b by at most 0.012 mV (tt and slow samples 1 to 4, build/att/dyn). The IM2 is not a static offset seen with the LO on.
 - IM2 carried back to the pins. The transistors' pins carry 0.03 to 0.52 uV at 2LO - 1 MHz and 2LO + 1 MHz (tt samples 1 and 4, build/att/pins), which the mixer's gain of about 5 turns into at most 2.6 uV of IM2, against 71 uV on sample 1.
 
+The diagnostic decks of this section (build/att/dyn and build/att/pins) are copies of the model bench's whole-circuit record and two-tone deck with more nodes saved. Their printed area factors were compared with the same sample's iip2_error record by extract::same_draws after the runs: the same draws on all 102 pair and tail devices of tt samples 1 to 4 and slow samples 1 and 2.
+
+Slips on the way:
+- The first tail-step record looked for run folders named by the step alone, but signoff names them by every --at setting (ideal_tails too), so `make tail-charge` stopped with "cannot read"; it now finds one folder per corner and step, and fails on none or several.
+- With the charge term off, the bench printed the quadrature share as 0/0 and stopped with a domain error; it now prints 0 % for a zero term.
+- A Tcl edit through a Python string joined a continued line into one, which the next patch then failed to find; the line was rewritten and the tests rerun.
+- The first conversion of the record's k to the model's g took the record's phasor as the usual one, but the decks write re cos + im sin, its conjugate; with the small quadrature parts it moved g by under 1 %, and the bench now takes the conjugate.
+- `make iip2-transistors` stopped before writing its record, because signoff sim exits non-zero when the model misses the iip2 row; it now goes on to the record, which itself fails on any missing sample.
+- The charge record's first print check refused every run whose circuit differed, which would have voided the planted fault's runs; a record of another circuit is now used and reported, and the row charge_record_current judges the match on the design.
+
 ### The charge term (attempt 3)
 
 model/priham.va takes the IM2 that its quasi-static pairs leave out as a current at its outputs, i_ch = (g_0 + g_d (d_a - d_b) + g_t (it_a - it_b) / mean) v_pins^2. `make charge` measures its coefficients at tt, slow and fast by three runs of the model bench in error mode on the nominal circuit, with the term off: as it is, with X346 at area 2 and with X419 at area 1.1 (benches/model/charge.toml, 9 runs of about 7 CPU-minutes, build/charge). tcl/charge_record.tcl takes the transistors' IM2 less the model's in each run, solves the two steps for the offset and tail parts, divides by the tones' product at the pins and writes model/charge.csv (generated, with its generator named in the file). The model bench reads its corner's row and turns each k into g = -k / (a_buf Z) through the sample's own load Z at 1 MHz, with the sample's own d_a - d_b and tail difference from its DC sweep. The coefficients are measured on the nominal circuit only, so every sample's figure is a prediction; none is fitted to a sample's two-tone run.
