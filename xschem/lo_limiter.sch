@@ -63,15 +63,15 @@ T {0.3 mA} 80 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 60 -370 0 0 {name=RES1 w=3e-6 l=72e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 60 -400 0 0 {name=l38 sig_type=std_logic lab=ES1}
 C {devices/lab_pin.sym} 60 -340 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rsil.sym} 500 -900 0 0 {name=RCM2 w=4e-6 l=34.3e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 500 -900 0 0 {name=RCM2 w=4e-6 l=5.7e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 500 -930 0 0 {name=l40 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 500 -870 0 0 {name=l41 sig_type=std_logic lab=N2TOP}
-T {60 ohm: mean drop d stays near 0.3 V with the larger swing} 520 -910 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 460 -780 0 0 {name=R2A w=2e-6 l=137e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+T {10 ohm: the larger swing takes the mean drop} 520 -910 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 460 -780 0 0 {name=R2A w=2e-6 l=177e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 460 -810 0 0 {name=l42 sig_type=std_logic lab=N2TOP}
 C {devices/lab_pin.sym} 460 -750 0 0 {name=l43 sig_type=std_logic lab=O2N}
-T {480 ohm: 0.48 V swing, PTAT current times rsil; a near 2.2 at the LO node (lo_shape, tt)} 480 -790 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 560 -780 0 0 {name=R2B w=2e-6 l=137e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+T {620 ohm: 0.62 V swing, PTAT current times rsil; a larger drive cuts the IM2 that the pair offsets make at slow} 480 -790 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 560 -780 0 0 {name=R2B w=2e-6 l=177e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 560 -810 0 0 {name=l44 sig_type=std_logic lab=N2TOP}
 C {devices/lab_pin.sym} 560 -750 0 0 {name=l45 sig_type=std_logic lab=O2P}
 C {sg13g2_pr/npn13G2.sym} 440 -660 0 0 {name=Q2A model=npn13G2 spiceprefix=X Nx=1}
