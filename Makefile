@@ -66,7 +66,7 @@ offset-spread: netlist extracted
 # port figures for the datasheet, outside CI
 ports: netlist extracted
 	OMP_NUM_THREADS=1 $(SIGNOFF) sim benches/ports/ports.toml rf_port if_port --corner tt,slow,fast -j 2 --out build/ports
-	tclsh tcl/ports_record.tcl build/ports doc/records/ports.csv
+	tclsh records/ports.tcl build/ports doc/records/ports.csv
 
 # LO leakage at the RF pins, supply currents and power-up, outside CI
 leakage: CORES ?= 1
@@ -74,7 +74,7 @@ leakage: netlist extracted
 	OMP_NUM_THREADS=1 $(SIGNOFF) sim benches/leakage/leakage.toml rf_leakage supply_split powerup \
 	    -j $(CORES) --out build/leakage
 	@mkdir -p doc/records
-	tclsh tcl/leakage_record.tcl build/leakage/spec doc/records/leakage.csv
+	tclsh records/leakage.tcl build/leakage/spec doc/records/leakage.csv
 
 # the model's IIP2 against transistor two-tone runs, outside CI
 model-check: netlist extracted model
@@ -92,7 +92,7 @@ iip2-transistors: netlist extracted model
 	    --out build/iip2_transistors/model \
 	    || echo "iip2-transistors: the model's runs missed a row or failed; the record below needs every sample's figure"
 	@mkdir -p doc/records
-	tclsh tcl/iip2_record.tcl build/iip2_transistors 20 $(IIP2_CORNERS) doc/records/iip2_transistors.csv
+	tclsh records/iip2-transistors.tcl build/iip2_transistors 20 $(IIP2_CORNERS) doc/records/iip2_transistors.csv
 
 # two-tone IIP2 with the HBT draws of one device group at a time, outside CI
 # (six samples, eight groups each: about 250 CPU-minutes)
@@ -128,7 +128,7 @@ CHARGE_CORNERS ?= tt,slow,fast
 charge: netlist extracted model
 	OMP_NUM_THREADS=1 $(SIGNOFF) sim benches/model/charge.toml charge_nominal charge_pair charge_tail \
 	    --corner $(CHARGE_CORNERS) -j $(IIP2_CORES) --out build/charge
-	tclsh tcl/charge_record.tcl build/charge $(CHARGE_CORNERS) model/charge.csv
+	tclsh records/charge.tcl build/charge $(CHARGE_CORNERS) model/charge.csv
 
 # the core's layout, drawn by its Magic script
 layout: build/layout/core.gds
@@ -146,9 +146,9 @@ build/layout/core.gds: $(BLOCKS:%=build/layout/%.gds)
 # the core's extraction with its parallel MOS units merged, which the benches simulate
 extracted: build/layout/core_merged.spice
 
-build/layout/core_merged.spice: build/layout/core.gds build/spice/core.spice tcl/merge_extracted.tcl
+build/layout/core_merged.spice: build/layout/core.gds build/spice/core.spice layout/merge_extracted.tcl
 	$(SIGNOFF) extract signoff/core.toml core
-	tclsh tcl/merge_extracted.tcl build/extracted/core.spice $@
+	tclsh layout/merge_extracted.tcl build/extracted/core.spice $@
 
 # datasheet sweeps, records and plots, outside CI
 CORES        ?= 2
@@ -173,25 +173,25 @@ sweep = $(SWEEP_SIM) $(1) -j $(CORES) --out $(SWEEPS)/$(2) \
 PLOTS := $(addprefix doc/,gain_lo.png gain_temp.png nf_lo.png trim.png iip2.png)
 
 define sweep_records
-	tclsh tcl/records.tcl -generator "make sweeps" -config $(SWEEP_CONFIG) \
+	tclsh records/records.tcl -generator "make sweeps" -config $(SWEEP_CONFIG) \
 	    -out doc/records/gain_lo.csv -bench conversion -figures gain_db -columns "temp lo_amp" \
 	    -corners tt,slow,fast -at lo_amp=$(LO_POINTS) $(SWEEPS)/conversion_lo
-	tclsh tcl/records.tcl -generator "make sweeps" -config $(SWEEP_CONFIG) \
+	tclsh records/records.tcl -generator "make sweeps" -config $(SWEEP_CONFIG) \
 	    -out doc/records/gain_temp.csv -bench conversion -figures gain_db -columns "temp lo_amp" \
 	    -corners tt -at temp=-20 $(SWEEPS)/conversion_temp_tt -at lo_amp=0.3 $(SWEEPS)/conversion_lo \
 	    -at temp=85 $(SWEEPS)/conversion_temp_tt \
 	    -corners slow -at lo_amp=0.3 $(SWEEPS)/conversion_lo -at temp=27,85 $(SWEEPS)/conversion_temp_slow \
 	    -corners fast -at temp=-20,27 $(SWEEPS)/conversion_temp_fast -at lo_amp=0.3 $(SWEEPS)/conversion_lo
-	tclsh tcl/records.tcl -generator "make sweeps" -config $(SWEEP_CONFIG) \
+	tclsh records/records.tcl -generator "make sweeps" -config $(SWEEP_CONFIG) \
 	    -out doc/records/nf_lo.csv -bench noise -figures "nf_dsb_db frozen_gain_db" -columns "temp lo_amp" \
 	    -corners tt -at lo_amp=$(LO_POINTS) $(SWEEPS)/noise_lo
 endef
 
 define signoff_records
-	tclsh tcl/records.tcl -generator "make records" -config signoff/priham.toml \
+	tclsh records/records.tcl -generator "make records" -config signoff/priham.toml \
 	    -out doc/records/trim.csv -bench trim -figures "offset_before_mv offset_after_mv trim_code" -columns seed \
 	    -corners tt -samples $(SAMPLES) $(SIGNOFF_RUN)
-	tclsh tcl/records.tcl -generator "make records" -config signoff/priham.toml \
+	tclsh records/records.tcl -generator "make records" -config signoff/priham.toml \
 	    -out doc/records/iip2.csv -bench iip2 -figures iip2_dbm -columns seed \
 	    -corners tt,slow,fast -samples $(SAMPLES) $(SIGNOFF_RUN)
 endef

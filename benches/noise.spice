@@ -9,7 +9,7 @@ Priham DSB noise figure, estimate from .noise at frozen LO points
 * capacitive (about 4.2 kohm between the pins at 1 MHz, 25.9 - j330 ohm at
 * 2.441 GHz), so a 1 MHz analysis alone refers the RF band to the pins through
 * the wrong divider. At each phase a second .ac at the RF gives the pin
-* voltage per unit EMF there; tcl/noise_post.tcl scales the 1 MHz transfer
+* voltage per unit EMF there; benches/scripts/noise_post.tcl scales the 1 MHz transfer
 * from the pins to the IF by it for the signal converted from the RF band
 * (frozen_gain_db and the reference of the NF) and for the source's own noise
 * in the two sidebands of 2 LO, and keeps the source's baseband noise, which

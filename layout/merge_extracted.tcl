@@ -173,7 +173,7 @@ proc merge::merged_line {group} {
 # Run as a script: merge_extracted.tcl IN OUT
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh merge_extracted.tcl IN.spice OUT.spice"
+        puts stderr "usage: tclsh layout/merge_extracted.tcl IN.spice OUT.spice"
         exit 1
     }
     lassign $argv in out
@@ -183,7 +183,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         close $channel
         lassign [merge::netlist $text] result summary
         set channel [open $out w]
-        puts $channel "* merged from $in by tcl/merge_extracted.tcl"
+        puts $channel "* merged from $in by layout/merge_extracted.tcl"
         puts $channel $result
         close $channel
     } message]} {

@@ -2,10 +2,10 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-source tcl/measure.tcl
-source tcl/trim.tcl
-source tcl/merge_extracted.tcl
-source tcl/extract.tcl
+source lib/measure.tcl
+source trim/trim.tcl
+source layout/merge_extracted.tcl
+source lib/extract.tcl
 
 set cases [file join $root tests cases]
 set scratch [file join $root build tests]
@@ -185,7 +185,7 @@ test noise_bad_inputs {
 }
 
 test noise_post_white {
-    lassign [run_script tcl/noise_post.tcl {} [list SIGNOFF_DIR [file join $::cases noise white]]] status output
+    lassign [run_script benches/scripts/noise_post.tcl {} [list SIGNOFF_DIR [file join $::cases noise white]]] status output
     check {$status == 0} "exit status $status: $output"
     near [figure $output nf_dsb_db] [expr {10.0 * log10(6.10125)}] 0.001 "nf_dsb_db"
     near [figure $output c0_over_c2] 2.05 0.0001 "c0_over_c2"
@@ -203,7 +203,7 @@ test noise_post_rf_referred {
     # and the RF pins at 0.92 (1 + 0.1 cos 4 theta) exp(-0.4j) of the 1 MHz pins: the referred
     # c'_+-2 is 0.92 x (5 + 0.1 x 5 / 2), the source's 2 LO sidebands take it, and the source
     # is counted at 290 K
-    lassign [run_script tcl/noise_post.tcl {} [list SIGNOFF_DIR [file join $::cases noise rf_referred]]] status output
+    lassign [run_script benches/scripts/noise_post.tcl {} [list SIGNOFF_DIR [file join $::cases noise rf_referred]]] status output
     check {$status == 0} "exit status $status: $output"
     set c2 [expr {0.92 * 5.25}]
     set white [expr {10.25 ** 2 + 10.0 ** 2 / 2.0 + 150.0 - 2.0 * 5.0 ** 2 + 2.0 * $c2 ** 2}]
@@ -221,7 +221,7 @@ test noise_post_rf_referred {
 }
 
 test noise_post_baseband {
-    lassign [run_script tcl/noise_post.tcl {} [list SIGNOFF_DIR [file join $::cases noise baseband]]] status output
+    lassign [run_script benches/scripts/noise_post.tcl {} [list SIGNOFF_DIR [file join $::cases noise baseband]]] status output
     check {$status == 0} "exit status $status: $output"
     near [figure $output nf_dsb_db] [expr {10.0 * log10(7.10125)}] 0.001 "nf_dsb_db"
     check {![regexp {conservative} $output]} "the Parseval note is printed with a separated source"
@@ -243,7 +243,7 @@ test noise_post_bad_inputs {
         no_rf_hz         {has no rf_hz}
         rf_hz_text       {not a number: "2.441GHz"}
     } {
-        lassign [run_script tcl/noise_post.tcl {} [list SIGNOFF_DIR [file join $::cases noise $folder]]] status output
+        lassign [run_script benches/scripts/noise_post.tcl {} [list SIGNOFF_DIR [file join $::cases noise $folder]]] status output
         check {$status != 0} "$folder: exit status 0"
         check {[regexp -- $pattern $output]} "$folder: unexpected message: $output"
         check {![regexp {nf_dsb_db =} $output]} "$folder: a figure was printed"
@@ -419,7 +419,7 @@ proc run_trim_bench {header fixture folder} {
     # The synthetic fixture settles in a few ns, so 24 LO periods from the operating
     # point and restarts of 16 to 24 periods, averaged over the last 12, are enough
     set arguments [list -top [file join $::cases trim top.spice] -fixture [file join $::cases trim $fixture] -stop 19.672131n -start 9.836066n -periods 24,16,16 -window 12]
-    return [run_script tcl/trim_bench.tcl $arguments $settings]
+    return [run_script benches/scripts/trim_bench.tcl $arguments $settings]
 }
 
 foreach {name header offset_ua expected_code} {
@@ -475,7 +475,7 @@ test trim_bench_same_seed_repeats {
 # Vce of every HBT
 
 test vce_flatten_hierarchy {
-    source tcl/vce_post.tcl
+    source benches/scripts/vce_post.tcl
     set channel [open [file join $::cases vce good cells.spice]]
     set text [read $channel]
     close $channel
@@ -487,8 +487,8 @@ test vce_flatten_hierarchy {
 }
 
 test vce_worst_both_orders {
-    source tcl/vce_post.tcl
-    lassign [run_script tcl/vce_post.tcl {} [list SIGNOFF_DIR [file join $::cases vce good]]] status output
+    source benches/scripts/vce_post.tcl
+    lassign [run_script benches/scripts/vce_post.tcl {} [list SIGNOFF_DIR [file join $::cases vce good]]] status output
     check {$status == 0} "post failed: $output"
     near [figure $output vce_max_v] 1.35 1e-9 "largest Vce (xq2, second dump)"
     near [figure $output vbc_max_v] 0.4 1e-9 "largest Vbc (xq1, first dump)"
@@ -501,18 +501,18 @@ test vce_worst_both_orders {
 
 test vce_garbled_or_missing {
     foreach {folder pattern} {garbled {has 4 values} missing_node {not in the dump}} {
-        lassign [run_script tcl/vce_post.tcl {} [list SIGNOFF_DIR [file join $::cases vce $folder]]] status output
+        lassign [run_script benches/scripts/vce_post.tcl {} [list SIGNOFF_DIR [file join $::cases vce $folder]]] status output
         check {$status != 0} "$folder: post passed: $output"
         check {[regexp -- $pattern $output]} "$folder: failed for another reason: $output"
     }
-    lassign [run_script tcl/vce_post.tcl {} [list SIGNOFF_DIR [file join $::scratch nowhere]]] status output
+    lassign [run_script benches/scripts/vce_post.tcl {} [list SIGNOFF_DIR [file join $::scratch nowhere]]] status output
     check {$status != 0} "a missing run folder passed"
 }
 
 # Noise shares by block
 
 test noise_shares_by_block {
-    lassign [run_script tcl/noise_shares.tcl {} [list SIGNOFF_DIR [file join $::cases noise_shares good]]] status output
+    lassign [run_script benches/scripts/noise_shares.tcl {} [list SIGNOFF_DIR [file join $::cases noise_shares good]]] status output
     check {$status == 0} "post failed: $output"
     near [figure $output tap_share_pct] 5.0 1e-6 "tap share (20 + 30 of 1000, parts not counted twice)"
     near [figure $output source_share_pct] 50.0 1e-6 "source share"
@@ -522,7 +522,7 @@ test noise_shares_by_block {
 
 test noise_shares_bad_listing {
     foreach {folder pattern} {garbled {bad value} no_total {no onoise_spectrum} missing {missing noise listing}} {
-        lassign [run_script tcl/noise_shares.tcl {} [list SIGNOFF_DIR [file join $::cases noise_shares $folder]]] status output
+        lassign [run_script benches/scripts/noise_shares.tcl {} [list SIGNOFF_DIR [file join $::cases noise_shares $folder]]] status output
         check {$status != 0} "$folder: post passed: $output"
         check {[regexp -- $pattern $output]} "$folder: failed for another reason: $output"
     }
@@ -558,7 +558,7 @@ test merge_garbled_or_cut {
     global cases
     must_fail {merge::netlist [case_text [file join $cases merge garbled.spice]]} {not a number} "a garbled width"
     must_fail {merge::netlist [case_text [file join $cases merge no_ends.spice]]} {\.ends} "a netlist without .ends"
-    lassign [run_script tcl/merge_extracted.tcl [list [file join $cases merge missing.spice] [file join $::scratch merged.spice]] {}] status output
+    lassign [run_script layout/merge_extracted.tcl [list [file join $cases merge missing.spice] [file join $::scratch merged.spice]] {}] status output
     check {$status != 0} "a missing netlist did not fail: $output"
 }
 
@@ -701,26 +701,26 @@ test model_bench_failed_simulation {
         SIGNOFF_NETLIST [file join $::cases trim cells.spice] SIGNOFF_DIR $folder \
         SIGNOFF_VDD 2.7 SIGNOFF_TEMP 27 SIGNOFF_SEED 1 SIGNOFF_CORNER tt]
     set arguments [list -mode iip2 -osdi [file join $::cases model header_broken.spice] -charge off]
-    lassign [run_script tcl/model_bench.tcl $arguments $settings] status output
+    lassign [run_script benches/scripts/model_bench.tcl $arguments $settings] status output
     check {$status != 0} "exit status 0 with a broken header"
     check {[regexp {reported|exited with status} $output]} "unexpected message: $output"
     check {![regexp {iip2_dbm =} $output]} "a figure was printed"
-    lassign [run_script tcl/model_bench.tcl [list -mode iip2 -osdi [file join $::cases model no_such.osdi]] $settings] status output
+    lassign [run_script benches/scripts/model_bench.tcl [list -mode iip2 -osdi [file join $::cases model no_such.osdi]] $settings] status output
     check {$status != 0 && [regexp {cannot read} $output]} "a missing model: $output"
-    lassign [run_script tcl/model_bench.tcl [list -mode iip2 -charge [file join $::cases model no_such.csv]] $settings] status output
+    lassign [run_script benches/scripts/model_bench.tcl [list -mode iip2 -charge [file join $::cases model no_such.csv]] $settings] status output
     check {$status != 0 && [regexp {cannot read .*no_such.csv} $output]} "a missing charge record: $output"
     set record [file join $::scratch other_circuit.csv]
     set channel [open $record w]
     puts $channel "# circuit: 0123456789abcdef0123456789abcdef\ncorner,k0_re,k0_im,kd_re,kd_im,kt_re,kt_im\ntt,0,0,0,0,0,0"
     close $channel
-    lassign [run_script tcl/model_bench.tcl [list -mode iip2 -charge $record -osdi [file join $::cases model header_broken.spice]] $settings] status output
+    lassign [run_script benches/scripts/model_bench.tcl [list -mode iip2 -charge $record -osdi [file join $::cases model header_broken.spice]] $settings] status output
     check {$status != 0 && [regexp {measured on another circuit} $output]} "a charge record of another circuit is not reported: $output"
     set channel [open $record w]
     puts $channel "corner,k0_re,k0_im,kd_re,kd_im,kt_re,kt_im\ntt,0,0,0,0,0,0"
     close $channel
-    lassign [run_script tcl/model_bench.tcl [list -mode iip2 -charge $record] $settings] status output
+    lassign [run_script benches/scripts/model_bench.tcl [list -mode iip2 -charge $record] $settings] status output
     check {$status != 0 && [regexp {names no circuit} $output]} "a charge record without its circuit: $output"
-    lassign [run_script tcl/model_bench.tcl [list -mode none] $settings] status output
+    lassign [run_script benches/scripts/model_bench.tcl [list -mode none] $settings] status output
     check {$status != 0 && [regexp {gain, iip2 or error} $output]} "an unknown mode: $output"
 }
 
@@ -792,7 +792,7 @@ test draws_other_part_refused {
 
 test iip2_record_model_beside_transistors {
     set output_csv [file join $::scratch iip2_record.csv]
-    lassign [run_script tcl/iip2_record.tcl [list [file join $::cases iip2_record good] 3 tt,slow $output_csv] {}] status output
+    lassign [run_script records/iip2-transistors.tcl [list [file join $::cases iip2_record good] 3 tt,slow $output_csv] {}] status output
     check {$status == 0} "the record failed: $output"
     set channel [open $output_csv r]
     set lines [split [string trim [read $channel]] "\n"]
@@ -807,15 +807,15 @@ test iip2_record_model_beside_transistors {
     check {[regexp {tt transistors below \+30 dBm: 1 of 3} $output]} "count below 30 dBm at tt: $output"
     check {[regexp {slow transistors below \+30 dBm: 0 of 3} $output]} "count below 30 dBm at slow: $output"
     check {[regexp {each pair of runs on the same draws} $output]} "draw check not reported: $output"
-    lassign [run_script tcl/iip2_record.tcl [list [file join $::cases iip2_record other_draws] 3 tt,slow $output_csv] {}] status output
+    lassign [run_script records/iip2-transistors.tcl [list [file join $::cases iip2_record other_draws] 3 tt,slow $output_csv] {}] status output
     check {$status != 0 && [regexp {slow sample 2 carries other draws} $output]} "runs of another part: $output"
-    lassign [run_script tcl/iip2_record.tcl [list [file join $::cases iip2_record good] 3 tt,fast $output_csv] {}] status output
+    lassign [run_script records/iip2-transistors.tcl [list [file join $::cases iip2_record good] 3 tt,fast $output_csv] {}] status output
     check {$status != 0 && [regexp {no transistors figure for fast sample 1} $output]} "a corner that was not run: $output"
-    lassign [run_script tcl/iip2_record.tcl [list [file join $::cases iip2_record garbled] 2 tt $output_csv] {}] status output
+    lassign [run_script records/iip2-transistors.tcl [list [file join $::cases iip2_record garbled] 2 tt $output_csv] {}] status output
     check {$status != 0 && [regexp {garbled} $output]} "a garbled record: $output"
-    lassign [run_script tcl/iip2_record.tcl [list [file join $::cases iip2_record short] 2 tt $output_csv] {}] status output
+    lassign [run_script records/iip2-transistors.tcl [list [file join $::cases iip2_record short] 2 tt $output_csv] {}] status output
     check {$status != 0 && [regexp {no transistors figure for tt sample 2} $output]} "a missing sample: $output"
-    lassign [run_script tcl/iip2_record.tcl [list [file join $::cases iip2_record none] 2 tt $output_csv] {}] status output
+    lassign [run_script records/iip2-transistors.tcl [list [file join $::cases iip2_record none] 2 tt $output_csv] {}] status output
     check {$status != 0 && [regexp {cannot read} $output]} "a missing folder: $output"
 }
 
@@ -823,7 +823,7 @@ test charge_record_from_steps {
     # tones of 20 mV (4e-4 V^2); transistors less model: nominal 2 + 0.5j uV,
     # pair step of -1 mV adds 43 + 0.5j uV, tail step of 1 % adds 12 uV
     set output_csv [file join $::scratch charge.csv]
-    lassign [run_script tcl/charge_record.tcl [list [file join $::cases charge good] tt $output_csv] {}] status output
+    lassign [run_script records/charge.tcl [list [file join $::cases charge good] tt $output_csv] {}] status output
     check {$status == 0} "the record failed: $output"
     set channel [open $output_csv r]
     set text [read $channel]
@@ -842,13 +842,13 @@ test charge_record_from_steps {
     set netlist [read $channel]
     close $channel
     check {[extract::charge_circuit $text] eq [extract::circuit_print $netlist $top_text]} "the record names another circuit"
-    lassign [run_script tcl/charge_record.tcl [list [file join $::cases charge other_circuit] tt $output_csv] {}] status output
+    lassign [run_script records/charge.tcl [list [file join $::cases charge other_circuit] tt $output_csv] {}] status output
     check {$status != 0 && [regexp {2 different circuits} $output]} "runs of two circuits: $output"
-    lassign [run_script tcl/charge_record.tcl [list [file join $::cases charge term_on] tt $output_csv] {}] status output
+    lassign [run_script records/charge.tcl [list [file join $::cases charge term_on] tt $output_csv] {}] status output
     check {$status != 0 && [regexp {did not leave the charge term out} $output]} "a run with the term on: $output"
-    lassign [run_script tcl/charge_record.tcl [list [file join $::cases charge small_step] tt $output_csv] {}] status output
+    lassign [run_script records/charge.tcl [list [file join $::cases charge small_step] tt $output_csv] {}] status output
     check {$status != 0 && [regexp {too small} $output]} "a step too small to measure: $output"
-    lassign [run_script tcl/charge_record.tcl [list [file join $::cases charge good] tt,fast $output_csv] {}] status output
+    lassign [run_script records/charge.tcl [list [file join $::cases charge good] tt,fast $output_csv] {}] status output
     check {$status != 0 && [regexp {cannot read} $output]} "a corner that was not run: $output"
 }
 

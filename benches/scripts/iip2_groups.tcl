@@ -9,8 +9,8 @@ set extra_lines {}
 set control_lines {}
 
 set script_dir [file dirname [file normalize [info script]]]
-source [file join $script_dir measure.tcl]
-source [file join $script_dir extract.tcl]
+source [file join $script_dir .. .. lib measure.tcl]
+source [file join $script_dir .. .. lib extract.tcl]
 
 proc fail {message} {
     puts stderr "iip2 groups: $message"

@@ -27,8 +27,8 @@ set gain_tone_v 0.894e-3
 set iip2_tone_v 20e-3
 
 set script_dir [file dirname [file normalize [info script]]]
-source [file join $script_dir measure.tcl]
-source [file join $script_dir extract.tcl]
+source [file join $script_dir .. .. lib measure.tcl]
+source [file join $script_dir .. .. lib extract.tcl]
 
 proc fail {message} {
     puts stderr "model bench: $message"

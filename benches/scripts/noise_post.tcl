@@ -1,6 +1,6 @@
 # Priham noise folding
 
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. lib measure.tcl]
 
 proc fail {message} {
     puts stderr "noise post: $message"

@@ -1,6 +1,6 @@
 # Output noise shares by block, from a .noise listing
 
-source [file join [file dirname [info script]] post.tcl]
+source [file join [file dirname [info script]] .. .. lib post.tcl]
 
 namespace eval shares {}
 

@@ -20,8 +20,8 @@ set check_temp {-20 27 85}
 set simulator ngspice
 
 set script_dir [file dirname [file normalize [info script]]]
-source [file join $script_dir measure.tcl]
-source [file join $script_dir trim.tcl]
+source [file join $script_dir .. .. lib measure.tcl]
+source [file join $script_dir .. .. trim trim.tcl]
 
 proc fail {message} {
     puts stderr "trim bench: $message"

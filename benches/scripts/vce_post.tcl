@@ -1,7 +1,7 @@
 # Vce and Vbc of every HBT, from the vce bench's node dumps
 
-source [file join [file dirname [info script]] netlist.tcl]
-source [file join [file dirname [info script]] post.tcl]
+source [file join [file dirname [info script]] .. .. lib netlist.tcl]
+source [file join [file dirname [info script]] .. .. lib post.tcl]
 
 namespace eval vce {}
 

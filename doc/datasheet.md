@@ -162,7 +162,7 @@ These come from the dac_step bench (core at DC, extracted, `make dac_step CORNER
 
 Each code in between adds one step. The untrimmed offset of 200 fixed-seed samples had a sigma of 9.9 mV (`make offset-spread`), so the range covers about 8.9 sigma.
 
-The production trim (tcl/trim_bench.tcl) runs at 27 C and 2.7 V with the LO on and the RF port terminated. It searches TRIM[5:0] in six steps by the sign of the IF offset, measures the two neighbouring codes and keeps the best. On 20 samples the offset after trim stayed within 1.88 mV over 2.5 to 2.9 V and -20 to 85 C.
+The production trim (trim/trim.tcl, run by benches/scripts/trim_bench.tcl) runs at 27 C and 2.7 V with the LO on and the RF port terminated. It searches TRIM[5:0] in six steps by the sign of the IF offset, measures the two neighbouring codes and keeps the best. On 20 samples the offset after trim stayed within 1.88 mV over 2.5 to 2.9 V and -20 to 85 C.
 
 ### Power-up
 
@@ -185,7 +185,7 @@ The supply_current row (6.885 mA at tt) is the mean current from VCC, VDIG and I
 
 model/priham.va is a behavioural model of the whole IP for your system simulations, compiled for ngspice with `make model` (OpenVAF, build/model/priham.osdi, loaded with `pre_osdi`). Its module priham_model has the pins RFP, RFN, IFP and IFN. Inside are the two tanh pairs with input offsets d_a and d_b, tail currents it_a and it_b and slope factors n_a and n_b, a charge term (g_0, g_d, g_t) for the IM2 that the tanh pairs leave out, the two loads r_p and r_n with the IF pole f_if and their resting current i_load, the centre taps r_tap, the RF input's capacitance c_in between the pins and the followers' gain a_buf about the output level v_if. The LO drive is given as a Fourier series at f_lo (x0, xc1 to xc9, xs1 to xs9), the LO node less the RF bases' common mode. The pairs' current is scaled over the LO period by a second series about its mean (mc1 to mc9, ms1 to ms9), because the tails follow the LO on VBN and the tail nodes' capacitance. The model reads the thermal voltage from the simulation temperature.
 
-The model bench (tcl/model_bench.tcl) measures every parameter on the circuit at a corner and writes it as a `.model` line in model_parameters.txt in its run folder, which you can include as it is. These parameters came from the model bench at tt (run folder build/model_gain/after_tt, extracted core):
+The model bench (benches/scripts/model_bench.tcl) measures every parameter on the circuit at a corner and writes it as a `.model` line in model_parameters.txt in its run folder, which you can include as it is. These parameters came from the model bench at tt (run folder build/model_gain/after_tt, extracted core):
 
 | parameter | tt | what it is |
 |---|---|---|

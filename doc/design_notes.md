@@ -81,7 +81,7 @@ Attempt 2 is kept. Its worst corner (12.04 dB at fast) is the best of the three,
 
 ## Whole-circuit runs four times slower on the extracted core
 
-The first runs on the extracted core took 6.0 min for the conversion bench at tt against 1.5 min on the schematic. Magic's extraction keeps the 72 DAC units, the 46 bleed fingers and 69 shorted dummies as separate devices. Fix: tcl/merge_extracted.tcl merges parallel MOS units of equal length into one device of summed width and fingers and drops devices whose terminals share one net, and priham.toml simulates that netlist (2.5 min, gain 13.8313 against 13.8314 dB). The pair units stay separate, since each keeps its own mismatch draw. KLU then took the run to 1.7 min with the same gain. The conversion bench also fits DC and the 1 MHz IF by least squares over 0.2 us after 0.1 us of settling. Against the coherent 1 us record of the same runs the fit is within 0.005 dB at tt, slow and fast (conversion_record, schematic).
+The first runs on the extracted core took 6.0 min for the conversion bench at tt against 1.5 min on the schematic. Magic's extraction keeps the 72 DAC units, the 46 bleed fingers and 69 shorted dummies as separate devices. Fix: layout/merge_extracted.tcl merges parallel MOS units of equal length into one device of summed width and fingers and drops devices whose terminals share one net, and priham.toml simulates that netlist (2.5 min, gain 13.8313 against 13.8314 dB). The pair units stay separate, since each keeps its own mismatch draw. KLU then took the run to 1.7 min with the same gain. The conversion bench also fits DC and the 1 MHz IF by least squares over 0.2 us after 0.1 us of settling. Against the coherent 1 us record of the same runs the fit is within 0.005 dB at tt, slow and fast (conversion_record, schematic).
 
 ## Drawn core slowed the LO and moved the RF common mode
 
@@ -108,7 +108,7 @@ The extracted core (signoff extract of core.toml) carries these capacitances, ea
 
 ## Verilog-A model and its parameters
 
-model/priham.va holds the two tanh pairs of the core with their offsets, tails and slope factors, the two loads with their IF pole and resting current, the centre taps and the followers' gain. The LO drive enters as a Fourier series of nine harmonics of the LO node against the RF bases' common mode. tcl/model_bench.tcl takes every parameter from runs of the circuit itself at the corner (and sample) that signoff gives it:
+model/priham.va holds the two tanh pairs of the core with their offsets, tails and slope factors, the two loads with their IF pole and resting current, the centre taps and the followers' gain. The LO drive enters as a Fourier series of nine harmonics of the LO node against the RF bases' common mode. benches/scripts/model_bench.tcl takes every parameter from runs of the circuit itself at the corner (and sample) that signoff gives it:
 
 | parameter | run that measures it |
 |---|---|
@@ -210,11 +210,11 @@ The short record misses the 0.5 dB aim on samples 1 and 3, partly because the ci
 
 ### Switching a group's mismatch off moves the other draws
 
-The kit's `mm_ok=0` does not keep the other instances' draws. In a deck of three npn13G2 with seed 4, the area factors were 0.9987, 0.9523 and 1.0415, and with `mm_ok=0` on the second instance the first took 0.9523. Group runs made that way compare different samples. tcl/iip2_groups.tcl therefore reads every HBT's area factor from the full sample, then reruns the two-tone deck with the kit's nominal libraries and sets the area factors of one group back by `alter`. Altering the area reproduces a mismatched instance's current to 1e-6 in a small deck. MOS, resistor and capacitor draws are off in every group run except "full".
+The kit's `mm_ok=0` does not keep the other instances' draws. In a deck of three npn13G2 with seed 4, the area factors were 0.9987, 0.9523 and 1.0415, and with `mm_ok=0` on the second instance the first took 0.9523. Group runs made that way compare different samples. benches/scripts/iip2_groups.tcl therefore reads every HBT's area factor from the full sample, then reruns the two-tone deck with the kit's nominal libraries and sets the area factors of one group back by `alter`. Altering the area reproduces a mismatched instance's current to 1e-6 in a small deck. MOS, resistor and capacitor draws are off in every group run except "full".
 
 ### Mismatch by device group
 
-Samples 4 and 6 are those where the model and the transistors differ most. The runs used signoff's header of each sample (build/mechanism, made by tcl/iip2_groups.tcl; `make iip2-mechanism` runs the same groups on samples 1 to 6).
+Samples 4 and 6 are those where the model and the transistors differ most. The runs used signoff's header of each sample (build/mechanism, made by benches/scripts/iip2_groups.tcl; `make iip2-mechanism` runs the same groups on samples 1 to 6).
 
 | HBT draws kept | sample 4 | sample 6 |
 |---|---|---|
@@ -252,7 +252,7 @@ The runs locate the missing IM2 in the DC current mismatch of the tails (the sat
 
 ## Noise bench: the RF referred to the pins at 2.441 GHz
 
-The noise bench's frozen-LO analysis ran at 1 MHz only, so it referred the RF to the pins through the 1 MHz divider (0.977 of the EMF, the centre taps' 4.2 kohm) instead of the 2.441 GHz one (0.937, 25.9 - j330 ohm between the pins), and read its frozen gain 0.47 dB above the conversion transient at tt. The bench now runs a second .ac at 2.441 GHz at each of the 32 phases. tcl/noise_post.tcl scales each phase's 1 MHz transfer by the ratio of the pin voltage per unit EMF at 2.441 GHz to that at 1 MHz. This refers the signal converted from the two sidebands of 2LO to the pins at the RF and keeps the transfer from the pins to the IF at 1 MHz. The reference of the NF and frozen_gain_db come from that transfer. The source's own noise takes the EMF's transfer exactly, because the two source resistors sit in series with the EMF in one floating branch. So its 2LO sideband terms in the output density, 4kTR(|c2|^2 + |c-2|^2), are swapped for the referred ones, and its baseband term (through c0) and every other source stay at 1 MHz. The pin voltage at 2.441 GHz varies from 0.930 to 0.949 of the EMF over the phases (tt), with a mean of 0.937 against 0.937 in the transient, so the ratio is taken phase by phase. Referring the source's other sidebands (1LO, 3LO, 4LO and up) at their own frequencies would lower the NF by 0.016 dB at tt, so they are left at 1 MHz, which is conservative (build/noise_rf/explore/run_tt).
+The noise bench's frozen-LO analysis ran at 1 MHz only, so it referred the RF to the pins through the 1 MHz divider (0.977 of the EMF, the centre taps' 4.2 kohm) instead of the 2.441 GHz one (0.937, 25.9 - j330 ohm between the pins), and read its frozen gain 0.47 dB above the conversion transient at tt. The bench now runs a second .ac at 2.441 GHz at each of the 32 phases. benches/scripts/noise_post.tcl scales each phase's 1 MHz transfer by the ratio of the pin voltage per unit EMF at 2.441 GHz to that at 1 MHz. This refers the signal converted from the two sidebands of 2LO to the pins at the RF and keeps the transfer from the pins to the IF at 1 MHz. The reference of the NF and frozen_gain_db come from that transfer. The source's own noise takes the EMF's transfer exactly, because the two source resistors sit in series with the EMF in one floating branch. So its 2LO sideband terms in the output density, 4kTR(|c2|^2 + |c-2|^2), are swapped for the referred ones, and its baseband term (through c0) and every other source stay at 1 MHz. The pin voltage at 2.441 GHz varies from 0.930 to 0.949 of the EMF over the phases (tt), with a mean of 0.937 against 0.937 in the transient, so the ratio is taken phase by phase. Referring the source's other sidebands (1LO, 3LO, 4LO and up) at their own frequencies would lower the NF by 0.016 dB at tt, so they are left at 1 MHz, which is conservative (build/noise_rf/explore/run_tt).
 
 Finding on the way: ngspice 45 makes a resistor written with temp=16.85 noise at 317 K (300.15 K + 16.85) at every circuit temperature, though its resistance does take 16.85 C. This was checked on a bare divider at -20, 27 and 85 C, where dtemp=-10.15 gave 290 K at 27 C only. The fixture's 100 ohm source was therefore 9.3 % too noisy in every .noise, and the noise_shares bench's 45 % source share carries the same excess. The deck now also writes the source resistors' own output density (noise_source.txt), and the folding counts the source at 290 K (4kT0R |h_k|^2 at each phase). It refuses a run whose source noise does not follow 4kTR |h_k|^2 to 2 % of the largest, and it prints source_noise_temp_k (317.00 at every corner). The fixture itself is unchanged. Writing the source as dtemp would fix it at 27 C only.
 
@@ -352,14 +352,14 @@ Every other bench and script that runs with mismatch was looked through for deck
 
 | bench or script | decks | whole circuit's instances and order | compares decks of one sample | action |
 |---|---|---|---|---|
-| trim (tcl/trim_bench.tcl), 20 samples | one deck a point (and one a point for its operating point), each the whole circuit | yes, by run (0 of 19 devices differ, a check point at 2.9 V and 85 C included) | yes, search and check points | none |
-| model, iip2, iip2_error (tcl/model_bench.tcl), fault lo_units | whole-circuit record, LO-on load run, DC sweep, the model's decks, transistors' two tones | DC sweep no before the fix (13 of 15 differ), the others yes (0 of 19) | yes | repaired, with the draw check |
+| trim (benches/scripts/trim_bench.tcl), 20 samples | one deck a point (and one a point for its operating point), each the whole circuit | yes, by run (0 of 19 devices differ, a check point at 2.9 V and 85 C included) | yes, search and check points | none |
+| model, iip2, iip2_error (benches/scripts/model_bench.tcl), fault lo_units | whole-circuit record, LO-on load run, DC sweep, the model's decks, transistors' two tones | DC sweep no before the fix (13 of 15 differ), the others yes (0 of 19) | yes | repaired, with the draw check |
 | iip2_circuit (`make model-check`, `make iip2-transistors`) and iip2_circuit_short | one deck, primitive sources after the circuit | yes, by run (0 of 19) | with the model, same sample | none |
 | iip2_groups (`make iip2-mechanism`) | areas, full, one deck a group on the nominal libraries with the areas set by alter | yes, by run (within the 7 decimals written) | yes, groups against full | none |
 | rf_leakage (`make leakage`), 20 samples | one deck, floating then centre-tapped by alterparam and reset | yes, by run (same areas after the reset) | no, one process | none |
 | offset_spread (`make offset-spread`), 200 samples | one deck of the fixture | yes | no | none |
 | unit_vbe, 2 samples | 192 npn13G2 units alone | no, by design (not the circuit) | no | none |
-| tcl/iip2_record.tcl, tcl/records.tcl, tcl/leakage_record.tcl | none, they read figures | inherit their benches' | model minus transistors (iip2 record) | records rerun on the repaired bench |
+| records/iip2-transistors.tcl, records/records.tcl, records/leakage.tcl | none, they read figures | inherit their benches' | model minus transistors (iip2 record) | records rerun on the repaired bench |
 
 Every other bench runs without mismatch. stability, buffer_gain, dac_step, core_mix and dac_full_scale are decks of part of the circuit with their own stand-ins, and rf_port adds a kit rppd, so if you run one of them with `--samples` it simulates another part than the whole-circuit benches of the same sample number. A new extraction that orders the core differently also gives every sample new draws, so compare figures of one sample within one build.
 
@@ -376,7 +376,7 @@ Every other bench runs without mismatch. stability, buffer_gain, dac_step, core_
 
 Run folders build/iip2_transistors/circuit and build/iip2_transistors/model, with the model bench repaired and the per-pair drive below. The model's worst sample is the transistors' worst at every corner, but sample by sample it is still far off, and at slow it is 12 to 20 dB optimistic on 15 of 20 samples. Two samples at slow fall below +30 dBm on transistors, so the iip2 row, which the specification judges on the model, passes a part whose transistors fail it. That is listed in signoff/pending (iip2_transistors_slow), and matched tails are the first repair.
 
-The two decks of a sample in this record (the two-tone deck and the model bench's whole-circuit record) must carry the same draws. The two-tone deck now prints the area factor of every pair and tail device after its transient, and tcl/iip2_record.tcl refuses a sample whose two runs printed different area factors (test iip2_record_model_beside_transistors, with a planted case of other draws). The record above was made before that check, so its transistor runs printed no areas. For it, the draws were checked in two other ways: the six samples that CI's iip2_error bench ran (tt 1 to 4, slow 1 and 2), whose model bench compares the two-tone deck's draws with its own record on every run, gave the same transistor IIP2 as the record to 0.001 dB, and the audit run above rebuilt the two-tone deck under signoff's header and found the same areas as the whole circuit on all 19 devices checked.
+The two decks of a sample in this record (the two-tone deck and the model bench's whole-circuit record) must carry the same draws. The two-tone deck now prints the area factor of every pair and tail device after its transient, and records/iip2-transistors.tcl refuses a sample whose two runs printed different area factors (test iip2_record_model_beside_transistors, with a planted case of other draws). The record above was made before that check, so its transistor runs printed no areas. For it, the draws were checked in two other ways: the six samples that CI's iip2_error bench ran (tt 1 to 4, slow 1 and 2), whose model bench compares the two-tone deck's draws with its own record on every run, gave the same transistor IIP2 as the record to 0.001 dB, and the audit run above rebuilt the two-tone deck under signoff's header and found the same areas as the whole circuit on all 19 devices checked.
 
 Slip on the way: the first clean-clone CI run with the two-tone deck's own area prints stopped every iip2_error run with "xdut.xcore.x322 printed twice with different values", because the model bench adds its own prints to that deck and extract::drawn_areas compared the second print's text with the first's parsed number. The two rows' pending entries then covered runs that had measured nothing, and SIGNOFF OPEN did not show it. The comparison is now numeric, with a test of a device printed twice (draws_same_part), and the rows were read again in the next CI run.
 
@@ -473,7 +473,7 @@ Slips on the way:
 
 ### The charge term (attempt 3)
 
-model/priham.va takes the IM2 that its quasi-static pairs leave out as a current at its outputs, i_ch = (g_0 + g_d (d_a - d_b) + g_t (it_a - it_b) / mean) v_pins^2. `make charge` measures its coefficients at tt, slow and fast by three runs of the model bench in error mode on the nominal circuit, with the term off: as it is, with X346 at area 2 and with X419 at area 1.1 (benches/model/charge.toml, 9 runs of about 7 CPU-minutes, build/charge). tcl/charge_record.tcl takes the transistors' IM2 less the model's in each run, solves the two steps for the offset and tail parts, divides by the tones' product at the pins and writes model/charge.csv (generated, with its generator named in the file). The model bench reads its corner's row and turns each k into g = -k / (a_buf Z) through the sample's own load Z at 1 MHz, with the sample's own d_a - d_b and tail difference from its DC sweep. The coefficients are measured on the nominal circuit only, so every sample's figure is a prediction; none is fitted to a sample's two-tone run.
+model/priham.va takes the IM2 that its quasi-static pairs leave out as a current at its outputs, i_ch = (g_0 + g_d (d_a - d_b) + g_t (it_a - it_b) / mean) v_pins^2. `make charge` measures its coefficients at tt, slow and fast by three runs of the model bench in error mode on the nominal circuit, with the term off: as it is, with X346 at area 2 and with X419 at area 1.1 (benches/model/charge.toml, 9 runs of about 7 CPU-minutes, build/charge). records/charge.tcl takes the transistors' IM2 less the model's in each run, solves the two steps for the offset and tail parts, divides by the tones' product at the pins and writes model/charge.csv (generated, with its generator named in the file). The model bench reads its corner's row and turns each k into g = -k / (a_buf Z) through the sample's own load Z at 1 MHz, with the sample's own d_a - d_b and tail difference from its DC sweep. The coefficients are measured on the nominal circuit only, so every sample's figure is a prediction; none is fitted to a sample's two-tone run.
 
 | corner | k_0 (per V^2) | k_d (per V^3) | k_t (per V^2) | pair step | tail step |
 |---|---|---|---|---|---|
@@ -501,3 +501,34 @@ Cuts tried, each checked against the runs it replaces:
 - The model bench's DC sweep of each pair now runs 2 mV steps only within 60 mV of the LO level, and reads the tail from a separate run at the two ends of the 240 mV span, in place of 241 points across it. Offsets, tails and slope factors agree to 0.0001 uV and 1e-7, and the IIP2 to 0.001 dB, on samples 1 to 4 at tt, slow and fast (build/att/narrow against build/iip2_transistors/model); the DC deck takes about 6 s in place of 8 s. Kept.
 - The trim bench's first point at -20 and 85 C restarted from the 27 C settled state, shifted by the change of the LO-off operating point, for 60 LO periods, in place of 122 periods from the operating point. It read 2.012 mV in place of 1.876 mV at 2.7 V and 85 C on tt sample 5 (build/att/trimT), so the restart does not settle across a temperature step. Rejected.
 - The model's time step of 8 ps in place of 4 ps moved the model's IIP2 by up to 2.9 dB (fast sample 3, build/att/step8). Rejected.
+
+## Tails that match, and the IIP2 stretch attempts
+
+Each tail is three npn13G2 Nx=10 instances with rsil degeneration. The kit gives every instance one 10 % area draw whatever its Nx, so tail A and tail B differ by about 2.9 % (sigma), and at slow the tail devices sit with their base-collector junctions forward biased by 0.29 V (tail node 0.570 V, VBN 0.863 V). Three attempts at the IIP2 were recorded. The first two replaced the tails by matched NMOS and were withdrawn after the all-corner record found two samples at fast near +22 dBm. The third keeps the HBT tails and takes the larger LO swing of the second, and is the kept design.
+
+### NMOS tails (attempts 1 and 2, withdrawn)
+
+Each tail became one lv NMOS of 8 fingers of 17u/1u, whose gate VGT came from the bias block: a 200 uA sink (npn13G2 Nx=4 on VBN) turned around by a 32u/2u PMOS pair into a 19u/1u master, with 1.4 pF on the gate line. The kit draws the lv NMOS threshold with 3.9 mV um / sqrt(W L), so 136 um2 of gate at gm/Id near 8 /V gives about 0.4 % of current sigma between the two tails, against 2.9 %. layout/tails.tcl drew both tails as one row of 18 fingers, drain strips A B B A B A A B with a dummy at each end, and core.toml passed (zero DRC errors, LVS match, dac_full_scale 92.2, 76.2 and 111.4 mV at tt, slow and fast). The extracted tails matched within 0.13 % in their capacitance to VSS (43.92 and 43.87 fF, against 29.2 fF for the HBT tails). The whole change (schematics, layout script, bench and model-bench edits, with the 480 ohm loads of attempt 1 and the leak resistor into VGT) is on the branch mos-tails, commit aef2e2e, and not on main.
+
+Slips met on the way, each fixed before the record:
+- The first master, 4.53u/1u at 50 uA, gave 2.04 mA a side at tt in place of 1.5 mA. A narrow single finger against 17 um fingers at a higher drain voltage does not scale by width.
+- The lv NMOS has a low output resistance at these lengths: about 11 % more drain current from 0.45 to 1.0 V, at 1, 2 and 3 um alike.
+- The core-alone benches of core.toml still made VBN from an npn diode for the tails, so the NMOS gates sat at 0.82 V and dac_full_scale read 0.18 mV.
+- The PMOS turn-around let the operating point fail ("timestep too small", trouble at QREF) on 3 of 20 trim samples and on the model bench's tt sample 10. A 780 kohm rhigh from VCC into VGT made all four converge.
+
+Runs of the nominal circuit with one unit of pair A's LO device at area 2 (about 0.9 mV of pair offset difference, extracted core, NMOS tails) showed where the pairs' IM2 can be moved. At slow the step gave 54.5 uV of IM2. The LO node's shaping capacitor moved it little (52.2 uV at 20 fF, 59.8 uV at 110 fF in place of 53 fF), and so did 100 or 300 fF more on each tail node (53.7 and 50.2 uV). A larger LO swing lowered it: 43.0 uV with the stage-2 loads at 556 ohm and a 20 ohm common drop, 37.5 uV at 620 ohm and 10 ohm, for a gain 0.34 dB lower at slow and 0.75 dB lower at tt (build/exp/r_cs_*, r_ct*, r_amp1 and r_amp2). Halving the pair units to 12 a device, on the schematic, halved the IM2 for each millivolt of offset but cost 3 dB of gain.
+
+The record of all three corners (20 samples each, transistors, NMOS tails and the 620 ohm loads, with the leak resistor then across the PMOS diode) gave 34.00 dBm worst at slow and 38.85 dBm at tt, but 22.19 and 22.71 dBm on fast samples 1 and 18, where the model read 50.2 and 54.2 dBm. On fast sample 1 the IM2 was 313 uV. With the trim code at 28 and 24 in place of 32 (IF offset -7.1 and +7.4 mV in place of -21.1 mV) it read 94.5 and 128.5 uV, and with the 480 ohm loads 639 uV. With ideal sinks of the same DC current beside the NMOS cut off (threshold shift of 1.5 V, so that the draws stay the same) it read 30.3 uV (42.39 dBm). The NMOS tails therefore make this IM2 themselves: their current follows the tail node, whose low-frequency voltage carries the rectified RF, and the pairs' unequal split turns that into IM2 at the IF. The HBT tails, degenerated and with a high output resistance, do not. A repair would raise the NMOS's output resistance (source degeneration, which costs headroom at slow) and was not attempted in this session. The run folders are build/exp/r_videal, r_t620_24, r_t620_28, r_v480 and r_v620.
+
+### The kept design (attempt 3)
+
+The tails stay three npn13G2 Nx=10 a side, and the limiter's second stage takes the larger swing of attempt 2: loads of 620 ohm (in place of 480 ohm) and a 10 ohm common drop (in place of 60 ohm), xschem/lo_limiter.sch.
+
+| attempt | change | transistors at slow, worst and median of 20 | model at slow, worst | gain at tt, slow, fast | NF at tt, slow, fast | trimmed offset, worst of 20 | largest Vce |
+|---|---|---|---|---|---|---|---|
+| before | HBT tails, 480 ohm loads | 29.68 and 37.24 dBm (samples 1 and 20 below +30 dBm) | 29.54 dBm | 14.36, 14.53, 13.85 dB | 11.80, 11.59, 12.43 dB | 1.88 mV | 1.318 V |
+| 1 | matched NMOS tails | 30.46 and 41.26 dBm | 30.39 dBm | 14.93, 14.54, 14.76 dB | 11.72, 11.50, 12.33 dB | 2.66 mV on 17 samples (3 operating points failed) | 1.308 V |
+| 2 | attempt 1 and the 620 ohm, 10 ohm loads | 33.85 and 44.98 dBm; fast: 22.19 dBm (with the leak resistor) | 32.81 dBm | 14.12, 14.10, 13.70 dB | not run | not run | 1.309 V |
+| 3 | HBT tails and the 620 ohm, 10 ohm loads | ATT3_SLOW | see README | see README | see README | see README | see README |
+
+Attempts 1 and 2 used the same 20 samples, since only resistor values differ between them; the kept design's HBT tails draw other parts. Attempt 1's rows are build/att16/a1, attempt 2's a scratch copy of the project (its run folders build/att/circuit, model and rows1), and attempt 3's figures come from `make iip2-transistors` at slow and fast (doc/records/iip2_transistors.csv) and the clean-clone CI run (README). Attempt 3 at tt on transistors was not run.
