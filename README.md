@@ -24,21 +24,21 @@ Every figure below comes from the whole circuit with the core extracted from its
 
 | row of the specification | limit | tt | slow | fast | from | run |
 |---|---|---|---|---|---|---|
-| conversion gain, transistors at typical | at least 13 dB | 14.36 dB | | | extracted core | conversion |
-| conversion gain, every corner, extracted core | at least 10 dB | 14.36 dB | 14.53 dB | 13.85 dB | extracted core | conversion |
-| gain change, LO 3 dB below to 3 dB above nominal | at most 1.5 dB | 0.050 dB | 0.055 dB | 0.030 dB | extracted core | lo_drive |
-| DSB noise figure, estimate from .noise | at most 14 dB (stretch 11 dB) | 11.80 dB | 11.59 dB | 12.43 dB | extracted core, estimate from .noise | noise, RF referred to the pins at 2.441 GHz and the source at 290 K |
-| offset after trim, 20 mismatch samples, 2.5 to 2.9 V and -20 to 85 C | at most 4 mV | 1.88 mV (worst sample) | | | extracted core | trim |
-| offset before trim, 20 mismatch samples | reported | 0.14 to 22.85 mV | | | extracted core | trim |
-| IIP2 on the model, worst of 20 mismatch samples | at least +30 dBm (stretch +40 dBm) | 34.92 dBm | 29.54 dBm, unmet (samples 1 and 20) | 44.16 dBm | model with each sample's pair offsets, tails, pairs' currents, loads, drives and charge term, on the sample's own draws | iip2 |
-| IIP2 on transistors, 20 mismatch samples (outside CI, not a row) | | 35.22 dBm worst, 42.22 dBm median | 29.68 dBm worst, 37.24 dBm median | 43.78 dBm worst, 52.14 dBm median | extracted core | `make iip2-transistors` |
+| conversion gain, transistors at typical | at least 13 dB | 13.61 dB | | | extracted core | conversion |
+| conversion gain, every corner, extracted core | at least 10 dB | 13.61 dB | 14.17 dB | 12.83 dB | extracted core | conversion |
+| gain change, LO 3 dB below to 3 dB above nominal | at most 1.5 dB | 0.025 dB | 0.030 dB | 0.009 dB | extracted core | lo_drive |
+| DSB noise figure, estimate from .noise | at most 14 dB (stretch 11 dB) | 11.75 dB | 11.07 dB | 12.77 dB | extracted core, estimate from .noise | noise, RF referred to the pins at 2.441 GHz and the source at 290 K |
+| offset after trim, 20 mismatch samples, 2.5 to 2.9 V and -20 to 85 C | at most 4 mV | 2.11 mV (worst sample) | | | extracted core | trim |
+| offset before trim, 20 mismatch samples | reported | 0.14 to 20.09 mV | | | extracted core | trim |
+| IIP2 on the model, worst of 20 mismatch samples | at least +30 dBm (stretch +40 dBm) | 36.09 dBm | 31.85 dBm | 43.12 dBm | model with each sample's pair offsets, tails, pairs' currents, loads, drives and charge term, on the sample's own draws | iip2 |
+| IIP2 on transistors, 20 mismatch samples (outside CI, not a row) | | not run on this circuit | 32.25 dBm worst, 38.34 dBm median | 42.73 dBm worst, 51.10 dBm median | extracted core | `make iip2-transistors IIP2_CORNERS=slow,fast` |
 | supply current from VCC, VDIG and IREF, LO on, at typical | at most 9 mA | 6.88 mA | | | extracted core | supply |
-| largest Vce of any HBT, LO +3 dB, 2.5 and 2.9 V, -20 and 85 C | at most 1.4 V | 1.317 V | 1.318 V | 1.308 V | extracted core | vce |
-| model against transistors, conversion gain | within 1 dB | 0.076 dB | 0.045 dB | 0.111 dB | model and extracted core | model |
+| largest Vce of any HBT, LO +3 dB, 2.5 and 2.9 V, -20 and 85 C | at most 1.4 V | 1.321 V | 1.323 V | 1.324 V | extracted core | vce |
+| model against transistors, conversion gain | within 1 dB | 0.134 dB | 0.106 dB | 0.178 dB | model and extracted core | model |
 | phase margin of the base-current helper loop | at least 45 deg | 85.1 deg | 85.6 deg | 84.0 deg | schematic (bias block) | stability |
-| offset shift between a floating and a centre-tapped RF source, 3 mV pair offset (the project's own row) | at most 1.2 mV | 0.25 mV | 0.50 mV | 0.09 mV | extracted core | rf_cm |
-| model's IIP2 against the transistors', tt samples 1 to 4 (the project's own row) | within 3 dB | 4.27 dB (worst of 0.29, 0.43, 4.27 and 1.17 dB), unmet after three attempts | | | model and extracted core | iip2_error |
-| model's IIP2 against the transistors', slow samples 1 and 2 (the project's own row) | within 3 dB | | 0.50 dB (worst of 0.14 and 0.50 dB) | | model and extracted core | iip2_error |
+| offset shift between a floating and a centre-tapped RF source, 3 mV pair offset (the project's own row) | at most 1.2 mV | 0.30 mV | 0.54 mV | 0.04 mV | extracted core | rf_cm |
+| model's IIP2 against the transistors', tt samples 1 to 4 (the project's own row) | within 3 dB | 4.76 dB (worst of 0.50, 0.41, 4.76 and 0.15 dB), unmet after three attempts | | | model and extracted core | iip2_error |
+| model's IIP2 against the transistors', slow samples 1 and 2 (the project's own row) | within 3 dB | | 0.63 dB (worst of 0.40 and 0.63 dB) | | model and extracted core | iip2_error |
 | the model's charge record names this circuit (the project's own row) | 1 | 1 | | | model/charge.csv against the iip2 bench's netlist | iip2 |
 
 The model's gain is measured against the transistors with the RF input capacitance, each pair's current over the LO period and the load measured with the LO running (see Model); the landed model before those terms read 0.535, 0.489 and 0.585 dB above the transistors. The rf_cm bench holds the centre tap by 1 nF, precharged to the RF bases' DC level with the LO running; with the earlier 10 pF (13 ohm at the LO) it read 0.22, 0.47 and 0.11 mV.

@@ -529,6 +529,8 @@ The tails stay three npn13G2 Nx=10 a side, and the limiter's second stage takes 
 | before | HBT tails, 480 ohm loads | 29.68 and 37.24 dBm (samples 1 and 20 below +30 dBm) | 29.54 dBm | 14.36, 14.53, 13.85 dB | 11.80, 11.59, 12.43 dB | 1.88 mV | 1.318 V |
 | 1 | matched NMOS tails | 30.46 and 41.26 dBm | 30.39 dBm | 14.93, 14.54, 14.76 dB | 11.72, 11.50, 12.33 dB | 2.66 mV on 17 samples (3 operating points failed) | 1.308 V |
 | 2 | attempt 1 and the 620 ohm, 10 ohm loads | 33.85 and 44.98 dBm; fast: 22.19 dBm (with the leak resistor) | 32.81 dBm | 14.12, 14.10, 13.70 dB | not run | not run | 1.309 V |
-| 3 | HBT tails and the 620 ohm, 10 ohm loads | ATT3_SLOW | see README | see README | see README | see README | see README |
+| 3 | HBT tails and the 620 ohm, 10 ohm loads | 32.25 and 38.34 dBm; fast: 42.73 and 51.10 dBm | 31.85 dBm (fast 43.12 dBm) | see README | see README | see README | see README |
 
 Attempts 1 and 2 used the same 20 samples, since only resistor values differ between them; the kept design's HBT tails draw other parts. Attempt 1's rows are build/att16/a1, attempt 2's a scratch copy of the project (its run folders build/att/circuit, model and rows1), and attempt 3's figures come from `make iip2-transistors` at slow and fast (doc/records/iip2_transistors.csv) and the clean-clone CI run (README). Attempt 3 at tt on transistors was not run.
+
+Attempt 3 is kept. Every sample is above +30 dBm on transistors at slow and fast, and on the model at every corner in the CI run (README). Its worst sample at slow is 2.6 dB above the earlier circuit's, which had the 480 ohm loads. No attempt reaches the +40 dBm stretch at slow: the IM2 left is the pairs' offset turned into IM2 through their own charge, which the shaping pole and the tail nodes hardly move, and the LO swing is near what the gain allows. The matched tails of the first two attempts are not in the kept design, so the tails still differ by about 2.9 % and still sit with 0.29 V of forward base-collector bias at slow.
