@@ -47,9 +47,9 @@ The drawn core alone passes `signoff run signoff/core.toml` (SIGNOFF PASS): zero
 
 The noise bench also prints the conversion gain of its frozen LO points, referred to the source EMF, with the RF taken to the pins at 2.441 GHz: 13.88, 13.75 and 13.69 dB at tt, slow and fast (extracted core, estimate from .noise, build/noise_rf/tt, slow and fast). The conversion transient of the same runs gives 13.80, 13.94 and 13.30 dB referred to the EMF (14.36, 14.53 and 13.85 dB to the pins, whose 2.441 GHz amplitude is 0.838, 0.836 and 0.839 mV for the 0.894 mV EMF), so the two agree within 0.09 dB at tt but not at slow (-0.19 dB) or fast (+0.39 dB). Referred through the 1 MHz divider, as before, the frozen gain read 14.27, 14.17 and 14.06 dB (frozen_gain_quasi_static_db): the RF input is capacitive, and about 0.39 dB of the old gap of 0.47 dB at tt was that divider. Three recorded fixes did not bring the rest within 0.15 dB at every corner (doc/design_notes.md). The IF side agrees within 0.01 dB. The frozen hold sets the LO node, not the drive: the RF bases' common mode sits 8 to 18 mV lower in the held operating points than in the transient, and the held devices heat as each phase's static current sets, both of which the transient never sees. Holding the drive of the transient instead, with self-heating off in both analyses, leaves the frozen gain a uniform 0.32 to 0.35 dB above the transient at all three corners, a loss of the pairs at the LO rate that no frozen analysis holds. The noise figure may therefore be off by a few tenths of a dB either way (holding the drive, with self-heating on, gives 11.22, 10.75 and 12.12 dB; extracted core, estimate from .noise, build/noise_rf/explore/nd_tt, nd_slow and nd_fast).
 
-`signoff run signoff/priham.toml` ends in SIGNOFF OPEN. One row of the specification is not met: iip2 at slow, where the model, now with its charge term, reads 29.54 and 29.68 dBm on samples 1 and 20, as the transistors read 29.68 and 29.87 dBm; no design change has been tried yet, and the matched tails of the next step are its repair. Every other row is met. While iip2 fails without the fault, signoff cannot judge the planted fault lo_units (its copy reads 17.66 dBm at worst), and the planted fault rf_antiphase is caught. The project's own row model_iip2_error stays listed after three recorded attempts (best 4.27 dB against 3 dB); model_iip2_error_slow and charge_record_current are met. Two stretch goals are not met (the noise figure of 11 dB, after three recorded attempts at a larger drive, and the IIP2 of +40 dBm, which no attempt has aimed at yet). All of these stay in signoff/pending with their figures, and CI prints that list.
+`signoff run signoff/priham.toml` ends in SIGNOFF OPEN. Every row of the specification is met, iip2 included: its worst sample on the model is 36.09, 31.85 and 43.12 dBm at tt, slow and fast, and on transistors 32.25 dBm at slow and 42.73 dBm at fast (`make iip2-transistors IIP2_CORNERS=slow,fast`; tt was not run on transistors for this circuit). The limiter's second stage now has 620 ohm loads and a 10 ohm common drop, and the larger LO swing cuts the IM2 that the pairs' offsets make at slow (design notes, Tails that match, and the IIP2 stretch attempts). Matched NMOS tails were tried first and withdrawn, because two samples at fast fell to 22.2 and 22.7 dBm on transistors, where the model read above 50 dBm; that design is on the branch mos-tails. All three planted faults are caught (lo_units now fails iip2). The project's own row model_iip2_error stays listed after three recorded attempts (4.76 dB on tt sample 3 against 3 dB), and two stretch goals are not met (the noise figure of 11 dB and the IIP2 of +40 dBm). These stay in signoff/pending with their figures, and CI prints that list.
 
-That CI run (`git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run`, on commit 743c76b; the later commit changes only the design notes and this file) exits 0, with core.toml in SIGNOFF PASS and priham.toml in SIGNOFF OPEN, every failing item listed. It took 36.6 minutes on 8 cores: 15 s for core.toml, 36.0 minutes for priham.toml (26.7 minutes for the rows and 9.4 minutes for the two planted faults, which rerun iip2 at every corner and sample and conversion at tt on patched copies) and about a minute to build. Its processes used 228.5 CPU-minutes (224.2 user and 4.3 system). **That is over the 30 minutes and 200 CPU-minutes that CI must keep.** The same benches took 28.1 minutes and 179.2 CPU-minutes on commit 2a1aa2c, and the clean-clone run of 793b17e, two hours before this one, took 32.1 minutes and 205 CPU-minutes; since 2a1aa2c CI has gained one iip2 run and lost about 2 s of each iip2 run's DC sweep, while every bench's runs took 13 to 38 % longer, and one conversion run alone took 82 s at 05:10 and 90 s at 06:08 on this machine. So most of the overrun is the machine's speed on the day, but CI has no margin left for it, and the planted fault lo_units, which signoff cannot judge while iip2 fails at slow, still costs 35 CPU-minutes at four runs at a time. Bringing CI back within the budget is open (design notes, CI on a slower day). signoff starts the runs in the order of the rows, and the project's own rows come after the locked ones, so the six coherent microseconds of iip2_error start near the end of the rows (from 16.8 minutes). The times below are each bench's runs in that CI run, read from their run folders as the time from a run's first file to its last.
+The first clean-clone CI of this circuit (commit b048b27, `git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run`) took 31.4 minutes and 199.4 CPU-minutes on 8 cores (197.7 user, 3.7 system), with core.toml in SIGNOFF PASS; its first 3 minutes shared the machine with the last 5 runs of the IIP2 record. priham.toml ended in SIGNOFF FAIL only because the pending rows of iip2 and lo_units, which now pass, were still listed, so the list was corrected (commit c875d89) and CI was run again on a clean clone; the design notes give that run's result. The rows took 23.1 minutes and the two planted faults 7.7 minutes. **The wall time is over the 30 minutes that CI should keep, and the CPU time is at the 200 CPU-minute limit, with no margin.**
 
 | bench | runs | CPU-minutes | longest run |
 |---|---|---|---|

@@ -55,7 +55,7 @@ The figures come from one `signoff run signoff/priham.toml` in `.ci/run` on a cl
 | DSB noise figure, 100 ohm source at 290 K, estimate from .noise, RF referred to the pins at 2.441 GHz | 11.59 dB (slow) | 11.80 dB | 12.43 dB (fast) | at most 14 dB | extracted core, estimate from .noise | noise |
 | IF offset after the production trim, worst of 2.5 to 2.9 V and -20 to 85 C, 20 samples | 0.34 mV | 1.07 mV | 1.88 mV | at most 4 mV | extracted core | trim |
 | IF offset before trim, middle code, 2.7 V, 27 C, 20 samples | 0.14 mV | 7.7 mV | 22.85 mV | reported | extracted core | trim |
-| IIP2, referred to 100 ohm differential at the RF pins, model, 20 samples at each corner | 29.54 dBm (slow; 34.92 dBm at tt, 44.16 dBm at fast) | 42.12 dBm (tt median) | 71.38 dBm | at least +30 dBm, not met at slow (samples 1 and 20) | model | iip2 |
+| IIP2, referred to 100 ohm differential at the RF pins, model, 20 samples at each corner | 31.85 dBm (slow; 36.09 dBm at tt, 43.12 dBm at fast) | 43.64 dBm (tt median) | 60.56 dBm | at least +30 dBm, not met at slow (samples 1 and 20) | model | iip2 |
 | IIP2, referred to 100 ohm differential at the RF pins, transistors, 20 samples at slow (fast: 42.73 dBm worst, 51.10 dBm median) | 32.25 dBm | 38.34 dBm (median) | 53.03 dBm | not a row; the specification judges the model | extracted core | `make iip2-transistors IIP2_CORNERS=slow,fast` (doc/records/iip2_transistors.csv) |
 | the same at slow | 29.68 dBm | 37.24 dBm (median) | 66.68 dBm | not a row | extracted core | `make iip2-transistors` |
 | the same at fast | 43.78 dBm | 52.14 dBm (median) | 72.04 dBm | not a row | extracted core | `make iip2-transistors` |

@@ -534,3 +534,7 @@ The tails stay three npn13G2 Nx=10 a side, and the limiter's second stage takes 
 Attempts 1 and 2 used the same 20 samples, since only resistor values differ between them; the kept design's HBT tails draw other parts. Attempt 1's rows are build/att16/a1, attempt 2's a scratch copy of the project (its run folders build/att/circuit, model and rows1), and attempt 3's figures come from `make iip2-transistors` at slow and fast (doc/records/iip2_transistors.csv) and the clean-clone CI run (README). Attempt 3 at tt on transistors was not run.
 
 Attempt 3 is kept. Every sample is above +30 dBm on transistors at slow and fast, and on the model at every corner in the CI run (README). Its worst sample at slow is 2.6 dB above the earlier circuit's, which had the 480 ohm loads. No attempt reaches the +40 dBm stretch at slow: the IM2 left is the pairs' offset turned into IM2 through their own charge, which the shaping pole and the tail nodes hardly move, and the LO swing is near what the gain allows. The matched tails of the first two attempts are not in the kept design, so the tails still differ by about 2.9 % and still sit with 0.29 V of forward base-collector bias at slow.
+
+### CI with the kept design
+
+The first clean-clone CI of the kept design (commit b048b27) took 31.4 minutes and 199.4 CPU-minutes on 8 cores, with its first 3 minutes shared with the last runs of the IIP2 record: core.toml passed, and priham.toml failed only on two pending rows that no longer covered a failure (iip2 and the planted fault lo_units, which the kept design meets and catches). Every row's figure in the README comes from that run. The list was corrected and CI run again on a clean clone of commit c875d89. No cut was made to CI's cost in this round, so it stays at the CPU limit and over the time limit; the Tcl sort changed no bench.
