@@ -49,7 +49,7 @@ The noise bench also prints the conversion gain of its frozen LO points, referre
 
 `signoff run signoff/priham.toml` ends in SIGNOFF OPEN. Every row of the specification is met, iip2 included: its worst sample on the model is 36.09, 31.85 and 43.12 dBm at tt, slow and fast, and on transistors 32.25 dBm at slow and 42.73 dBm at fast (`make iip2-transistors IIP2_CORNERS=slow,fast`; tt was not run on transistors for this circuit). The limiter's second stage now has 620 ohm loads and a 10 ohm common drop, and the larger LO swing cuts the IM2 that the pairs' offsets make at slow (design notes, Tails that match, and the IIP2 stretch attempts). Matched NMOS tails were tried first and withdrawn, because two samples at fast fell to 22.2 and 22.7 dBm on transistors, where the model read above 50 dBm; that design is on the branch mos-tails. All three planted faults are caught (lo_units now fails iip2). The project's own row model_iip2_error stays listed after three recorded attempts (4.76 dB on tt sample 3 against 3 dB), and two stretch goals are not met (the noise figure of 11 dB and the IIP2 of +40 dBm). These stay in signoff/pending with their figures, and CI prints that list.
 
-The first clean-clone CI of this circuit (commit b048b27, `git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run`) took 31.4 minutes and 199.4 CPU-minutes on 8 cores (197.7 user, 3.7 system), with core.toml in SIGNOFF PASS; its first 3 minutes shared the machine with the last 5 runs of the IIP2 record. priham.toml ended in SIGNOFF FAIL only because the pending rows of iip2 and lo_units, which now pass, were still listed, so the list was corrected (commit c875d89) and CI was run again on a clean clone; the design notes give that run's result. The rows took 23.1 minutes and the two planted faults 7.7 minutes. **The wall time is over the 30 minutes that CI should keep, and the CPU time is at the 200 CPU-minute limit, with no margin.**
+The first clean-clone CI of this circuit (commit b048b27, `git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run`) took 31.4 minutes and 199.4 CPU-minutes on 8 cores (197.7 user, 3.7 system), with core.toml in SIGNOFF PASS; its first 3 minutes shared the machine with the last 5 runs of the IIP2 record. priham.toml ended in SIGNOFF FAIL only because the pending rows of iip2 and lo_units, which now pass, were still listed, so the list was corrected (commit c875d89) and CI was run again on a clean clone: exit 0, core.toml SIGNOFF PASS, priham.toml SIGNOFF OPEN with only model_iip2_error and the stretch rows failing, all listed, 54 tests passed, in 32.1 minutes and 204.7 CPU-minutes (rows 24.0 minutes, faults 7.7 minutes). The rows took 23.1 minutes and the two planted faults 7.7 minutes. **Both runs are over the 30 minutes that CI should keep, and the second is over the 200 CPU-minutes.**
 
 | bench | runs | CPU-minutes | longest run |
 |---|---|---|---|

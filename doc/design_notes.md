@@ -537,4 +537,4 @@ Attempt 3 is kept. Every sample is above +30 dBm on transistors at slow and fast
 
 ### CI with the kept design
 
-The first clean-clone CI of the kept design (commit b048b27) took 31.4 minutes and 199.4 CPU-minutes on 8 cores, with its first 3 minutes shared with the last runs of the IIP2 record: core.toml passed, and priham.toml failed only on two pending rows that no longer covered a failure (iip2 and the planted fault lo_units, which the kept design meets and catches). Every row's figure in the README comes from that run. The list was corrected and CI run again on a clean clone of commit c875d89. No cut was made to CI's cost in this round, so it stays at the CPU limit and over the time limit; the Tcl sort changed no bench.
+The first clean-clone CI of the kept design (commit b048b27) took 31.4 minutes and 199.4 CPU-minutes on 8 cores, with its first 3 minutes shared with the last runs of the IIP2 record: core.toml passed, and priham.toml failed only on two pending rows that no longer covered a failure (iip2 and the planted fault lo_units, which the kept design meets and catches). Every row's figure in the README comes from that run. The list was corrected and CI run again on a clean clone of commit c875d89: exit 0, core.toml PASS, priham.toml OPEN with model_iip2_error and the stretch rows listed, 54 tests passed, 32.1 minutes and 204.7 CPU-minutes. No cut was made to CI's cost in this round, so it stays at the CPU limit and over the time limit; the Tcl sort changed no bench.
