@@ -45,7 +45,7 @@ The model's gain is measured against the transistors with the RF input capacitan
 
 The drawn core alone passes `signoff run signoff/core.toml` (SIGNOFF PASS): zero DRC errors, an LVS match, and its own row, the DAC's full-scale step at DC on the extracted core, at least 60 mV, with 76 to 112 mV at the three corners. Of the three planted faults, rf_antiphase (pair B's RF device on RFP, in schematic and layout) gives -64.5 dB on gain_typical and base_strap (one unit's base on the RFN track) fails LVS, so both are caught. lo_units (QA_lo with 18 of its 24 units) pulls the model's IIP2 below +30 dBm on all 20 samples at tt and slow (worst 23.16 and 17.66 dBm) but on none at fast (worst 31.83 dBm), and signoff cannot judge it while iip2 fails at slow without it; it is listed.
 
-The noise bench also prints the conversion gain of its frozen LO points, referred to the source EMF, with the RF taken to the pins at 2.441 GHz: 13.88, 13.75 and 13.69 dB at tt, slow and fast (extracted core, estimate from .noise, build/noise_rf/tt, slow and fast). The conversion transient of the same runs gives 13.80, 13.94 and 13.30 dB referred to the EMF (14.36, 14.53 and 13.85 dB to the pins, whose 2.441 GHz amplitude is 0.838, 0.836 and 0.839 mV for the 0.894 mV EMF), so the two agree within 0.09 dB at tt but not at slow (-0.19 dB) or fast (+0.39 dB). Referred through the 1 MHz divider, as before, the frozen gain read 14.27, 14.17 and 14.06 dB (frozen_gain_quasi_static_db): the RF input is capacitive, and about 0.39 dB of the old gap of 0.47 dB at tt was that divider. Three recorded fixes did not bring the rest within 0.15 dB at every corner (doc/design_notes.md). The IF side agrees within 0.01 dB. The frozen hold sets the LO node, not the drive: the RF bases' common mode sits 8 to 18 mV lower in the held operating points than in the transient, and the held devices heat as each phase's static current sets, both of which the transient never sees. Holding the drive of the transient instead, with self-heating off in both analyses, leaves the frozen gain a uniform 0.32 to 0.35 dB above the transient at all three corners, a loss of the pairs at the LO rate that no frozen analysis holds. The noise figure may therefore be off by a few tenths of a dB either way (holding the drive, with self-heating on, gives 11.22, 10.75 and 12.12 dB; extracted core, estimate from .noise, build/noise_rf/explore/nd_tt, nd_slow and nd_fast).
+On the kept circuit (clean-clone CI of b048b27) the frozen-LO gain reads 13.56, 13.82 and 13.06 dB at tt, slow and fast against 13.05, 13.59 and 12.28 dB from the conversion transient referred to the EMF (+0.51, +0.23 and +0.78 dB). The rest of this paragraph is the previous circuit's (commit 743c76b). The noise bench also prints the conversion gain of its frozen LO points, referred to the source EMF, with the RF taken to the pins at 2.441 GHz: 13.88, 13.75 and 13.69 dB at tt, slow and fast (extracted core, estimate from .noise, build/noise_rf/tt, slow and fast). The conversion transient of the same runs gives 13.80, 13.94 and 13.30 dB referred to the EMF (14.36, 14.53 and 13.85 dB to the pins, whose 2.441 GHz amplitude is 0.838, 0.836 and 0.839 mV for the 0.894 mV EMF), so the two agree within 0.09 dB at tt but not at slow (-0.19 dB) or fast (+0.39 dB). Referred through the 1 MHz divider, as before, the frozen gain read 14.27, 14.17 and 14.06 dB (frozen_gain_quasi_static_db): the RF input is capacitive, and about 0.39 dB of the old gap of 0.47 dB at tt was that divider. Three recorded fixes did not bring the rest within 0.15 dB at every corner (doc/design_notes.md). The IF side agrees within 0.01 dB. The frozen hold sets the LO node, not the drive: the RF bases' common mode sits 8 to 18 mV lower in the held operating points than in the transient, and the held devices heat as each phase's static current sets, both of which the transient never sees. Holding the drive of the transient instead, with self-heating off in both analyses, leaves the frozen gain a uniform 0.32 to 0.35 dB above the transient at all three corners, a loss of the pairs at the LO rate that no frozen analysis holds. The noise figure may therefore be off by a few tenths of a dB either way (holding the drive, with self-heating on, gives 11.22, 10.75 and 12.12 dB; extracted core, estimate from .noise, build/noise_rf/explore/nd_tt, nd_slow and nd_fast).
 
 `signoff run signoff/priham.toml` ends in SIGNOFF OPEN. Every row of the specification is met, iip2 included: its worst sample on the model is 36.09, 31.85 and 43.12 dBm at tt, slow and fast, and on transistors 32.25 dBm at slow and 42.73 dBm at fast (`make iip2-transistors IIP2_CORNERS=slow,fast`; tt was not run on transistors for this circuit). The limiter's second stage now has 620 ohm loads and a 10 ohm common drop, and the larger LO swing cuts the IM2 that the pairs' offsets make at slow (design notes, Tails that match, and the IIP2 stretch attempts). Matched NMOS tails were tried first and withdrawn, because two samples at fast fell to 22.2 and 22.7 dBm on transistors, where the model read above 50 dBm; that design is on the branch mos-tails. All three planted faults are caught (lo_units now fails iip2). The project's own row model_iip2_error stays listed after three recorded attempts (4.76 dB on tt sample 3 against 3 dB), and two stretch goals are not met (the noise figure of 11 dB and the IIP2 of +40 dBm). These stay in signoff/pending with their figures, and CI prints that list.
 
@@ -196,6 +196,8 @@ The model's quasi-static pairs leave out IM2 that the transistors make through t
 On the sign-off run the model's gain was 0.535, 0.489 and 0.585 dB above the transistors' (extracted core) at tt, slow and fast. Two causes were found and are now measured into the model. The pairs' current swings by about 10 % at LO and again at 2LO over the LO period, because VBN carries the LO and the tail nodes' capacitance charges as they follow it, and the model took a constant tail. ngspice's AC analysis also gets the self-heating HBTs' output conductance wrong, so the AC probe put the load about 2 % above what the IF sees with the LO running. The model bench now sums the pair devices' collector currents in its whole-circuit transient, and in gain mode it measures the load, its pole and the followers with a 1 MHz current into the outputs while the LO runs. With the RF input's capacitance (196.5, 204.8 and 188.5 fF at tt, slow and fast, AC at the operating point) the model's pins carry 0.837 mV for the transistors' 0.838 mV at tt. The model's gain is now 0.075, 0.043 and 0.110 dB below the transistors' (model bench, model and extracted core, run folders build/model_gain/after_tt, after_slow and after_fast). About 0.08 dB of the transistors' gain at tt is lost at 2.441 GHz inside the pairs (the design notes give the runs), which the model leaves out.
 
 The transistors' own IIP2 is the reference. `make iip2-transistors` runs the two tones on the whole circuit for one coherent microsecond on 20 samples at tt, slow and fast (extracted core) and the model's iip2 bench on the same samples, and doc/records/iip2_transistors.csv holds both, a row a corner and sample (run folders build/iip2_transistors/circuit and build/iip2_transistors/model, with the circuit, model and charge record of commit 793b17e, the one CI ran). Every sample's two runs printed the same area factors for all pair and tail devices, which the record writer checks.
+
+The table below and the paragraph after it are the previous circuit's (480 ohm limiter loads, commit 743c76b), kept for the record. On the kept circuit the model's worst sits 0.40 dB below the transistors' at slow and 0.39 dB above at fast, and its median 0.78 dB above at slow and 0.34 dB below at fast; sample by sample it is off by -7.51 to +4.94 dB at slow and -20.57 to +5.16 dB at fast (doc/records/iip2_transistors.csv, 20 samples each, both runs of every sample checked for the same draws). tt was not run on transistors for the kept circuit; there the model is checked against them only on samples 1 to 4 (iip2_error, within 0.15 to 0.50 dB on samples 1, 2 and 4, 4.76 dB on sample 3).
 
 | corner | transistors, worst of 20 | transistors, median | model, worst of 20 | model, median | model minus transistors | model within 3 dB |
 |---|---|---|---|---|---|---|

@@ -48,6 +48,8 @@ The figures below were taken over these conditions unless a row says otherwise. 
 
 The figures come from one `signoff run signoff/priham.toml` in `.ci/run` on a clean clone of the project. In those runs the core is simulated from its extracted layout and the limiter, bias and IF buffer from their schematics. The IIP2 rows come from the Verilog-A model, whose parameters the same run measured on that circuit. Typical means tt, and for rows over mismatch samples, the median at tt.
 
+Rows not yet rerun on the kept circuit (the 620 ohm limiter loads) are the previous circuit's, commit 743c76b: on the kept circuit the conversion gain is 13.61, 14.17 and 12.83 dB, the DSB noise figure 11.75, 11.07 and 12.77 dB and the largest Vce 1.321 to 1.324 V at tt, slow and fast, and the trimmed offset at most 2.11 mV over 20 samples (README, clean-clone CI of b048b27).
+
 | parameter | min | typ | max | limit | from | bench |
 |---|---|---|---|---|---|---|
 | conversion gain, RF pins to IF at the load, 1 MHz IF | 13.85 dB (fast) | 14.36 dB | 14.53 dB (slow) | at least 13 dB at tt, 10 dB at every corner | extracted core | conversion |
