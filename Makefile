@@ -9,6 +9,7 @@ SIGNOFF  := signoff
 CONFIG   := signoff/priham.toml
 CORNER   ?= tt
 
+comma    := ,
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
 BENCHES  := conversion lo_drive noise trim supply vce stability rf_cm iip2 \
@@ -82,17 +83,22 @@ model-check: netlist extracted model
 	    --corner tt --samples 2 -j 3 --out build/model_check
 
 # the transistors' two-tone IIP2 on 20 samples at every corner beside the
-# model's, outside CI (about 330 CPU-minutes for the transistors, 25 for the model)
+# model's, outside CI (about 110 CPU-minutes a corner for the transistors, 8 for
+# the model); each corner runs into a folder of its own, so that one corner can
+# be run again alone, and the record is written from all of IIP2_RECORD
 IIP2_CORES   ?= 6
 IIP2_CORNERS ?= tt,slow,fast
+IIP2_RECORD  ?= slow,tt,fast
 iip2-transistors: netlist extracted model
-	OMP_NUM_THREADS=1 $(SIGNOFF) sim benches/model/model_check.toml iip2_circuit --corner $(IIP2_CORNERS) --samples 20 \
-	    -j $(IIP2_CORES) --out build/iip2_transistors/circuit
-	OMP_NUM_THREADS=1 $(SIGNOFF) sim $(CONFIG) iip2 --corner $(IIP2_CORNERS) --samples 20 -j $(IIP2_CORES) \
-	    --out build/iip2_transistors/model \
-	    || echo "iip2-transistors: the model's runs missed a row or failed; the record below needs every sample's figure"
+	for corner in $(subst $(comma), ,$(IIP2_CORNERS)); do \
+	    OMP_NUM_THREADS=1 $(SIGNOFF) sim benches/model/model_check.toml iip2_circuit --corner $$corner --samples 20 \
+	        -j $(IIP2_CORES) --out build/iip2_transistors/$$corner/circuit || exit 1; \
+	    OMP_NUM_THREADS=1 $(SIGNOFF) sim $(CONFIG) iip2 --corner $$corner --samples 20 -j $(IIP2_CORES) \
+	        --out build/iip2_transistors/$$corner/model \
+	        || echo "iip2-transistors: the model's runs at $$corner missed a row or failed; the record below needs every sample's figure"; \
+	done
 	@mkdir -p doc/records
-	tclsh records/iip2-transistors.tcl build/iip2_transistors 20 $(IIP2_CORNERS) doc/records/iip2_transistors.csv
+	tclsh records/iip2-transistors.tcl build/iip2_transistors 20 $(IIP2_RECORD) doc/records/iip2_transistors.csv
 
 # two-tone IIP2 with the HBT draws of one device group at a time, outside CI
 # (six samples, eight groups each: about 250 CPU-minutes)

@@ -163,6 +163,77 @@ proc measure::offset {times values {period ""}} {
     return [expr {$area / ($last - $start)}]
 }
 
+# Mean of a waveform between two times, by trapezoids
+proc measure::mean_between {times values from to} {
+    if {$to <= $from} {
+        error "mean over an empty span, $from to $to s"
+    }
+    # allow for the rounding of times that should meet
+    set slack [expr {1e-6 * ($to - $from)}]
+    if {[lindex $times 0] > $from + $slack || [lindex $times end] < $to - $slack} {
+        error "the waveform spans [lindex $times 0] to [lindex $times end] s, not $from to $to s"
+    }
+    set from [expr {max($from, [lindex $times 0])}]
+    set to [expr {min($to, [lindex $times end])}]
+    set area 0.0
+    set count [llength $times]
+    for {set i 1} {$i < $count} {incr i} {
+        set t0 [lindex $times [expr {$i - 1}]]
+        set t1 [lindex $times $i]
+        if {$t1 <= $from || $t0 >= $to} {
+            continue
+        }
+        set v0 [lindex $values [expr {$i - 1}]]
+        set v1 [lindex $values $i]
+        if {$t1 == $t0} {
+            continue
+        }
+        # clip the trapezoid to the span
+        set a [expr {max($t0, $from)}]
+        set b [expr {min($t1, $to)}]
+        set va [expr {$v0 + ($v1 - $v0) * ($a - $t0) / ($t1 - $t0)}]
+        set vb [expr {$v0 + ($v1 - $v0) * ($b - $t0) / ($t1 - $t0)}]
+        set area [expr {$area + 0.5 * ($va + $vb) * ($b - $a)}]
+    }
+    return [expr {$area / ($to - $from)}]
+}
+
+# Settled offset from three blocks of whole LO periods at the end of a run
+# Late in a run the offset still left settles as one exponential, the IF
+# pole's, so the means a1, a2, a3 of three equal blocks form a geometric
+# series whose limit is a3 + d2 r / (1 - r), with d1 = a2 - a1, d2 = a3 - a2
+# and r = d2 / d1 (Aitken's extrapolation). A run that has settled to within
+# settled_v a block, or whose blocks do not shrink geometrically (r outside
+# 0 to max_ratio), gives the last block's mean, and says so in its kind.
+# Returns a dict: estimate, blocks, ratio, kind (extrapolated, settled or
+# not_geometric).
+proc measure::settled_offset {times values block_periods {period ""} {settled_v 2e-6} {max_ratio 0.85}} {
+    variable lo_hz
+    if {$period eq ""} {
+        set period [expr {1.0 / $lo_hz}]
+    }
+    if {![string is integer -strict $block_periods] || $block_periods < 1} {
+        error "a block must be a whole number of LO periods, not $block_periods"
+    }
+    set last [lindex $times end]
+    set length [expr {$block_periods * $period}]
+    set blocks {}
+    foreach k {3 2 1} {
+        lappend blocks [mean_between $times $values [expr {$last - $k * $length}] [expr {$last - ($k - 1) * $length}]]
+    }
+    lassign $blocks a1 a2 a3
+    set d1 [expr {$a2 - $a1}]
+    set d2 [expr {$a3 - $a2}]
+    set ratio [expr {$d1 == 0.0 ? 1.0 : $d2 / $d1}]
+    if {abs($d2) < $settled_v} {
+        return [dict create estimate $a3 blocks $blocks ratio $ratio kind settled]
+    }
+    if {$ratio <= 0.0 || $ratio >= $max_ratio} {
+        return [dict create estimate $a3 blocks $blocks ratio $ratio kind not_geometric]
+    }
+    return [dict create estimate [expr {$a3 + $d2 * $ratio / (1.0 - $ratio)}] blocks $blocks ratio $ratio kind extrapolated]
+}
+
 # Offset of a wrdata file, in volts
 proc measure::offset_file {path {period ""}} {
     lassign [read_waveform $path] times values

@@ -67,9 +67,24 @@ if {![llength $corners]} {
     fail "no corner given"
 }
 
+# A corner run alone (make iip2-transistors IIP2_CORNERS=tt) sits in a folder
+# of its own, RUN_FOLDER/CORNER; runs of several corners together sit in
+# RUN_FOLDER itself
+proc corner_folder {folder corner} {
+    if {[file isdirectory [file join $folder $corner]]} {
+        return [file join $folder $corner]
+    }
+    return $folder
+}
+
+set circuit [dict create]
+set model [dict create]
 if {[catch {
-    set circuit [read_values [file join $folder circuit spec values.csv] iip2_circuit]
-    set model [read_values [file join $folder model spec values.csv] iip2]
+    foreach corner $corners {
+        set where [corner_folder $folder $corner]
+        set circuit [dict merge $circuit [read_values [file join $where circuit spec values.csv] iip2_circuit]]
+        set model [dict merge $model [read_values [file join $where model spec values.csv] iip2]]
+    }
 } message]} {
     fail $message
 }
@@ -84,8 +99,9 @@ foreach corner $corners {
             }
         }
         # Refuse a pair of runs that simulated different parts
-        set logs [list [file join $folder circuit spec iip2_circuit ${corner}_sample_$sample run.log] \
-            [file join $folder model spec iip2 ${corner}_sample_$sample circuit.log]]
+        set where [corner_folder $folder $corner]
+        set logs [list [file join $where circuit spec iip2_circuit ${corner}_sample_$sample run.log] \
+            [file join $where model spec iip2 ${corner}_sample_$sample circuit.log]]
         if {[catch {
             lassign [lmap path $logs {extract::drawn_areas [read_log $path]}] transistor_draws model_draws
             extract::same_draws $model_draws $transistor_draws "the transistors' run of $corner sample $sample"

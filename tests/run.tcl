@@ -100,6 +100,56 @@ proc envelope {count script} {
 
 # Fourier coefficients
 
+# A waveform that settles as one exponential, with LO ripple, sampled unevenly
+proc settling_waveform {settled amplitude tau periods {ripple 1e-3}} {
+    set period [expr {1.0 / 1.22e9}]
+    set times {}
+    set values {}
+    set t 0.0
+    set k 0
+    while {$t < $periods * $period * (1.0 + 1e-12)} {
+        lappend times $t
+        lappend values [expr {$settled + $amplitude * exp(-$t / $tau) + $ripple * sin(2 * acos(-1) * $t / $period)}]
+        set t [expr {min($periods * $period, $t + ([incr k] % 3 + 1) * 7e-12)}]
+        if {[lindex $times end] == $periods * $period} {
+            break
+        }
+    }
+    return [list $times $values]
+}
+
+test settled_offset_extrapolates_one_exponential {
+    # a start 30 mV off, settling with the IF pole's 15 ns, after 80 periods
+    lassign [settling_waveform -2.000e-3 -30e-3 15e-9 80] times values
+    set result [measure::settled_offset $times $values 10]
+    check {[dict get $result kind] eq "extrapolated"} "kind [dict get $result kind]"
+    near [expr {1e3 * [dict get $result estimate]}] -2.000 0.002 "estimate in mV"
+    near [dict get $result ratio] [expr {exp(-10 / 1.22e9 / 15e-9)}] 0.01 "ratio"
+    # the last block alone reads further off
+    check {abs(1e3 * [lindex [dict get $result blocks] end] + 2.000) > 0.02} "last block [lindex [dict get $result blocks] end]"
+}
+
+test settled_offset_settled_and_not_geometric {
+    lassign [settling_waveform 1.5e-3 0.0 15e-9 40] times values
+    set result [measure::settled_offset $times $values 10]
+    check {[dict get $result kind] eq "settled"} "a settled run: [dict get $result kind]"
+    near [expr {1e3 * [dict get $result estimate]}] 1.5 1e-4 "settled estimate in mV"
+    # a run whose blocks grow apart is judged by its last block, and says so
+    set period [expr {1.0 / 1.22e9}]
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 1000} {incr i} {
+        set t [expr {$i * 31 * $period / 1000.0}]
+        lappend times $t
+        lappend values [expr {1e-3 * ($t / (31 * $period)) ** 2}]
+    }
+    set result [measure::settled_offset $times $values 10]
+    check {[dict get $result kind] eq "not_geometric"} "a growing run: [dict get $result kind]"
+    check {[dict get $result estimate] == [lindex [dict get $result blocks] end]} "growing run estimate"
+    must_fail {measure::settled_offset $times $values 11} {spans} "blocks longer than the run"
+    must_fail {measure::settled_offset $times $values 0} {whole number} "a block of no periods"
+}
+
 test fourier_constant_envelope {
     set coefficients [envelope 32 {expr {0.731}}]
     near [lindex [measure::fourier $coefficients 0] 0] 0.731 1e-12 "h_0"
@@ -417,8 +467,8 @@ proc run_trim_bench {header fixture folder} {
         SIGNOFF_NETLIST [file join $::cases trim cells.spice] SIGNOFF_DIR [file join $::scratch $folder] \
         SIGNOFF_VDD 2.7 SIGNOFF_TEMP 27 SIGNOFF_SEED 1 SIGNOFF_CORNER tt SIGNOFF_VDIG 1.2]
     # The synthetic fixture settles in a few ns, so 24 LO periods from the operating
-    # point and restarts of 16 to 24 periods, averaged over the last 12, are enough
-    set arguments [list -top [file join $::cases trim top.spice] -fixture [file join $::cases trim $fixture] -stop 19.672131n -start 9.836066n -periods 24,16,16 -window 12]
+    # point and restarts of 16 to 24 periods, judged by three blocks of 4, are enough
+    set arguments [list -top [file join $::cases trim top.spice] -fixture [file join $::cases trim $fixture] -periods 24,24,16,16,16 -blocks 4,4,4,4,4]
     return [run_script benches/scripts/trim_bench.tcl $arguments $settings]
 }
 

@@ -376,7 +376,9 @@ if {$mode eq "gain"} {
 # the holding sources' currents give each pair's balance, tail and slope, and
 # each load's resistance.
 # The balance and slope come from a fine sweep near the balance, the tail
-# from a run at the two ends of the wide span, where the pair is switched.
+# from the two ends of the wide span, where the pair is switched. Each end is
+# a sweep of two points out from the resting level: a sweep that starts at an
+# end needs ngspice's slow gmin stepping to find its first point.
 set span 0.24
 set fine_span 0.06
 set sweep_step 2m
@@ -399,15 +401,19 @@ lappend lines ".param vcc_v={vdd} trim_code=32 lo_amp=0 rf_amp=0 rf_freq=2.441e9
     [format "dc vhold_rfp %.6f %.6f %s" [expr {$lo_level - $fine_span}] [expr {$lo_level + $fine_span}] $sweep_step] \
     {*}$area_prints \
     "wrdata [file join $work_dir pair_a.txt] i(vhold_outp)-i(vhold_outn)" \
-    [format "dc vhold_rfp %.6f %.6f %.6f" [expr {$lo_level - $span}] [expr {$lo_level + $span}] [expr {2 * $span}]] \
-    "wrdata [file join $work_dir pair_a_ends.txt] i(vhold_outp)-i(vhold_outn)" \
+    [format "dc vhold_rfp %.6f %.6f %.6f" $lo_level [expr {$lo_level - $span}] [expr {-$span}]] \
+    "wrdata [file join $work_dir pair_a_low.txt] i(vhold_outp)-i(vhold_outn)" \
+    [format "dc vhold_rfp %.6f %.6f %.6f" $lo_level [expr {$lo_level + $span}] $span] \
+    "wrdata [file join $work_dir pair_a_high.txt] i(vhold_outp)-i(vhold_outn)" \
     "* pair B, with pair A on its LO side" \
     [format "alter vhold_rfn dc = %.6f" $rf_level] \
     [format "alter vhold_rfp dc = %.6f" [expr {$lo_level - 0.4}]] \
     [format "dc vhold_rfn %.6f %.6f %s" [expr {$lo_level - $fine_span}] [expr {$lo_level + $fine_span}] $sweep_step] \
     "wrdata [file join $work_dir pair_b.txt] i(vhold_outp)-i(vhold_outn)" \
-    [format "dc vhold_rfn %.6f %.6f %.6f" [expr {$lo_level - $span}] [expr {$lo_level + $span}] [expr {2 * $span}]] \
-    "wrdata [file join $work_dir pair_b_ends.txt] i(vhold_outp)-i(vhold_outn)" \
+    [format "dc vhold_rfn %.6f %.6f %.6f" $lo_level [expr {$lo_level - $span}] [expr {-$span}]] \
+    "wrdata [file join $work_dir pair_b_low.txt] i(vhold_outp)-i(vhold_outn)" \
+    [format "dc vhold_rfn %.6f %.6f %.6f" $lo_level [expr {$lo_level + $span}] $span] \
+    "wrdata [file join $work_dir pair_b_high.txt] i(vhold_outp)-i(vhold_outn)" \
     "* loads, at the resting point" \
     [format "alter vhold_rfp dc = %.6f" $rf_level] \
     [format "dc vhold_outp %.6f %.6f 5m" [expr {$outp_level - 0.01}] [expr {$outp_level + 0.01}]] \
@@ -421,9 +427,13 @@ if {[catch {
     check_draws core_dc [simulate core_dc $lines]
     foreach pair {a b} {
         lassign [extract::columns [file join $work_dir pair_$pair.txt] 1] sweep current
-        lassign [extract::columns [file join $work_dir pair_${pair}_ends.txt] 1] end_sweep end_current
-        if {[llength $end_current] != 2} {
-            error "pair_${pair}_ends.txt holds [llength $end_current] points, not the two ends"
+        set end_current {}
+        foreach end {low high} {
+            lassign [extract::columns [file join $work_dir pair_${pair}_$end.txt] 1] end_sweep end_points
+            if {[llength $end_points] != 2} {
+                error "pair_${pair}_$end.txt holds [llength $end_points] points, not the resting level and the $end end"
+            }
+            lappend end_current [lindex $end_points 1]
         }
         set result [extract::pair $sweep $current $thermal_voltage $end_current]
         dict set parameters it_$pair [dict get $result tail]

@@ -1,13 +1,13 @@
 # Priham production trim bench
 
 set tran_step 20p
-set tran_stop 100n
-set tran_start 80.33n
 set lo_period [expr {1.0 / 1.22e9}]
-set window_periods 20
-set first_step_periods 60
-set step_periods 24
-set supply_periods 40
+# LO periods of each kind of run (a run from the operating point, the first
+# code step, a later code step, a supply step), and the length of each of
+# the three blocks at its end whose means are extrapolated to the settled
+# offset (measure::settled_offset)
+set run_periods {cold 92 first_step 50 step 19 supply 30 temperature 92}
+set block_periods {cold 10 first_step 10 step 5 supply 10 temperature 10}
 set step_ratio 1.019
 set free_nodes {{^xdut\.xlo\.(m2|n1top|n2top|q2)$} {^t[0-5]$} {^trim[0-5]$} {\.xdac_t[tb][0-5]$}}
 set top_level spice/priham.spice
@@ -28,6 +28,16 @@ proc fail {message} {
     exit 1
 }
 
+# A list of five numbers, one for each kind of run
+proc kinds_of {value} {
+    set numbers [split $value ,]
+    if {[llength $numbers] != 5} {
+        fail "give five numbers, for a run from the operating point, the first code step, a code step, a supply step and a temperature step, not $value"
+    }
+    return [dict create cold [lindex $numbers 0] first_step [lindex $numbers 1] step [lindex $numbers 2] \
+        supply [lindex $numbers 3] temperature [lindex $numbers 4]]
+}
+
 # Read options
 # A testbench can point the bench at its own top level and fixture.
 foreach {option value} $argv {
@@ -35,13 +45,11 @@ foreach {option value} $argv {
         -top       { set top_level $value }
         -fixture   { set fixture $value }
         -step      { set tran_step $value }
-        -stop      { set tran_stop $value }
-        -start     { set tran_start $value }
-        -window    { set window_periods $value }
-        -periods   { lassign [split $value ,] first_step_periods step_periods supply_periods }
+        -periods   { set run_periods [kinds_of $value] }
+        -blocks    { set block_periods [kinds_of $value] }
         -free      { set free_nodes [split $value ,] }
         -direction { set direction $value }
-        default    { fail "unknown option $option (known: -top -fixture -step -stop -start -window -periods -free -direction)" }
+        default    { fail "unknown option $option (known: -top -fixture -step -periods -blocks -free -direction)" }
     }
 }
 if {[llength $argv] % 2} {
@@ -85,19 +93,13 @@ proc seconds {text} {
     }
     fail "cannot read the time $text"
 }
-if {[seconds $tran_start] >= [seconds $tran_stop]} {
-    fail "the saved window $tran_start to $tran_stop is empty"
-}
-
-# Later points restart at the LO's zero phase, so a settled state must end on a whole period
-set stop_periods [expr {[seconds $tran_stop] / $lo_period}]
-if {abs($stop_periods - round($stop_periods)) > 1e-4} {
-    fail "the first run ends $tran_stop after $stop_periods LO periods, not a whole number"
-}
-foreach periods [list $first_step_periods $step_periods $supply_periods] {
-    if {![string is integer -strict $periods] || ![string is integer -strict $window_periods] \
-            || $window_periods < 1 || $periods <= $window_periods} {
-        fail "a run of $periods LO periods leaves no settling before a window of $window_periods"
+# Every run ends on a whole LO period, so that a later point restarts at the
+# LO's zero phase, and holds its three blocks
+dict for {kind periods} $run_periods {
+    set block [dict get $block_periods $kind]
+    if {![string is integer -strict $periods] || ![string is integer -strict $block] || $block < 1 \
+            || $periods < 3 * $block} {
+        fail "a $kind run of $periods LO periods has no room for three blocks of $block"
     }
 }
 
@@ -192,15 +194,19 @@ proc operating_point {vcc temp code} {
 # Pick the settled point that a new point starts from
 # A code step starts from the last code at the same supply and temperature, a
 # supply step from the same code at the search supply and the same
-# temperature. A new temperature has no settled state, so it runs from the
-# operating point. Returns the kind of step and the settled record, or nothing.
+# temperature, and a new temperature from the same code at the search supply
+# and temperature. The first point runs from the operating point. Returns the
+# kind of step and the settled record, or nothing.
 proc reference_point {vcc temp code} {
-    global last_points points search_vcc
+    global last_points points search_vcc search_temp
     if {[dict exists $last_points "$vcc $temp"]} {
         return [list code [dict get $last_points "$vcc $temp"]]
     }
     if {[dict exists $points "$search_vcc $temp $code"]} {
         return [list supply [dict get $points "$search_vcc $temp $code"]]
+    }
+    if {[dict exists $points "$search_vcc $search_temp $code"]} {
+        return [list temperature [dict get $points "$search_vcc $search_temp $code"]]
     }
     return {}
 }
@@ -230,8 +236,7 @@ proc operating_offset {operating} {
 
 # Write, run and measure one point
 proc simulate {vcc temp code} {
-    global work_dir tran_step tran_stop tran_start last_points points lo_period window_periods \
-        step_periods first_step_periods supply_periods step_ratio
+    global work_dir tran_step last_points points lo_period run_periods block_periods step_ratio
     set name [format "trim_c%02d_v%s_t%s" $code $vcc $temp]
     set deck [file join $work_dir $name.sp]
     set data [file join $work_dir $name.txt]
@@ -242,18 +247,17 @@ proc simulate {vcc temp code} {
     set nodes [dict keys $operating]
     set lines [deck_head "Priham trim point, code $code, $vcc V, $temp C" $vcc $code]
 
-    # Choose the start and the run length
-    set start $tran_start
-    set stop $tran_stop
+    # Choose the kind of run: from the operating point, or restarted
+    set kind cold
     set reference [reference_point $vcc $temp $code]
     if {[llength $reference]} {
-        lassign $reference kind settled
-        if {$kind eq "code"} {
+        lassign $reference step settled
+        if {$step eq "code"} {
             set scale $step_ratio
-            set periods [expr {[info exists ::ratio_learnt] ? $step_periods : $first_step_periods}]
+            set kind [expr {[info exists ::ratio_learnt] ? "step" : "first_step"}]
         } else {
             set scale 1.0
-            set periods $supply_periods
+            set kind $step
         }
         set held [restart_values $settled $operating $scale]
         set fields {}
@@ -261,9 +265,12 @@ proc simulate {vcc temp code} {
             lappend fields [format "v(%s)=%.9g" $node $value]
         }
         lappend lines ".ic [join $fields { }]"
-        set stop [format %.10g [expr {$periods * $lo_period}]]
-        set start [format %.10g [expr {($periods - $window_periods) * $lo_period}]]
     }
+    set periods [dict get $run_periods $kind]
+    set block [dict get $block_periods $kind]
+    set stop [format %.10g [expr {$periods * $lo_period}]]
+    # save from two time steps before the first block, so that it starts on a sample
+    set start [format %.10g [expr {max(0.0, ($periods - 3 * $block) * $lo_period - 2 * [seconds $tran_step])}]]
 
     # Save the output and the state at the end
     set saved {}
@@ -293,7 +300,11 @@ proc simulate {vcc temp code} {
     if {$last < [seconds $stop] * (1.0 - 1e-6)} {
         error "$name: waveform ends at $last s, before $stop"
     }
-    set offset [measure::offset $times $values]
+    set settling [measure::settled_offset $times $values $block $lo_period]
+    set offset [dict get $settling estimate]
+    puts [format "    %s run of %d periods: blocks of %d periods %s mV, ratio %.3f, %s %+.4f mV" $kind $periods $block \
+        [join [lmap value [dict get $settling blocks] {format %+.4f [expr {1e3 * $value}]}] ", "] \
+        [dict get $settling ratio] [dict get $settling kind] [expr {1e3 * $offset}]]
 
     # Keep the last state alone, to keep the run folder small
     lassign [read_ends $state_file] names final
@@ -310,7 +321,7 @@ proc simulate {vcc temp code} {
     write_deck $state_file [list [join $names " "] [join $final " "]]
 
     # Learn the step ratio from a code step
-    if {[llength $reference] && $kind eq "code" && $code != [dict get $settled code]} {
+    if {[llength $reference] && $step eq "code" && $code != [dict get $settled code]} {
         set operating_step [expr {[operating_offset $operating] - [operating_offset [dict get $settled operating]]}]
         if {abs($operating_step) > 0} {
             set ratio [expr {($offset - [dict get $settled offset]) / $operating_step}]
@@ -341,7 +352,10 @@ set points [dict create]
 # Report the run
 puts "trim bench: corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "unset"}],\
  seed [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne "" ? $env(SIGNOFF_SEED) : "none"}],\
- tran $tran_step to $tran_stop averaged from $tran_start, work folder $work_dir"
+ tran step $tran_step, work folder $work_dir"
+puts "runs of [join [lmap kind {cold first_step step supply temperature} {dict get $run_periods $kind}] /] LO periods\
+ (from the operating point, first code step, code step, supply step, temperature step), each judged by three\
+ blocks of [join [lmap kind {cold first_step step supply temperature} {dict get $block_periods $kind}] /] periods at its end"
 foreach {name value} [list SIGNOFF_VDD $search_vcc SIGNOFF_TEMP $search_temp] {
     if {[info exists env($name)] && $env($name) ne "" && $env($name) != $value} {
         puts "note: $name is $env($name), but the search runs at $search_vcc V and $search_temp C"

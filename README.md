@@ -31,7 +31,7 @@ Every figure below comes from the whole circuit with the core extracted from its
 | offset after trim, 20 mismatch samples, 2.5 to 2.9 V and -20 to 85 C | at most 4 mV | 2.11 mV (worst sample) | | | extracted core | trim |
 | offset before trim, 20 mismatch samples | reported | 0.14 to 20.09 mV | | | extracted core | trim |
 | IIP2 on the model, worst of 20 mismatch samples | at least +30 dBm (stretch +40 dBm) | 36.09 dBm | 31.85 dBm | 43.12 dBm | model with each sample's pair offsets, tails, pairs' currents, loads, drives and charge term, on the sample's own draws | iip2 |
-| IIP2 on transistors, 20 mismatch samples (outside CI, not a row) | | not run on this circuit | 32.25 dBm worst, 38.34 dBm median | 42.73 dBm worst, 51.10 dBm median | extracted core | `make iip2-transistors IIP2_CORNERS=slow,fast` |
+| IIP2 on transistors, 20 mismatch samples (outside CI, not a row) | | 36.59 dBm worst, 43.62 dBm median | 32.25 dBm worst, 38.34 dBm median | 42.73 dBm worst, 51.10 dBm median | extracted core | `make iip2-transistors` (tt in this round, slow and fast in the round before, same circuit) |
 | supply current from VCC, VDIG and IREF, LO on, at typical | at most 9 mA | 6.88 mA | | | extracted core | supply |
 | largest Vce of any HBT, LO +3 dB, 2.5 and 2.9 V, -20 and 85 C | at most 1.4 V | 1.321 V | 1.323 V | 1.324 V | extracted core | vce |
 | model against transistors, conversion gain | within 1 dB | 0.134 dB | 0.106 dB | 0.178 dB | model and extracted core | model |
@@ -43,11 +43,11 @@ Every figure below comes from the whole circuit with the core extracted from its
 
 The model's gain is measured against the transistors with the RF input capacitance, each pair's current over the LO period and the load measured with the LO running (see Model); the landed model before those terms read 0.535, 0.489 and 0.585 dB above the transistors. The rf_cm bench holds the centre tap by 1 nF, precharged to the RF bases' DC level with the LO running; with the earlier 10 pF (13 ohm at the LO) it read 0.22, 0.47 and 0.11 mV.
 
-The drawn core alone passes `signoff run signoff/core.toml` (SIGNOFF PASS): zero DRC errors, an LVS match, and its own row, the DAC's full-scale step at DC on the extracted core, at least 60 mV, with 76 to 112 mV at the three corners. Of the three planted faults, rf_antiphase (pair B's RF device on RFP, in schematic and layout) gives -64.5 dB on gain_typical and base_strap (one unit's base on the RFN track) fails LVS, so both are caught. lo_units (QA_lo with 18 of its 24 units) pulls the model's IIP2 below +30 dBm on all 20 samples at tt and slow (worst 23.16 and 17.66 dBm) but on none at fast (worst 31.83 dBm), and signoff cannot judge it while iip2 fails at slow without it; it is listed.
+The drawn core alone passes `signoff run signoff/core.toml` (SIGNOFF PASS): zero DRC errors, an LVS match, and its own row, the DAC's full-scale step at DC on the extracted core, at least 60 mV, with 76 to 112 mV at the three corners. Of the three planted faults, rf_antiphase (pair B's RF device on RFP, in schematic and layout) gives -64.5 dB on gain_typical and base_strap (one unit's base on the RFN track) fails LVS, so both are caught. lo_units (QA_lo with 18 of its 24 units) pulls the model's IIP2 below +30 dBm on 17 of 20 samples at tt and all 20 at slow (worst 24.76 and 20.18 dBm), so iip2 fails on the patched copy and the fault is caught (see IIP2 below).
 
 On the kept circuit (clean-clone CI of b048b27) the frozen-LO gain reads 13.56, 13.82 and 13.06 dB at tt, slow and fast against 13.05, 13.59 and 12.28 dB from the conversion transient referred to the EMF (+0.51, +0.23 and +0.78 dB). The rest of this paragraph is the previous circuit's (commit 743c76b). The noise bench also prints the conversion gain of its frozen LO points, referred to the source EMF, with the RF taken to the pins at 2.441 GHz: 13.88, 13.75 and 13.69 dB at tt, slow and fast (extracted core, estimate from .noise, build/noise_rf/tt, slow and fast). The conversion transient of the same runs gives 13.80, 13.94 and 13.30 dB referred to the EMF (14.36, 14.53 and 13.85 dB to the pins, whose 2.441 GHz amplitude is 0.838, 0.836 and 0.839 mV for the 0.894 mV EMF), so the two agree within 0.09 dB at tt but not at slow (-0.19 dB) or fast (+0.39 dB). Referred through the 1 MHz divider, as before, the frozen gain read 14.27, 14.17 and 14.06 dB (frozen_gain_quasi_static_db): the RF input is capacitive, and about 0.39 dB of the old gap of 0.47 dB at tt was that divider. Three recorded fixes did not bring the rest within 0.15 dB at every corner (doc/design_notes.md). The IF side agrees within 0.01 dB. The frozen hold sets the LO node, not the drive: the RF bases' common mode sits 8 to 18 mV lower in the held operating points than in the transient, and the held devices heat as each phase's static current sets, both of which the transient never sees. Holding the drive of the transient instead, with self-heating off in both analyses, leaves the frozen gain a uniform 0.32 to 0.35 dB above the transient at all three corners, a loss of the pairs at the LO rate that no frozen analysis holds. The noise figure may therefore be off by a few tenths of a dB either way (holding the drive, with self-heating on, gives 11.22, 10.75 and 12.12 dB; extracted core, estimate from .noise, build/noise_rf/explore/nd_tt, nd_slow and nd_fast).
 
-`signoff run signoff/priham.toml` ends in SIGNOFF OPEN. Every row of the specification is met, iip2 included: its worst sample on the model is 36.09, 31.85 and 43.12 dBm at tt, slow and fast, and on transistors 32.25 dBm at slow and 42.73 dBm at fast (`make iip2-transistors IIP2_CORNERS=slow,fast`; tt was not run on transistors for this circuit). The limiter's second stage now has 620 ohm loads and a 10 ohm common drop, and the larger LO swing cuts the IM2 that the pairs' offsets make at slow (design notes, Tails that match, and the IIP2 stretch attempts). Matched NMOS tails were tried first and withdrawn, because two samples at fast fell to 22.2 and 22.7 dBm on transistors, where the model read above 50 dBm; that design is on the branch mos-tails. All three planted faults are caught (lo_units now fails iip2). The project's own row model_iip2_error stays listed after three recorded attempts (4.76 dB on tt sample 3 against 3 dB), and two stretch goals are not met (the noise figure of 11 dB and the IIP2 of +40 dBm). These stay in signoff/pending with their figures, and CI prints that list.
+`signoff run signoff/priham.toml` ends in SIGNOFF OPEN. Every row of the specification is met, iip2 included: its worst sample on the model is 36.09, 31.85 and 43.12 dBm at tt, slow and fast, and on transistors 36.59, 32.25 and 42.73 dBm (`make iip2-transistors`, doc/records/iip2_transistors.csv). The limiter's second stage now has 620 ohm loads and a 10 ohm common drop, and the larger LO swing cuts the IM2 that the pairs' offsets make at slow (design notes, Tails that match, and the IIP2 stretch attempts). Matched NMOS tails were tried first and withdrawn, because two samples at fast fell to 22.2 and 22.7 dBm on transistors, where the model read above 50 dBm; that design is on the branch mos-tails. All three planted faults are caught (lo_units now fails iip2). The project's own row model_iip2_error stays listed after three recorded attempts (4.76 dB on tt sample 3 against 3 dB), and two stretch goals are not met (the noise figure of 11 dB and the IIP2 of +40 dBm). These stay in signoff/pending with their figures, and CI prints that list.
 
 The first clean-clone CI of this circuit (commit b048b27, `git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run`) took 31.4 minutes and 199.4 CPU-minutes on 8 cores (197.7 user, 3.7 system), with core.toml in SIGNOFF PASS; its first 3 minutes shared the machine with the last 5 runs of the IIP2 record. priham.toml ended in SIGNOFF FAIL only because the pending rows of iip2 and lo_units, which now pass, were still listed, so the list was corrected (commit c875d89) and CI was run again on a clean clone: exit 0, core.toml SIGNOFF PASS, priham.toml SIGNOFF OPEN with only model_iip2_error and the stretch rows failing, all listed, 54 tests passed, in 32.1 minutes and 204.7 CPU-minutes (rows 24.0 minutes, faults 7.7 minutes). The rows took 23.1 minutes and the two planted faults 7.7 minutes. **Both runs are over the 30 minutes that CI should keep, and the second is over the 200 CPU-minutes.**
 
@@ -183,7 +183,7 @@ Each block's shortest bench ran once at the crossings of the specification's ran
 
 ## Trim
 
-The production trim is `trim/trim.tcl`, run on every mismatch sample by the trim bench (`benches/scripts/trim_bench.tcl`). At 27 C and 2.7 V, with the LO on and the RF port terminated, it sets TRIM[5:0] by successive approximation on the sign of the IF offset (six steps from the middle code), measures the two neighbouring codes and keeps the code with the smallest offset. It then measures the offset with that code at 2.5, 2.7 and 2.9 V and at -20, 27 and 85 C, and reports the largest. The offset is the mean of v(IFP) - v(IFN) over whole LO periods. The bench runs the first point from the operating point for 122 LO periods and starts every later point from a settled state of every node, shifted by the change of the LO-off operating point, so that each point reads its settled offset within about 0.01 mV after 24 to 60 periods (design notes, Trim points restarted from a settled state).
+The production trim is `trim/trim.tcl`, run on every mismatch sample by the trim bench (`benches/scripts/trim_bench.tcl`). At 27 C and 2.7 V, with the LO on and the RF port terminated, it sets TRIM[5:0] by successive approximation on the sign of the IF offset (six steps from the middle code), measures the two neighbouring codes and keeps the code with the smallest offset. It then measures the offset with that code at 2.5, 2.7 and 2.9 V and at -20, 27 and 85 C, and reports the largest. The offset is the mean of v(IFP) - v(IFN) over whole LO periods, extrapolated to its settled value: each run is judged by three equal blocks of whole LO periods at its end, whose means form a geometric series as the IF pole's 15 ns settles the last of the error (measure::settled_offset). The bench runs the first point from the operating point for 92 LO periods and starts every later point from a settled state of every node, shifted by the change of the LO-off operating point: a code step for 19 periods (50 for the first), a supply step for 30 and a new temperature, from the same code at 27 C, for 92. On tt samples 1 to 3 every checked point reads within 0.012 mV of runs of 250 periods from the operating point, where the bench before read up to 0.078 mV off at 85 C (design notes, Trim points judged at their settled value).
 
 One step of the code moves the IF offset by 2.78 mV at tt and the full scale is +-87.6 mV (dac_step, extracted core), which shrinks with temperature like every offset term (+-72.3 mV at the slow crossing). `make offset-spread` gave an untrimmed offset of mean +0.06 mV and sigma 9.9 mV over 200 fixed-seed samples, from -25.7 to +27.8 mV (extracted core, tt, run folder build/offset_spread), so the range covers 8.9 sigma about zero on either side. The design notes break the sigma down by source.
 
@@ -195,21 +195,19 @@ The model's quasi-static pairs leave out IM2 that the transistors make through t
 
 On the sign-off run the model's gain was 0.535, 0.489 and 0.585 dB above the transistors' (extracted core) at tt, slow and fast. Two causes were found and are now measured into the model. The pairs' current swings by about 10 % at LO and again at 2LO over the LO period, because VBN carries the LO and the tail nodes' capacitance charges as they follow it, and the model took a constant tail. ngspice's AC analysis also gets the self-heating HBTs' output conductance wrong, so the AC probe put the load about 2 % above what the IF sees with the LO running. The model bench now sums the pair devices' collector currents in its whole-circuit transient, and in gain mode it measures the load, its pole and the followers with a 1 MHz current into the outputs while the LO runs. With the RF input's capacitance (196.5, 204.8 and 188.5 fF at tt, slow and fast, AC at the operating point) the model's pins carry 0.837 mV for the transistors' 0.838 mV at tt. The model's gain is now 0.075, 0.043 and 0.110 dB below the transistors' (model bench, model and extracted core, run folders build/model_gain/after_tt, after_slow and after_fast). About 0.08 dB of the transistors' gain at tt is lost at 2.441 GHz inside the pairs (the design notes give the runs), which the model leaves out.
 
-The transistors' own IIP2 is the reference. `make iip2-transistors` runs the two tones on the whole circuit for one coherent microsecond on 20 samples at tt, slow and fast (extracted core) and the model's iip2 bench on the same samples, and doc/records/iip2_transistors.csv holds both, a row a corner and sample (run folders build/iip2_transistors/circuit and build/iip2_transistors/model, with the circuit, model and charge record of commit 793b17e, the one CI ran). Every sample's two runs printed the same area factors for all pair and tail devices, which the record writer checks.
-
-The table below and the paragraph after it are the previous circuit's (480 ohm limiter loads, commit 743c76b), kept for the record. On the kept circuit the model's worst sits 0.40 dB below the transistors' at slow and 0.39 dB above at fast, and its median 0.78 dB above at slow and 0.34 dB below at fast; sample by sample it is off by -7.51 to +4.94 dB at slow and -20.57 to +5.16 dB at fast (doc/records/iip2_transistors.csv, 20 samples each, both runs of every sample checked for the same draws). tt was not run on transistors for the kept circuit; there the model is checked against them only on samples 1 to 4 (iip2_error, within 0.15 to 0.50 dB on samples 1, 2 and 4, 4.76 dB on sample 3).
+The transistors' own IIP2 is the reference. `make iip2-transistors` runs the two tones on the whole circuit for one coherent microsecond on 20 samples at each corner (extracted core) and the model's iip2 bench on the same samples, and doc/records/iip2_transistors.csv holds both, a row a corner and sample. Each corner runs into a folder of its own, so that one corner can be run again alone (`make iip2-transistors IIP2_CORNERS=tt`), and the record is written from all three. Every sample's two runs printed the same area factors for all pair and tail devices, which the record writer checks. On the kept circuit tt was run in this round (build/iip2_transistors/tt, commit of this round's CI, with the model bench's DC sweep of the ends from the resting level, which gives the same figures) and slow and fast in the round before (build/iip2_transistors, commit 965d554; the circuit is the same).
 
 | corner | transistors, worst of 20 | transistors, median | model, worst of 20 | model, median | model minus transistors | model within 3 dB |
 |---|---|---|---|---|---|---|
-| tt | 35.22 dBm | 42.22 dBm | 34.92 dBm | 42.12 dBm | -16.6 to +5.4 dB | 15 of 20 |
-| slow | 29.68 dBm | 37.24 dBm | 29.54 dBm | 36.88 dBm | -10.1 to +6.6 dB | 18 of 20 |
-| fast | 43.78 dBm | 52.14 dBm | 44.16 dBm | 52.30 dBm | -11.5 to +8.9 dB | 12 of 20 |
+| tt | 36.59 dBm | 43.62 dBm | 36.09 dBm | 43.64 dBm | -7.49 to +3.86 dB | 16 of 20 |
+| slow | 32.25 dBm | 38.34 dBm | 31.85 dBm | 39.12 dBm | -7.51 to +4.94 dB | 17 of 20 |
+| fast | 42.73 dBm | 51.10 dBm | 43.12 dBm | 50.76 dBm | -20.57 to +5.16 dB | 14 of 20 |
 
-With the charge term the model's worst and median of 20 sit within 0.4 dB of the transistors' at every corner, and it falls and rises with the corner as they do. Sample by sample it is within 3 dB on 45 of 60 runs. The errors of 10 dB and more are on samples whose IM2 nearly cancels (66 to 72 dBm on transistors), where the model reads low. Sample 6 is the one below 45 dBm on transistors where the model is more than 3 dB off: it reads 5.4, 6.6 and 8.3 dB high at tt, slow and fast (transistors 40.45, 38.32 and 44.50 dBm), so the model's IIP2 of one part can be optimistic by that much. Two samples at slow fall below +30 dBm on transistors (29.68 and 29.87 dBm), and now on the model as well (29.54 and 29.68 dBm), so the iip2 row, which the specification judges on the model, is not met at slow. That miss is listed in signoff/pending, and the matched tails of the next step are its first repair; no design change was made here. The own row model_iip2_error (tt samples 1 to 4, within 3 dB) is not met after three recorded attempts (best 4.27 dB, on sample 3, which makes only 7.5 uV of IM2), and model_iip2_error_slow (slow samples 1 and 2) is met with 0.50 dB.
+No sample falls below +30 dBm on transistors at any corner. The model's worst and median of 20 sit within 0.8 dB of the transistors' at every corner, and it falls and rises with the corner as they do. Sample by sample it is within 3 dB on 47 of 60 runs. The largest errors are on samples whose IM2 nearly cancels (fast sample 3: 78.65 dBm on transistors, 58.08 dBm on the model). Sample 6 is the one where the model reads optimistic by more than 3 dB at every corner (3.86, 4.94 and 4.46 dB high at tt, slow and fast; transistors 40.13, 37.03 and 44.41 dBm). The own row model_iip2_error (tt samples 1 to 4, within 3 dB) is not met after three recorded attempts (4.76 dB on sample 3, which makes little IM2), and model_iip2_error_slow (slow samples 1 and 2) is met with 0.63 dB. The previous circuit's record (480 ohm limiter loads, commit 743c76b) is in the design notes.
 
 Runs of the nominal circuit with one device stepped name the mechanism as far as they go. A tail step (`make iip2-tail-step`): the pairs themselves turn a tail current difference into IM2 much as the model's equations do, but the tail devices' charge adds four to five times as much, falls by about 10 dB when every charge is ten times slower, and grows by 4.7 dB from tt to slow; the pairs' base current and base resistance play no measurable part. A pair-unit step (`make charge`, `make iip2-pair-step`): the transistors turn a pair offset into IM2 of the other sign from the model's tanh pairs, 1.6 times as large at tt, 4.7 times at slow and 0.5 times at fast; with ideal tails it is much the same, and ten times slower it takes the model's sign and about its size, so that part is the pairs' own charge. The design notes give every run, the three attempts at the model and those made before the draw repair on other draws, and what was not run.
 
-The planted fault lo_units (QA_lo with 18 of its 24 units, in schematic and layout) adds 7.4 mV to pair A's offset. With the charge term the model's IIP2 falls below +30 dBm on all 20 samples at tt and slow (worst 23.16 and 17.66 dBm) and on none at fast (worst 31.83 dBm), because the transistors, and now the model, turn an offset into about a quarter as much IM2 at fast as at tt (pair-unit step: 25.7 uV per mV at tt, 6.9 uV per mV at fast) (the fault run of the clean-clone CI run of 793b17e). Before the charge term it was caught at every corner, by 0.5 dB at slow. While the iip2 row fails at slow without the fault, signoff cannot judge it, and it is listed.
+The planted fault lo_units (QA_lo with 18 of its 24 units, in schematic and layout) adds 7.4 mV to pair A's offset. On the kept circuit the model's IIP2 falls below +30 dBm on 17 of 20 samples at tt and all 20 at slow (worst 24.76 and 20.18 dBm) and on none at fast (worst 32.06 dBm), because the transistors, and the model, turn an offset into about a quarter as much IM2 at fast as at tt (the fault run of the clean-clone CI of c875d89). The iip2 row fails on the patched copy, so the fault is caught.
 
 ## Layout
 

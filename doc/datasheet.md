@@ -58,16 +58,16 @@ Rows not yet rerun on the kept circuit (the 620 ohm limiter loads) are the previ
 | IF offset after the production trim, worst of 2.5 to 2.9 V and -20 to 85 C, 20 samples | 0.34 mV | 1.07 mV | 1.88 mV | at most 4 mV | extracted core | trim |
 | IF offset before trim, middle code, 2.7 V, 27 C, 20 samples | 0.14 mV | 7.7 mV | 22.85 mV | reported | extracted core | trim |
 | IIP2, referred to 100 ohm differential at the RF pins, model, 20 samples at each corner | 31.85 dBm (slow; 36.09 dBm at tt, 43.12 dBm at fast) | 43.64 dBm (tt median) | 60.56 dBm | at least +30 dBm, not met at slow (samples 1 and 20) | model | iip2 |
-| IIP2, referred to 100 ohm differential at the RF pins, transistors, 20 samples at slow (fast: 42.73 dBm worst, 51.10 dBm median) | 32.25 dBm | 38.34 dBm (median) | 53.03 dBm | not a row; the specification judges the model | extracted core | `make iip2-transistors IIP2_CORNERS=slow,fast` (doc/records/iip2_transistors.csv) |
-| the same at slow | 29.68 dBm | 37.24 dBm (median) | 66.68 dBm | not a row | extracted core | `make iip2-transistors` |
-| the same at fast | 43.78 dBm | 52.14 dBm (median) | 72.04 dBm | not a row | extracted core | `make iip2-transistors` |
+| IIP2, referred to 100 ohm differential at the RF pins, transistors, 20 samples at tt | 36.59 dBm | 43.62 dBm (median) | 56.05 dBm | not a row; the specification judges the model | extracted core | `make iip2-transistors` (doc/records/iip2_transistors.csv) |
+| the same at slow | 32.25 dBm | 38.34 dBm (median) | 53.03 dBm | not a row | extracted core | `make iip2-transistors` |
+| the same at fast | 42.73 dBm | 51.10 dBm (median) | 78.65 dBm | not a row | extracted core | `make iip2-transistors` |
 | supply current, VCC, VDIG and IREF, LO on, tt | | 6.885 mA | | at most 9 mA | extracted core | supply |
 | largest Vce of any HBT, LO 3 dB above nominal, 2.5 and 2.9 V, -20 and 85 C | 1.182 V | | 1.318 V (slow, 2.9 V, 85 C) | at most 1.4 V | extracted core | vce |
 | model's conversion gain minus the transistors' | -0.110 dB (fast) | -0.076 dB | -0.045 dB (slow) | at most 1 dB either way | model and extracted core | model |
 | phase margin of the bias helper loop | 84.0 deg (fast) | 85.1 deg | 85.6 deg (slow) | at least 45 deg | schematic (bias) | stability |
 | IF offset shift between a floating and a centre-tapped RF source, 3 mV pair offset | 0.09 mV (fast) | 0.25 mV | 0.50 mV (slow) | at most 1.2 mV (the project's own row) | extracted core | rf_cm |
 
-Every sample meets the IIP2 row on the model at every corner (CI run, see the table above), and on the transistors at slow and fast, where the worst of 20 samples is 32.25 and 42.73 dBm and the median 38.34 and 51.10 dBm (`make iip2-transistors IIP2_CORNERS=slow,fast`, doc/records/iip2_transistors.csv, extracted core). The transistors were not run at tt on this circuit. The model, with its charge term, gives a worst of 31.85 and 43.12 dBm and a median of 39.12 and 50.76 dBm at slow and fast, within 0.5 dB of the transistors' worst, but sample by sample it is off by -7.5 to +4.9 dB at slow and -20.6 to +5.2 dB at fast. Use the transistor IIP2 for your budget, at the corner you run at. The +40 dBm stretch goal is not met at slow or tt, and the noise figure stays above its 11 dB stretch goal. Both stay listed with their best figures.
+Every sample meets the IIP2 row on the model at every corner (CI run, see the table above), and on the transistors, where the worst of 20 samples is 36.59, 32.25 and 42.73 dBm and the median 43.62, 38.34 and 51.10 dBm at tt, slow and fast (`make iip2-transistors`, doc/records/iip2_transistors.csv, extracted core). The model, with its charge term, gives a worst of 36.09, 31.85 and 43.12 dBm and a median of 43.64, 39.12 and 50.76 dBm, within 0.8 dB of the transistors' worst and median at every corner, but sample by sample it is off by -7.5 to +3.9 dB at tt, -7.5 to +4.9 dB at slow and -20.6 to +5.2 dB at fast, and one sample reads 3.9 to 4.9 dB optimistic at every corner. Use the transistor IIP2 for your budget, at the corner you run at. The +40 dBm stretch goal is not met at slow or tt, and the noise figure stays above its 11 dB stretch goal. Both stay listed with their best figures.
 
 ## Typical curves
 

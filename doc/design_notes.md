@@ -538,3 +538,35 @@ Attempt 3 is kept. Every sample is above +30 dBm on transistors at slow and fast
 ### CI with the kept design
 
 The first clean-clone CI of the kept design (commit b048b27) took 31.4 minutes and 199.4 CPU-minutes on 8 cores, with its first 3 minutes shared with the last runs of the IIP2 record: core.toml passed, and priham.toml failed only on two pending rows that no longer covered a failure (iip2 and the planted fault lo_units, which the kept design meets and catches). Every row's figure in the README comes from that run. The list was corrected and CI run again on a clean clone of commit c875d89: exit 0, core.toml PASS, priham.toml OPEN with model_iip2_error and the stretch rows listed, 54 tests passed, 32.1 minutes and 204.7 CPU-minutes. No cut was made to CI's cost in this round, so it stays at the CPU limit and over the time limit; the Tcl sort changed no bench.
+
+The kept design's transistor record at tt (`make iip2-transistors IIP2_CORNERS=tt`, this round, run folder build/iip2_transistors/tt) gives a worst of 36.59 dBm and a median of 43.62 dBm, against the model's 36.09 and 43.64 dBm on the same draws, so every sample is above +30 dBm on transistors at every corner. `make iip2-transistors` now runs each corner into a folder of its own and writes the record from all three, so that one corner can be run again alone.
+
+## Trim points judged at their settled value
+
+Runs of 250 LO periods from the operating point (tt samples 1 to 3, code and supply as the trim bench chose, extracted core, build/att/trim_c92 and /tmp runs of its decks) showed that the bench's first point at a new temperature had not settled after 122 periods. Its 10-period means still moved by 0.04 mV per block at 85 C, shrinking by a ratio of 0.53 to 0.59 per 10 periods, which is the IF pole's 15 ns. The bench had read:
+
+| point | 250 periods | bench before | bench now |
+|---|---|---|---|
+| sample 1, code 28, 2.7 V, 85 C | -2.000 mV | -2.078 mV | -1.999 mV |
+| sample 1, code 28, 2.9 V, 85 C | -1.964 mV | -1.978 mV | -1.966 mV |
+| sample 1, code 28, 2.5 V, 27 C | -1.026 mV | -1.021 mV | -1.025 mV |
+| sample 1, code 28, 2.9 V, 27 C | -1.012 mV (+-0.003) | -1.022 mV | -1.012 mV |
+| sample 1, code 32, 2.7 V, 27 C | -12.384 mV | -12.401 mV | -12.384 mV |
+| sample 1, code 28, 2.7 V, -20 C | -0.731 mV | -0.732 mV | -0.732 mV |
+| sample 2, code 33, 2.5 V, 85 C | -1.251 mV | -1.250 mV | -1.250 mV |
+| sample 2, code 33, 2.7 V, 85 C | -1.280 mV | -1.213 mV | -1.280 mV |
+| sample 2, code 33, 2.9 V, 85 C | -1.306 mV | -1.288 mV | -1.294 mV |
+| sample 3, code 31, 2.7 V, 85 C | -0.946 mV | -0.968 mV | -0.945 mV |
+| sample 3, code 32, 2.7 V, 27 C | -3.654 mV | -3.659 mV | -3.647 mV |
+
+Fix: each run is judged by the means a1, a2, a3 of three equal blocks of whole LO periods at its end, extrapolated to a3 + d2 r / (1 - r), with d1 = a2 - a1, d2 = a3 - a2 and r = d2 / d1 (Aitken's extrapolation of a geometric series; measure::settled_offset, with Tcl tests). A run whose blocks differ by less than 2 uV is taken as settled, and one whose ratio is not between 0 and 0.85 gives its last block's mean; the bench prints each run's blocks, ratio and choice. A new temperature now restarts from the same code at 2.7 V and 27 C, shifted by the change of the LO-off operating point, as the supply steps do. The rejected attempt of the section CI on a slower day judged that restart against the cold start, which was itself 0.03 to 0.08 mV from settled at 85 C; a restart leaves the same error as a cold start 30 periods later (sample 1, 85 C). The runs are now 92 LO periods for the first point (blocks of 10), 50 for the first code step (blocks of 10), 19 for a later code step (blocks of 5), 30 for a supply step (blocks of 10) and 92 for a new temperature (blocks of 10), 582 periods a sample in place of 762.
+
+Slips on the way: the first version ran the first point for only 80 periods, so that the supply steps at 85 C restarted from a state with 0.3 mV of the IF error still in it, and one read -2.152 mV where settled it is near -2.07 mV (ratio 0.85, judged by its last block). Blocks that start at the first sample of a run missed it by 4e-18 s of rounding; the mean now allows a millionth of a block.
+
+Cost: under the same load, three tt samples took 679 CPU-seconds with the bench before and 574 with the first point still at 122 periods (-15 %); the first point at 92 periods takes 30 periods more off each sample. Checked at slow on samples 1 and 2 (build/att/trim_c92s): both trims end normally (codes 27 and 33, worst 1.59 and 0.59 mV), but slow is not a row of the trim bench, and no 250-period runs were made there.
+
+## The model bench's DC sweep of the pair ends
+
+A DC sweep that starts at an end of the 240 mV span needs ngspice's true gmin stepping for its first point, because dynamic gmin stepping fails there: pair A's ends took 4.9 s of the 10.7 s deck. Each end is now a sweep of two points out from the resting level, whose first point converges by dynamic gmin stepping. The deck takes 7.1 s in place of 10.7 s alone, and the pairs' tails, offsets and slope factors and the IIP2 are the same to the printed digits on tt samples 1 and 2 (build/att/iip2_dc against the clean-clone CI of c875d89). Since the planted fault lo_units reruns the 60 iip2 runs four at a time, each second of an iip2 run is 15 seconds of CI.
+
+A larger time step of the model bench's 35 ns drive record, 20 ps in place of 10 ps, halves its 3,500 time points but moved the IIP2 by 0.05 to 1.3 dB on tt samples 1 to 4. Rejected.
