@@ -505,42 +505,62 @@ puts $channel $model_line
 close $channel
 
 # Run the model with tones from a floating 100 ohm source
-proc run_model {name tones} {
+# circuits is a list of name and tones (frequency and amplitude pairs). Each
+# circuit is a model instance with its own source and load, and all run in one
+# deck and one transient, so that ngspice starts and settles once. Returns a
+# dict of each name's columns: time, IF and RF differential.
+proc run_models {deck circuits} {
     global osdi temp model_line model_step model_sample model_settle model_stop work_dir
-    set lines [list "* Priham model, $name" ".control" "pre_osdi $osdi" ".endc" ".temp $temp" $model_line]
-    set node 0
-    set index 0
-    foreach {frequency amplitude} $tones {
-        incr index
-        lappend lines "vrf$index emf$index $node dc 0 sin(0 $amplitude $frequency 0 0 0)"
-        set node emf$index
+    set lines [list "* Priham model, [join [dict keys $circuits] { and }]" ".control" "pre_osdi $osdi" ".endc" ".temp $temp" $model_line]
+    set saved {}
+    set writes {}
+    dict for {name tones} $circuits {
+        set node 0
+        set index 0
+        foreach {frequency amplitude} $tones {
+            incr index
+            lappend lines "vrf${index}_$name emf${index}_$name $node dc 0 sin(0 $amplitude $frequency 0 0 0)"
+            set node emf${index}_$name
+        }
+        lappend lines "rsp_$name $node rfp_$name 50" "rsn_$name 0 rfn_$name 50" \
+            "nmix_$name rfp_$name rfn_$name ifp_$name ifn_$name mixer" \
+            "rload_$name ifp_$name ifn_$name 10k" "cloadp_$name ifp_$name 0 2p" "cloadn_$name ifn_$name 0 2p"
+        lappend saved v(ifp_$name) v(ifn_$name) v(rfp_$name) v(rfn_$name)
+        lappend writes "wrdata [file join $work_dir $name.txt] v(ifp_$name)-v(ifn_$name) v(rfp_$name)-v(rfn_$name)"
     }
-    lappend lines "rsp $node rfp 50" "rsn 0 rfn 50" \
-        "nmix rfp rfn ifp ifn mixer" \
-        "rload ifp ifn 10k" "cloadp ifp 0 2p" "cloadn ifn 0 2p" \
-        ".options reltol=1e-6 abstol=1e-15 vntol=1e-9" \
+    lappend lines ".options reltol=1e-6 abstol=1e-15 vntol=1e-9" \
         ".control" "set num_threads=1" \
         "tran $model_sample $model_stop $model_settle $model_step" \
-        "linearize v(ifp) v(ifn) v(rfp) v(rfn)" \
-        "wrdata [file join $work_dir $name.txt] v(ifp)-v(ifn) v(rfp)-v(rfn)" \
+        "linearize [join $saved { }]" {*}$writes \
         "quit" ".endc" ".end"
-    simulate $name $lines
-    return [extract::columns [file join $work_dir $name.txt] 2]
+    simulate $deck $lines
+    set result [dict create]
+    foreach name [dict keys $circuits] {
+        dict set result $name [extract::columns [file join $work_dir $name.txt] 2]
+    }
+    return $result
 }
 
-# Convert one tone at 2 LO + 1 MHz
+# One tone at 2 LO + 1 MHz, and in iip2 and error modes two tones at 2 LO + 5 MHz
+# and 2 LO + 6 MHz, IM2 at 1 MHz, in the same deck
 set tone_v [expr {$mode eq "gain" ? $gain_tone_v : $iip2_tone_v}]
+set circuits [dict create model_tone [list 2.441e9 $tone_v]]
 puts [format "model: one tone of %.3f mV at 2.441 GHz" [expr {1e3 * $tone_v}]]
+if {$mode ne "gain"} {
+    dict set circuits model_two_tone [list 2.445e9 $iip2_tone_v 2.446e9 $iip2_tone_v]
+    puts [format "model: two tones of %.3f mV at 2.445 and 2.446 GHz" [expr {1e3 * $iip2_tone_v}]]
+}
 flush stdout
 if {[catch {
-    lassign [run_model model_tone [list 2.441e9 $tone_v]] times if_diff rf_diff
+    set model_runs [run_models model_tones $circuits]
+    lassign [dict get $model_runs model_tone] times if_diff rf_diff
     set model_if [lindex [extract::phasor $times $if_diff 1e6] 0]
     set model_rf [lindex [extract::phasor $times $rf_diff 2.441e9] 0]
     set model_gain [expr {$model_if / $model_rf}]
     set model_gain_db [expr {20.0 * log10($model_gain)}]
     puts [format "model: IF %.4f mV for %.4f mV at the pins, %.3f dB" [expr {1e3 * $model_if}] [expr {1e3 * $model_rf}] $model_gain_db]
 } message]} {
-    fail "model one-tone run: $message"
+    fail "model run: $message"
 }
 
 if {$mode eq "gain"} {
@@ -550,11 +570,9 @@ if {$mode eq "gain"} {
     exit 0
 }
 
-# Two tones at 2 LO + 5 MHz and 2 LO + 6 MHz, IM2 at 1 MHz
-puts [format "model: two tones of %.3f mV at 2.445 and 2.446 GHz" [expr {1e3 * $iip2_tone_v}]]
-flush stdout
+# IIP2 from the two tones
 if {[catch {
-    lassign [run_model model_two_tone [list 2.445e9 $iip2_tone_v 2.446e9 $iip2_tone_v]] times if_diff rf_diff
+    lassign [dict get $model_runs model_two_tone] times if_diff rf_diff
     set tone_a [lindex [extract::phasor $times $rf_diff 2.445e9] 0]
     set tone_b [lindex [extract::phasor $times $rf_diff 2.446e9] 0]
     lassign [extract::phasor $times $if_diff 1e6] im2 im2_angle

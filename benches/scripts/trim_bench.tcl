@@ -6,7 +6,7 @@ set lo_period [expr {1.0 / 1.22e9}]
 # code step, a later code step, a supply step), and the length of each of
 # the three blocks at its end whose means are extrapolated to the settled
 # offset (measure::settled_offset)
-set run_periods {cold 92 first_step 50 step 19 supply 30 temperature 92}
+set run_periods {cold 92 first_step 50 step 15 supply 30 temperature 72}
 set block_periods {cold 10 first_step 10 step 5 supply 10 temperature 10}
 set step_ratio 1.019
 set free_nodes {{^xdut\.xlo\.(m2|n1top|n2top|q2)$} {^t[0-5]$} {^trim[0-5]$} {\.xdac_t[tb][0-5]$}}

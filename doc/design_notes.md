@@ -543,30 +543,43 @@ The kept design's transistor record at tt (`make iip2-transistors IIP2_CORNERS=t
 
 ## Trim points judged at their settled value
 
-Runs of 250 LO periods from the operating point (tt samples 1 to 3, code and supply as the trim bench chose, extracted core, build/att/trim_c92 and /tmp runs of its decks) showed that the bench's first point at a new temperature had not settled after 122 periods. Its 10-period means still moved by 0.04 mV per block at 85 C, shrinking by a ratio of 0.53 to 0.59 per 10 periods, which is the IF pole's 15 ns. The bench had read:
+Runs of 250 LO periods from the operating point (tt samples 1 to 3, code and supply as the trim bench chose, extracted core; the decks of build/att/trim_a3 and trim_c92 run longer, their folders not kept) showed that the bench's first point at a new temperature had not settled after 122 periods. Its 10-period means still moved by 0.04 mV per block at 85 C, shrinking by a ratio of 0.53 to 0.59 per 10 periods, which is the IF pole's 15 ns. The bench had read:
 
 | point | 250 periods | bench before | bench now |
 |---|---|---|---|
-| sample 1, code 28, 2.7 V, 85 C | -2.000 mV | -2.078 mV | -1.999 mV |
-| sample 1, code 28, 2.9 V, 85 C | -1.964 mV | -1.978 mV | -1.966 mV |
-| sample 1, code 28, 2.5 V, 27 C | -1.026 mV | -1.021 mV | -1.025 mV |
-| sample 1, code 28, 2.9 V, 27 C | -1.012 mV (+-0.003) | -1.022 mV | -1.012 mV |
+| sample 1, code 28, 2.7 V, 85 C | -2.000 mV | -2.078 mV | -2.001 mV |
+| sample 1, code 28, 2.9 V, 85 C | -1.964 mV | -1.978 mV | -1.970 mV |
+| sample 1, code 28, 2.5 V, 27 C | -1.026 mV | -1.021 mV | -1.023 mV |
+| sample 1, code 28, 2.9 V, 27 C | -1.012 mV (+-0.003) | -1.022 mV | -1.007 mV |
 | sample 1, code 32, 2.7 V, 27 C | -12.384 mV | -12.401 mV | -12.384 mV |
 | sample 1, code 28, 2.7 V, -20 C | -0.731 mV | -0.732 mV | -0.732 mV |
-| sample 2, code 33, 2.5 V, 85 C | -1.251 mV | -1.250 mV | -1.250 mV |
-| sample 2, code 33, 2.7 V, 85 C | -1.280 mV | -1.213 mV | -1.280 mV |
-| sample 2, code 33, 2.9 V, 85 C | -1.306 mV | -1.288 mV | -1.294 mV |
-| sample 3, code 31, 2.7 V, 85 C | -0.946 mV | -0.968 mV | -0.945 mV |
+| sample 2, code 33, 2.5 V, 85 C | -1.251 mV | -1.250 mV | -1.238 mV |
+| sample 2, code 33, 2.7 V, 85 C | -1.280 mV | -1.213 mV | -1.281 mV |
+| sample 2, code 33, 2.9 V, 85 C | -1.306 mV | -1.288 mV | -1.291 mV |
+| sample 3, code 31, 2.7 V, 85 C | -0.946 mV | -0.968 mV | -0.946 mV |
 | sample 3, code 32, 2.7 V, 27 C | -3.654 mV | -3.659 mV | -3.647 mV |
 
-Fix: each run is judged by the means a1, a2, a3 of three equal blocks of whole LO periods at its end, extrapolated to a3 + d2 r / (1 - r), with d1 = a2 - a1, d2 = a3 - a2 and r = d2 / d1 (Aitken's extrapolation of a geometric series; measure::settled_offset, with Tcl tests). A run whose blocks differ by less than 2 uV is taken as settled, and one whose ratio is not between 0 and 0.85 gives its last block's mean; the bench prints each run's blocks, ratio and choice. A new temperature now restarts from the same code at 2.7 V and 27 C, shifted by the change of the LO-off operating point, as the supply steps do. The rejected attempt of the section CI on a slower day judged that restart against the cold start, which was itself 0.03 to 0.08 mV from settled at 85 C; a restart leaves the same error as a cold start 30 periods later (sample 1, 85 C). The runs are now 92 LO periods for the first point (blocks of 10), 50 for the first code step (blocks of 10), 19 for a later code step (blocks of 5), 30 for a supply step (blocks of 10) and 92 for a new temperature (blocks of 10), 582 periods a sample in place of 762.
+Fix: each run is judged by the means a1, a2, a3 of three equal blocks of whole LO periods at its end, extrapolated to a3 + d2 r / (1 - r), with d1 = a2 - a1, d2 = a3 - a2 and r = d2 / d1 (Aitken's extrapolation of a geometric series; measure::settled_offset, with Tcl tests). A run whose blocks differ by less than 2 uV is taken as settled, and one whose ratio is not between 0 and 0.85 gives its last block's mean; the bench prints each run's blocks, ratio and choice. A new temperature now restarts from the same code at 2.7 V and 27 C, shifted by the change of the LO-off operating point, as the supply steps do. The rejected attempt of the section CI on a slower day judged that restart against the cold start, which was itself 0.03 to 0.08 mV from settled at 85 C; a restart leaves the same error as a cold start 30 periods later (sample 1, 85 C). The runs are now 92 LO periods for the first point (blocks of 10), 50 for the first code step (blocks of 10), 15 for a later code step (blocks of 5), 30 for a supply step (blocks of 10) and 72 for a new temperature (blocks of 10), 526 periods a sample in place of 762. The column 'bench now' is this setting (build/att/trim_t3): every checked point is within 0.015 mV of the 250-period runs. Two other settings were run on the same samples: 19-period code steps and 92-period new temperatures read within 0.012 mV (build/att/trim_c92), and supply steps of 24 periods in blocks of 8 read up to 0.021 mV off (build/att/trim_t2), so the supply steps stay at 30.
 
 Slips on the way: the first version ran the first point for only 80 periods, so that the supply steps at 85 C restarted from a state with 0.3 mV of the IF error still in it, and one read -2.152 mV where settled it is near -2.07 mV (ratio 0.85, judged by its last block). Blocks that start at the first sample of a run missed it by 4e-18 s of rounding; the mean now allows a millionth of a block.
 
-Cost: under the same load, three tt samples took 679 CPU-seconds with the bench before and 574 with the first point still at 122 periods (-15 %); the first point at 92 periods takes 30 periods more off each sample. Checked at slow on samples 1 and 2 (build/att/trim_c92s): both trims end normally (codes 27 and 33, worst 1.59 and 0.59 mV), but slow is not a row of the trim bench, and no 250-period runs were made there.
+Cost: under the same load, three tt samples took 679 CPU-seconds with the bench before and 574 with the first point still at 122 periods (-15 %); the kept setting runs 526 periods a sample against 672 for that one. In the clean-clone CI of 9400fe3 (582 periods a sample) the trim bench took 49.9 CPU-minutes for 20 samples, against 64.8 in that of c875d89, on a day when every other bench took 8 to 36 % longer (iip2 26 % longer in spite of the cut below). Checked at slow on samples 1 and 2 (build/att/trim_c92s): both trims end normally (codes 27 and 33, worst 1.59 and 0.59 mV), but slow is not a row of the trim bench, and no 250-period runs were made there.
 
 ## The model bench's DC sweep of the pair ends
 
 A DC sweep that starts at an end of the 240 mV span needs ngspice's true gmin stepping for its first point, because dynamic gmin stepping fails there: pair A's ends took 4.9 s of the 10.7 s deck. Each end is now a sweep of two points out from the resting level, whose first point converges by dynamic gmin stepping. The deck takes 7.1 s in place of 10.7 s alone, and the pairs' tails, offsets and slope factors and the IIP2 are the same to the printed digits on tt samples 1 and 2 (build/att/iip2_dc against the clean-clone CI of c875d89). Since the planted fault lo_units reruns the 60 iip2 runs four at a time, each second of an iip2 run is 15 seconds of CI.
 
 A larger time step of the model bench's 35 ns drive record, 20 ps in place of 10 ps, halves its 3,500 time points but moved the IIP2 by 0.05 to 1.3 dB on tt samples 1 to 4. Rejected.
+
+## CI within its budget
+
+The clean-clone CI of 9400fe3 (trim and DC-sweep cuts above) exited 0 with core.toml in SIGNOFF PASS and priham.toml in SIGNOFF OPEN (only model_iip2_error and stretch rows failing, all listed), 56 tests passed, but took 34.4 minutes and 215 CPU-minutes (211 user, 4 system): over both limits. Its rows took 1516 s and the two planted faults 515 s. Every bench but trim took 8 to 36 % more CPU time than in the CI of c875d89, so the machine was slower that day, and two things set the time:
+- The rows' runs start in the order of the rows, and the project's own rows come after the specification's. The six coherent microseconds of iip2_error (7 to 8 minutes each) started at 918 s, and from 1104 s to 1513 s they ran alone with two to seven cores idle.
+- The planted fault lo_units reruns the iip2 row's 60 runs four at a time, so that each second of an iip2 run is 15 seconds of CI.
+
+Changes:
+- The rows model_iip2_error_slow and model_iip2_error moved into signoff/early/model_iip2_error.toml, which signoff/priham.toml includes before the specification's limits, so that their runs start first. The rows and their limits are unchanged.
+- The model bench runs the one-tone and two-tone model circuits as two instances in one deck and one transient, in place of two decks. Alone, the two decks took 3.26 and 2.89 s and the one deck 3.51 s. ngspice's time step now follows both circuits, which moves the model's gain by -0.0005 to -0.0011 dB and its IIP2 by -0.004 to +0.009 dB on samples 1 to 4 at tt, slow and fast (build/att/iip2_comb against the CI of 9400fe3).
+- The trim bench's code steps and new temperatures were shortened as above.
+
+Tried and withdrawn: the resting operating point of the held core given as .nodeset to the model bench's DC sweeps. At tt the DC deck took 4.3 s in place of 12 s, with the same figures, but at slow and fast every sweep still needed gmin stepping and the deck took 46 s (build/att/iip2_ns).
