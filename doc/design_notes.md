@@ -578,8 +578,7 @@ The clean-clone CI of 9400fe3 (trim and DC-sweep cuts above) exited 0 with core.
 - The planted fault lo_units reruns the iip2 row's 60 runs four at a time, so that each second of an iip2 run is 15 seconds of CI.
 
 Changes:
-- The rows model_iip2_error_slow and model_iip2_error moved into signoff/early/model_iip2_error.toml, which signoff/priham.toml includes before the specification's limits, so that their runs start first. The rows and their limits are unchanged.
 - The model bench runs the one-tone and two-tone model circuits as two instances in one deck and one transient, in place of two decks. Alone, the two decks took 3.26 and 2.89 s and the one deck 3.51 s. ngspice's time step now follows both circuits, which moves the model's gain by -0.0005 to -0.0011 dB and its IIP2 by -0.004 to +0.009 dB on samples 1 to 4 at tt, slow and fast (build/att/iip2_comb against the CI of 9400fe3).
 - The trim bench's code steps and new temperatures were shortened as above.
 
-Tried and withdrawn: the resting operating point of the held core given as .nodeset to the model bench's DC sweeps. At tt the DC deck took 4.3 s in place of 12 s, with the same figures, but at slow and fast every sweep still needed gmin stepping and the deck took 46 s (build/att/iip2_ns).
+Tried and withdrawn: the two model-against-transistor rows in a file of their own that signoff/priham.toml included before the specification's limits. signoff still started the specification's rows first (conversion, lo_drive, noise and trim were running and iip2_error was not after 4 minutes of a clean-clone CI of c05526d, which was stopped there), so the include order does not set the run order, and the rows went back into signoff/priham.toml. Also withdrawn: the resting operating point of the held core given as .nodeset to the model bench's DC sweeps. At tt the DC deck took 4.3 s in place of 12 s, with the same figures, but at slow and fast every sweep still needed gmin stepping and the deck took 46 s (build/att/iip2_ns).
