@@ -268,7 +268,11 @@ covers it.
        0.4 dB at every corner, so the iip2 row now fails at slow on the
        model too (29.54 dBm); that is listed. model_iip2_error_slow is met
        (0.50 dB), and model_iip2_error is listed at 4.27 dB after three
-       attempts.
+       attempts. On the kept design (620 ohm limiter loads, design notes,
+       The kept design) the transistors' worst of 20 is 36.59,
+       32.25 and 42.73 dBm at tt, slow and fast, every sample above
+       +30 dBm, and the model's 36.09, 31.85 and 43.12 dBm; the iip2 row
+       is met at every corner.
      - doc/records/iip2_transistors.csv; iip2 and iip2_error benches
    * - 23
      - Each tail is three Nx = 10 instances, one 10 % draw each, so the
@@ -296,7 +300,14 @@ covers it.
        iip2_error row is queued before the tt one. A clean clone took
        28.1 minutes and 179.2 CPU-minutes with the two new slow samples,
        within the limits but above the 25-minute and 170 CPU-minute aim.
-       The README records each bench's CPU-minutes.
+       The README records each bench's CPU-minutes. Later rounds grew it
+       again (32.1 minutes and 204.7 CPU-minutes for c875d89). Each trim
+       point is now judged by three blocks extrapolated to its settled
+       value (which also removed errors of up to 0.078 mV at 85 C) in 526
+       LO periods a sample in place of 762, and the model's two circuits
+       run in one deck; the clean-clone CI of 2364c0e still took 33.4
+       minutes and 208.6 CPU-minutes on a slower afternoon, so the limit
+       is not met and ci_budget is listed in signoff/pending.
      - clean-clone CI
    * - 26
      - The addendum to finding 15 compared pairs-only runs made with

@@ -28,8 +28,8 @@ Every figure below comes from the whole circuit with the core extracted from its
 | conversion gain, every corner, extracted core | at least 10 dB | 13.61 dB | 14.17 dB | 12.83 dB | extracted core | conversion |
 | gain change, LO 3 dB below to 3 dB above nominal | at most 1.5 dB | 0.025 dB | 0.030 dB | 0.009 dB | extracted core | lo_drive |
 | DSB noise figure, estimate from .noise | at most 14 dB (stretch 11 dB) | 11.75 dB | 11.07 dB | 12.77 dB | extracted core, estimate from .noise | noise, RF referred to the pins at 2.441 GHz and the source at 290 K |
-| offset after trim, 20 mismatch samples, 2.5 to 2.9 V and -20 to 85 C | at most 4 mV | 2.11 mV (worst sample) | | | extracted core | trim |
-| offset before trim, 20 mismatch samples | reported | 0.14 to 20.09 mV | | | extracted core | trim |
+| offset after trim, 20 mismatch samples, 2.5 to 2.9 V and -20 to 85 C | at most 4 mV | 2.07 mV (worst sample) | | | extracted core | trim |
+| offset before trim, 20 mismatch samples | reported | 0.12 to 20.07 mV | | | extracted core | trim |
 | IIP2 on the model, worst of 20 mismatch samples | at least +30 dBm (stretch +40 dBm) | 36.09 dBm | 31.85 dBm | 43.12 dBm | model with each sample's pair offsets, tails, pairs' currents, loads, drives and charge term, on the sample's own draws | iip2 |
 | IIP2 on transistors, 20 mismatch samples (outside CI, not a row) | | 36.59 dBm worst, 43.62 dBm median | 32.25 dBm worst, 38.34 dBm median | 42.73 dBm worst, 51.10 dBm median | extracted core | `make iip2-transistors` (tt in this round, slow and fast in the round before, same circuit) |
 | supply current from VCC, VDIG and IREF, LO on, at typical | at most 9 mA | 6.88 mA | | | extracted core | supply |
@@ -49,22 +49,22 @@ On the kept circuit (clean-clone CI of b048b27) the frozen-LO gain reads 13.56, 
 
 `signoff run signoff/priham.toml` ends in SIGNOFF OPEN. Every row of the specification is met, iip2 included: its worst sample on the model is 36.09, 31.85 and 43.12 dBm at tt, slow and fast, and on transistors 36.59, 32.25 and 42.73 dBm (`make iip2-transistors`, doc/records/iip2_transistors.csv). The limiter's second stage now has 620 ohm loads and a 10 ohm common drop, and the larger LO swing cuts the IM2 that the pairs' offsets make at slow (design notes, Tails that match, and the IIP2 stretch attempts). Matched NMOS tails were tried first and withdrawn, because two samples at fast fell to 22.2 and 22.7 dBm on transistors, where the model read above 50 dBm; that design is on the branch mos-tails. All three planted faults are caught (lo_units now fails iip2). The project's own row model_iip2_error stays listed after three recorded attempts (4.76 dB on tt sample 3 against 3 dB), and two stretch goals are not met (the noise figure of 11 dB and the IIP2 of +40 dBm). These stay in signoff/pending with their figures, and CI prints that list.
 
-The first clean-clone CI of this circuit (commit b048b27, `git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run`) took 31.4 minutes and 199.4 CPU-minutes on 8 cores (197.7 user, 3.7 system), with core.toml in SIGNOFF PASS; its first 3 minutes shared the machine with the last 5 runs of the IIP2 record. priham.toml ended in SIGNOFF FAIL only because the pending rows of iip2 and lo_units, which now pass, were still listed, so the list was corrected (commit c875d89) and CI was run again on a clean clone: exit 0, core.toml SIGNOFF PASS, priham.toml SIGNOFF OPEN with only model_iip2_error and the stretch rows failing, all listed, 54 tests passed, in 32.1 minutes and 204.7 CPU-minutes (rows 24.0 minutes, faults 7.7 minutes). The rows took 23.1 minutes and the two planted faults 7.7 minutes. **Both runs are over the 30 minutes that CI should keep, and the second is over the 200 CPU-minutes.**
+The last clean-clone CI of this round (commit 2364c0e, `git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run`, 8 cores, nothing else running) exited 0: core.toml SIGNOFF PASS, priham.toml SIGNOFF OPEN with only model_iip2_error (after three attempts) and the stretch rows failing, all listed, and 56 tests passed. **It took 33.4 minutes and 208.6 CPU-minutes (205.4 user, 3.2 system), over both the 30 minutes and the 200 CPU-minutes that CI should keep**; that is listed in signoff/pending as ci_budget. The rows took 1447 s and the two planted faults 524 s. The clean-clone CI of 9400fe3 the same afternoon, before the model-deck and shorter-trim cuts, took 34.4 minutes and 215 CPU-minutes, and the one of c875d89 the day before 32.1 minutes and 204.7 CPU-minutes; this afternoon every bench but trim took 8 to 36 % more CPU time than then. Two things set the time (design notes, CI within its budget): signoff starts the project's own rows after the specification's, so the six coherent microseconds of iip2_error start near 870 s and end the rows alone, and the planted fault lo_units reruns the iip2 row's 60 runs four at a time (about 34 s each). CPU time of each bench in that run, from its run folders' file times:
 
 | bench | runs | CPU-minutes | longest run |
 |---|---|---|---|
-| trim | 20 samples | 64.0 | 3.6 min |
-| iip2_error | 6 (tt samples 1 to 4, slow samples 1 and 2) | 43.8 | 7.6 min |
-| iip2 | 61 (20 samples at 3 corners, and tt without mismatch for charge_record_current) | 31.9 | 0.7 min |
-| vce | 12 (3 corners, 4 supply and temperature points) | 16.8 | 1.6 min |
-| model | 3 corners | 12.4 | 4.2 min |
-| noise | 3 corners | 5.3 | 2.3 min |
-| conversion | 3 corners | 5.3 | 1.8 min |
-| lo_drive | 3 corners | 5.0 | 1.7 min |
-| rf_cm | 3 corners | 4.6 | 1.6 min |
+| trim | 20 samples | 48.5 | 2.7 min |
+| iip2_error | 6 (tt samples 1 to 4, slow samples 1 and 2) | 43.4 | 7.6 min |
+| iip2 | 61 (20 samples at 3 corners, and tt without mismatch for charge_record_current) | 32.6 | 0.8 min |
+| vce | 12 (3 corners, 4 supply and temperature points) | 14.4 | 1.4 min |
+| model | 3 corners | 12.6 | 4.4 min |
+| conversion | 3 corners | 5.4 | 1.9 min |
+| noise | 3 corners | 4.9 | 2.1 min |
+| lo_drive | 3 corners | 4.6 | 1.7 min |
+| rf_cm | 3 corners | 4.5 | 1.6 min |
 | supply | 1 | 0.3 | 0.3 min |
-| stability | 3 corners | 0.1 | under 0.1 min |
-| fault lo_units: iip2 on the patched copy | 60 | 35.3 | 0.7 min |
+| stability | 3 corners | under 0.1 | under 0.1 min |
+| fault lo_units: iip2 on the patched copy | 60 | 33.8 | 0.8 min |
 | fault rf_antiphase: conversion on the patched copy | 1 | 1.9 | 1.9 min |
 
 ## Set-up

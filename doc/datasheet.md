@@ -48,24 +48,24 @@ The figures below were taken over these conditions unless a row says otherwise. 
 
 The figures come from one `signoff run signoff/priham.toml` in `.ci/run` on a clean clone of the project. In those runs the core is simulated from its extracted layout and the limiter, bias and IF buffer from their schematics. The IIP2 rows come from the Verilog-A model, whose parameters the same run measured on that circuit. Typical means tt, and for rows over mismatch samples, the median at tt.
 
-Rows not yet rerun on the kept circuit (the 620 ohm limiter loads) are the previous circuit's, commit 743c76b: on the kept circuit the conversion gain is 13.61, 14.17 and 12.83 dB, the DSB noise figure 11.75, 11.07 and 12.77 dB and the largest Vce 1.321 to 1.324 V at tt, slow and fast, and the trimmed offset at most 2.11 mV over 20 samples (README, clean-clone CI of b048b27).
+The table below comes from the clean-clone CI of commit 2364c0e (kept circuit: 620 ohm limiter loads). The transistor IIP2 rows come from `make iip2-transistors` on the same circuit.
 
 | parameter | min | typ | max | limit | from | bench |
 |---|---|---|---|---|---|---|
-| conversion gain, RF pins to IF at the load, 1 MHz IF | 13.85 dB (fast) | 14.36 dB | 14.53 dB (slow) | at least 13 dB at tt, 10 dB at every corner | extracted core | conversion |
-| gain change, LO 3 dB below to 3 dB above nominal | 0.030 dB (fast) | 0.050 dB | 0.055 dB (slow) | at most 1.5 dB | extracted core | lo_drive |
-| DSB noise figure, 100 ohm source at 290 K, estimate from .noise, RF referred to the pins at 2.441 GHz | 11.59 dB (slow) | 11.80 dB | 12.43 dB (fast) | at most 14 dB | extracted core, estimate from .noise | noise |
-| IF offset after the production trim, worst of 2.5 to 2.9 V and -20 to 85 C, 20 samples | 0.34 mV | 1.07 mV | 1.88 mV | at most 4 mV | extracted core | trim |
-| IF offset before trim, middle code, 2.7 V, 27 C, 20 samples | 0.14 mV | 7.7 mV | 22.85 mV | reported | extracted core | trim |
-| IIP2, referred to 100 ohm differential at the RF pins, model, 20 samples at each corner | 31.85 dBm (slow; 36.09 dBm at tt, 43.12 dBm at fast) | 43.64 dBm (tt median) | 60.56 dBm | at least +30 dBm, not met at slow (samples 1 and 20) | model | iip2 |
+| conversion gain, RF pins to IF at the load, 1 MHz IF | 12.83 dB (fast) | 13.61 dB | 14.17 dB (slow) | at least 13 dB at tt, 10 dB at every corner | extracted core | conversion |
+| gain change, LO 3 dB below to 3 dB above nominal | 0.009 dB (fast) | 0.025 dB | 0.030 dB (slow) | at most 1.5 dB | extracted core | lo_drive |
+| DSB noise figure, 100 ohm source at 290 K, estimate from .noise, RF referred to the pins at 2.441 GHz | 11.07 dB (slow) | 11.75 dB | 12.77 dB (fast) | at most 14 dB | extracted core, estimate from .noise | noise |
+| IF offset after the production trim, worst of 2.5 to 2.9 V and -20 to 85 C, 20 samples | 0.27 mV | 1.17 mV | 2.07 mV | at most 4 mV | extracted core | trim |
+| IF offset before trim, middle code, 2.7 V, 27 C, 20 samples | 0.12 mV | 5.99 mV | 20.07 mV | reported | extracted core | trim |
+| IIP2, referred to 100 ohm differential at the RF pins, model, 20 samples at each corner | 31.85 dBm (slow; 36.09 dBm at tt, 43.12 dBm at fast) | 43.64 dBm (tt median) | 60.55 dBm | at least +30 dBm | model | iip2 |
 | IIP2, referred to 100 ohm differential at the RF pins, transistors, 20 samples at tt | 36.59 dBm | 43.62 dBm (median) | 56.05 dBm | not a row; the specification judges the model | extracted core | `make iip2-transistors` (doc/records/iip2_transistors.csv) |
 | the same at slow | 32.25 dBm | 38.34 dBm (median) | 53.03 dBm | not a row | extracted core | `make iip2-transistors` |
 | the same at fast | 42.73 dBm | 51.10 dBm (median) | 78.65 dBm | not a row | extracted core | `make iip2-transistors` |
-| supply current, VCC, VDIG and IREF, LO on, tt | | 6.885 mA | | at most 9 mA | extracted core | supply |
-| largest Vce of any HBT, LO 3 dB above nominal, 2.5 and 2.9 V, -20 and 85 C | 1.182 V | | 1.318 V (slow, 2.9 V, 85 C) | at most 1.4 V | extracted core | vce |
-| model's conversion gain minus the transistors' | -0.110 dB (fast) | -0.076 dB | -0.045 dB (slow) | at most 1 dB either way | model and extracted core | model |
+| supply current, VCC, VDIG and IREF, LO on, tt | | 6.884 mA | | at most 9 mA | extracted core | supply |
+| largest Vce of any HBT, LO 3 dB above nominal, 2.5 and 2.9 V, -20 and 85 C | 1.258 V | | 1.324 V (fast, 2.9 V, 85 C) | at most 1.4 V | extracted core | vce |
+| model's conversion gain minus the transistors' | -0.178 dB (fast) | -0.134 dB | -0.106 dB (slow) | at most 1 dB either way | model and extracted core | model |
 | phase margin of the bias helper loop | 84.0 deg (fast) | 85.1 deg | 85.6 deg (slow) | at least 45 deg | schematic (bias) | stability |
-| IF offset shift between a floating and a centre-tapped RF source, 3 mV pair offset | 0.09 mV (fast) | 0.25 mV | 0.50 mV (slow) | at most 1.2 mV (the project's own row) | extracted core | rf_cm |
+| IF offset shift between a floating and a centre-tapped RF source, 3 mV pair offset | 0.04 mV (fast) | 0.30 mV | 0.54 mV (slow) | at most 1.2 mV (the project's own row) | extracted core | rf_cm |
 
 Every sample meets the IIP2 row on the model at every corner (CI run, see the table above), and on the transistors, where the worst of 20 samples is 36.59, 32.25 and 42.73 dBm and the median 43.62, 38.34 and 51.10 dBm at tt, slow and fast (`make iip2-transistors`, doc/records/iip2_transistors.csv, extracted core). The model, with its charge term, gives a worst of 36.09, 31.85 and 43.12 dBm and a median of 43.64, 39.12 and 50.76 dBm, within 0.8 dB of the transistors' worst and median at every corner, but sample by sample it is off by -7.5 to +3.9 dB at tt, -7.5 to +4.9 dB at slow and -20.6 to +5.2 dB at fast, and one sample reads 3.9 to 4.9 dB optimistic at every corner. Use the transistor IIP2 for your budget, at the corner you run at. The +40 dBm stretch goal is not met at slow or tt, and the noise figure stays above its 11 dB stretch goal. Both stay listed with their best figures.
 
@@ -87,7 +87,7 @@ Each plot names the run it comes from. The LO sweeps and the temperature runs ar
 
 ## Integration
 
-The figures in this section come from `make ports` (doc/records/ports.csv) and `make leakage` (doc/records/leakage.csv), each with the core extracted and one run per corner unless a row names samples.
+The figures in this section come from `make ports` (doc/records/ports.csv) and `make leakage` (doc/records/leakage.csv), each with the core extracted and one run per corner unless a row names samples. They were made on the circuit of commit e550a8c, before the limiter's 620 ohm loads and other later changes, and have not been rerun on the kept circuit; the LO port and leakage figures in particular may have moved with the larger LO swing.
 
 ### RF port
 

@@ -582,3 +582,5 @@ Changes:
 - The trim bench's code steps and new temperatures were shortened as above.
 
 Tried and withdrawn: the two model-against-transistor rows in a file of their own that signoff/priham.toml included before the specification's limits. signoff still started the specification's rows first (conversion, lo_drive, noise and trim were running and iip2_error was not after 4 minutes of a clean-clone CI of c05526d, which was stopped there), so the include order does not set the run order, and the rows went back into signoff/priham.toml. Also withdrawn: the resting operating point of the held core given as .nodeset to the model bench's DC sweeps. At tt the DC deck took 4.3 s in place of 12 s, with the same figures, but at slow and fast every sweep still needed gmin stepping and the deck took 46 s (build/att/iip2_ns).
+
+The clean-clone CI of 2364c0e (these changes, with the two rows back in signoff/priham.toml) exited 0 with the same verdicts and 56 tests passed, in 33.4 minutes and 208.6 CPU-minutes (205.4 user, 3.2 system): rows 1447 s, planted faults 524 s. iip2_error started at 873 s in place of 918 s and again ended the rows alone; the fault's 60 iip2 runs took about 34 s each, four at a time. Both limits are still missed, and ci_budget is listed in signoff/pending with these figures. Not tried: an iip2 drive record shorter than 35 ns with its DC part extrapolated (the DC part settles with about 5 ns and a slower part, design notes above), and merging the model bench's two load sweeps into one two-dimensional sweep (about 0.6 s a run).
