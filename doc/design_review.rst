@@ -316,3 +316,22 @@ covers it.
      - Void. The project's documents never cited those figures; the group
        runs that set each area by alter stand.
      - reading
+
+Review of the datasheet's port levels
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - The IF common mode range (0.88 to 1.08 V) holds only at the
+       corners, not at 2.5 V, 85 C or 2.9 V, -20 C.
+     - documents
+     - Port table gives it for the corners and says how it moves.
+     - reading

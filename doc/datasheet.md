@@ -28,7 +28,7 @@ Each pair's transconductance is even in the LO, so each collector node carries e
 | IREF | current input | 50 uA at 27 C into the pin, PTAT, tracking the rsil sheet resistance | the pin sits at 1.45 to 1.68 V |
 | LOP, LON | input | 1.220 GHz, 0.6 V peak differential EMF from 100 ohm, nominal; 3 dB either way is allowed | AC-coupled and terminated inside |
 | RFP, RFN | input | 2.441 GHz, small signal | DC-coupled to the pair bases at 1.39 to 1.79 V; see the RF port below |
-| IFP, IFN | output | 1 MHz IF, common mode 0.88 to 1.08 V | drives 10 kohm differential with 2 pF on each pin |
+| IFP, IFN | output | 1 MHz IF, common mode 0.88 to 1.08 V at the slow, tt and fast corners | drives 10 kohm differential with 2 pF on each pin. The common mode follows VCC and falls as the temperature rises, so it falls below 0.88 V at 2.5 V and 85 C and rises above 1.08 V at 2.9 V and -20 C |
 | TRIM5 to TRIM0 | input | CMOS at VDIG levels | offset binary, 100000 is the middle code |
 
 ## Operating conditions
