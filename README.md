@@ -49,7 +49,9 @@ On the kept circuit (clean-clone CI of b048b27) the frozen-LO gain reads 13.56, 
 
 `signoff run signoff/priham.toml` ends in SIGNOFF OPEN. Every row of the specification is met, iip2 included: its worst sample on the model is 36.09, 31.85 and 43.12 dBm at tt, slow and fast, and on transistors 36.59, 32.25 and 42.73 dBm (`make iip2-transistors`, doc/records/iip2_transistors.csv). The limiter's second stage now has 620 ohm loads and a 10 ohm common drop, and the larger LO swing cuts the IM2 that the pairs' offsets make at slow (design notes, Tails that match, and the IIP2 stretch attempts). Matched NMOS tails were tried first and withdrawn, because two samples at fast fell to 22.2 and 22.7 dBm on transistors, where the model read above 50 dBm; that design is on the branch mos-tails. All three planted faults are caught (lo_units now fails iip2). The project's own row model_iip2_error stays listed after three recorded attempts (4.76 dB on tt sample 3 against 3 dB), and two stretch goals are not met (the noise figure of 11 dB and the IIP2 of +40 dBm). These stay in signoff/pending with their figures, and CI prints that list.
 
-The last clean-clone CI of this round (commit 2364c0e, `git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run`, 8 cores, nothing else running) exited 0: core.toml SIGNOFF PASS, priham.toml SIGNOFF OPEN with only model_iip2_error (after three attempts) and the stretch rows failing, all listed, and 56 tests passed. **It took 33.4 minutes and 208.6 CPU-minutes (205.4 user, 3.2 system), over both the 30 minutes and the 200 CPU-minutes that CI should keep**; that is listed in signoff/pending as ci_budget. The rows took 1447 s and the two planted faults 524 s. The clean-clone CI of 9400fe3 the same afternoon, before the model-deck and shorter-trim cuts, took 34.4 minutes and 215 CPU-minutes, and the one of c875d89 the day before 32.1 minutes and 204.7 CPU-minutes; this afternoon every bench but trim took 8 to 36 % more CPU time than then. Two things set the time (design notes, CI within its budget): signoff starts the project's own rows after the specification's, so the six coherent microseconds of iip2_error start near 870 s and end the rows alone, and the planted fault lo_units reruns the iip2 row's 60 runs four at a time (about 34 s each). CPU time of each bench in that run, from its run folders' file times:
+The LO drive sits above the specification's point, which is near 1.5 to 2 times 2Vt peak, where the second harmonic is largest and flat. The lo_shape bench on the kept circuit (extracted core, limiter, bias and buffer from their schematics, run folders build/runs/lo_shape_tt, lo_shape_slow and lo_shape_fast, commit b081ac9) gives a peak drive of 3.22, 2.81 and 3.67 times 2Vt at tt, slow and fast at 27 C, which is 61, 40 and 84 % above the top of that range (a = 2.95, 2.54 and 3.42; 152.5, 131.6 and 176.8 mV of fundamental). Over -20 to 85 C the peak stays within 3.13 to 3.27, 2.71 to 2.85 and 3.59 to 3.71. The drive is that large because the 620 ohm stage-2 loads and 10 ohm common drop were chosen to hold the iip2 row at slow, where the pairs' offsets, through their own charge, make less IM2 with a larger swing (design notes, The kept design). The swing then grows 34 % from slow to fast with the process, so tt and fast carry more drive than IIP2 needs there. It costs gain: c2 is 0.190, 0.205 and 0.171 at tt, slow and fast, against 0.211 at a = 1.86 with the first landing's limiter (schematic, design notes, LO drive measured in the whole circuit). At fast, c2 falls below the limiter's own aim of 0.18, and at slow c0 moves by 2.63 % over temperature against its aim of 2 %. The previous circuit's smaller drive (480 ohm loads, a = 2.33 at tt) left two samples at slow below +30 dBm on transistors (worst 29.68 dBm, design notes, The kept design), and the work to set the drive no larger than IIP2 needs at each corner has not been done. The departure is listed in signoff/pending as lo_drive_point.
+
+The last clean-clone CI of this round (commit 2364c0e, `git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run`, 8 cores, nothing else running) exited 0: core.toml SIGNOFF PASS, priham.toml SIGNOFF OPEN with only model_iip2_error (after three attempts) and the stretch rows failing, all listed, and 56 tests passed. **It took 33.4 minutes and 208.6 CPU-minutes (205.4 user, 3.2 system), over both the 30 minutes and the 200 CPU-minutes that CI should keep**; that is listed in signoff/pending as ci_budget. The rows took 1447 s and the two planted faults 524 s. A later clean-clone CI of b081ac9, which changed only the datasheet, exited 0 with the same verdicts and 56 tests passed in 25.7 minutes and 160.9 CPU-minutes (9484 s user, 169 s system, `/usr/bin/time -v`, 8 cores, nothing else running): core.toml 12 s, priham.toml 1515 s, of which the two planted faults took 385 s. The circuit and benches were the same as in 2364c0e, so the difference is the machine's, not a cut. Its run folders were not kept, so the table below is still the run of 2364c0e. The clean-clone CI of 9400fe3 the same afternoon, before the model-deck and shorter-trim cuts, took 34.4 minutes and 215 CPU-minutes, and the one of c875d89 the day before 32.1 minutes and 204.7 CPU-minutes; this afternoon every bench but trim took 8 to 36 % more CPU time than then. Two things set the time (design notes, CI within its budget): signoff starts the project's own rows after the specification's, so the six coherent microseconds of iip2_error start near 870 s and end the rows alone, and the planted fault lo_units reruns the iip2 row's 60 runs four at a time (about 34 s each). CPU time of each bench in that run, from its run folders' file times:
 
 | bench | runs | CPU-minutes | longest run |
 |---|---|---|---|
@@ -159,11 +161,11 @@ Every bench is a plain ngspice deck (or a Tcl command) named in signoff/priham.t
 
 ## Block runs
 
-`signoff run` runs only the benches that a row of the specification uses, so the block runs below are make targets. Each was run once with `signoff sim signoff/priham.toml NAME --corner tt` on the final circuit, with the core extracted (run folder build/runs/blocks_tt).
+`signoff run` runs only the benches that a row of the specification uses, so the block runs below are make targets. Each was run once with `signoff sim signoff/priham.toml NAME --corner tt` with the core extracted. lo_shape was run on the kept circuit (run folder build/runs/lo_shape_tt, commit b081ac9). The other rows were run on the previous circuit, with 480 ohm limiter loads (run folder build/runs/blocks_tt), and were not run again. buffer_gain, dac_step and stability do not use the limiter, but noise_shares does.
 
 | run | figure at tt |
 |---|---|
-| lo_shape | drive a = 2.33 (fundamental 120 mV), peak 2.54, c2 = 0.208, c0 = 0.321 at 27 C; c0 within 0.57 % over -20, 27 and 85 C |
+| lo_shape | drive a = 2.95 (fundamental 152.5 mV), peak 3.22, c2 = 0.190, c0 = 0.250 at 27 C; c0 within 1.42 % over -20, 27 and 85 C |
 | buffer_gain | -0.44 dB into 10 kohm and 2 pF per side, 0.78 mA (bias from a bench stand-in) |
 | dac_step | full scale 87.6 mV, 2.78 mV per step, middle step within 0.001 mV of one step, 0.47 V least unit drain voltage (bias from bench stand-ins) |
 | noise_shares | centre-tap resistors 1.0 % and the 100 ohm source 45 % of the IF noise at the balanced LO phase |
@@ -171,7 +173,7 @@ Every bench is a plain ngspice deck (or a Tcl command) named in signoff/priham.t
 
 ## Crossings
 
-Each block's shortest bench ran once at the crossings of the specification's ranges, with `make crossings` (benches/crossings/crossings.toml, extracted core, run folder build/crossings). Every block works at every crossing, so no crossing needed a row of its own.
+Each block's shortest bench ran once at the crossings of the specification's ranges, with `make crossings` (benches/crossings/crossings.toml, extracted core, run folder build/crossings). Every block works at every crossing, so no crossing needed a row of its own. The table is the previous circuit's, with 480 ohm limiter loads. `make crossings` has not been run again on the kept circuit, whose drive is larger.
 
 | block (bench) | slow, cold, 2.5 V | fast, hot, 2.5 V | slow devices, fast passives, 2.5 V, -20 C | fast devices, slow passives, 2.9 V, 85 C | judged against | met |
 |---|---|---|---|---|---|---|
@@ -193,7 +195,7 @@ model/priham.va is the specification's OpenVAF model: two tanh pairs with input 
 
 The model's quasi-static pairs leave out IM2 that the transistors make through their charge, so the model adds it as a current at its outputs, i_ch = (g_0 + g_d (d_a - d_b) + g_t (it_a - it_b) / mean) v_pins^2, the charge term. `make charge` measures its coefficients at tt, slow and fast on the nominal circuit, by the model bench in error mode with the term off: as it is, with one unit of pair A's LO device at area 2 (the offset difference moves by about 1.1 mV) and with one tail device at area 1.1 (the tails' difference moves by about 1.1 %). Each run's transistor IM2 less the model's, per square volt of the tones at the pins, goes into model/charge.csv (generated by records/charge.tcl, and naming an MD5 print of the circuit it was measured on), and the model bench turns it into g through each sample's own load. The sample's own offset and tail differences come from its DC sweep, so no coefficient is fitted to a sample. The own row charge_record_current checks on every sign-off that the record names the circuit that the iip2 bench simulates; a planted fault's copy uses the design's record as it is.
 
-On the sign-off run the model's gain was 0.535, 0.489 and 0.585 dB above the transistors' (extracted core) at tt, slow and fast. Two causes were found and are now measured into the model. The pairs' current swings by about 10 % at LO and again at 2LO over the LO period, because VBN carries the LO and the tail nodes' capacitance charges as they follow it, and the model took a constant tail. ngspice's AC analysis also gets the self-heating HBTs' output conductance wrong, so the AC probe put the load about 2 % above what the IF sees with the LO running. The model bench now sums the pair devices' collector currents in its whole-circuit transient, and in gain mode it measures the load, its pole and the followers with a 1 MHz current into the outputs while the LO runs. With the RF input's capacitance (196.5, 204.8 and 188.5 fF at tt, slow and fast, AC at the operating point) the model's pins carry 0.837 mV for the transistors' 0.838 mV at tt. The model's gain is now 0.075, 0.043 and 0.110 dB below the transistors' (model bench, model and extracted core, run folders build/model_gain/after_tt, after_slow and after_fast). About 0.08 dB of the transistors' gain at tt is lost at 2.441 GHz inside the pairs (the design notes give the runs), which the model leaves out.
+On the sign-off run the model's gain was 0.535, 0.489 and 0.585 dB above the transistors' (extracted core) at tt, slow and fast. Two causes were found and are now measured into the model. The pairs' current swings by about 10 % at LO and again at 2LO over the LO period, because VBN carries the LO and the tail nodes' capacitance charges as they follow it, and the model took a constant tail. ngspice's AC analysis also gets the self-heating HBTs' output conductance wrong, so the AC probe put the load about 2 % above what the IF sees with the LO running. The model bench now sums the pair devices' collector currents in its whole-circuit transient, and in gain mode it measures the load, its pole and the followers with a 1 MHz current into the outputs while the LO runs. With the RF input's capacitance (196.5, 204.8 and 188.5 fF at tt, slow and fast, AC at the operating point) the model's pins carry 0.837 mV for the transistors' 0.838 mV at tt. On the previous circuit (480 ohm limiter loads) the model's gain was then 0.075, 0.043 and 0.110 dB below the transistors' (model bench, model and extracted core, nominal circuit, run folders build/model_gain/after_tt, after_slow and after_fast). On the kept circuit it is 0.134, 0.106 and 0.178 dB below (clean-clone CI of 2364c0e, results table). About 0.08 dB of the transistors' gain at tt is lost at 2.441 GHz inside the pairs (the design notes give the runs), which the model leaves out.
 
 The transistors' own IIP2 is the reference. `make iip2-transistors` runs the two tones on the whole circuit for one coherent microsecond on 20 samples at each corner (extracted core) and the model's iip2 bench on the same samples, and doc/records/iip2_transistors.csv holds both, a row a corner and sample. Each corner runs into a folder of its own, so that one corner can be run again alone (`make iip2-transistors IIP2_CORNERS=tt`), and the record is written from all three. Every sample's two runs printed the same area factors for all pair and tail devices, which the record writer checks. On the kept circuit tt was run in this round (build/iip2_transistors/tt, commit of this round's CI, with the model bench's DC sweep of the ends from the resting level, which gives the same figures) and slow and fast in the round before (build/iip2_transistors, commit 965d554; the circuit is the same).
 

@@ -44,6 +44,8 @@ The figures below were taken over these conditions unless a row says otherwise. 
 | IF load | 10 kohm differential, 2 pF from each pin to ground |
 | IREF | 50 uA x (T / 300.15 K) x (7.0 / rsil sheet resistance), from a delta-Vbe / R generator on rsil |
 
+The limiter drives the pairs harder than the specification's point of 1.5 to 2 times 2Vt peak. At nominal LO the peak drive is 3.22, 2.81 and 3.67 times 2Vt at tt, slow and fast (27 C), 61, 40 and 84 % above that range (lo_shape bench, extracted core, build/runs/lo_shape_tt, _slow and _fast). The larger swing holds IIP2 at slow, where the pairs' offsets make less IM2 with more drive, and it costs gain at tt and fast, where c2 falls to 0.190 and 0.171.
+
 ## Electrical characteristics
 
 The figures come from one `signoff run signoff/priham.toml` in `.ci/run` on a clean clone of the project. In those runs the core is simulated from its extracted layout and the limiter, bias and IF buffer from their schematics. The IIP2 rows come from the Verilog-A model, whose parameters the same run measured on that circuit. Typical means tt, and for rows over mismatch samples, the median at tt.
@@ -185,7 +187,7 @@ The supply_current row (6.885 mA at tt) is the mean current from VCC, VDIG and I
 
 model/priham.va is a behavioural model of the whole IP for your system simulations, compiled for ngspice with `make model` (OpenVAF, build/model/priham.osdi, loaded with `pre_osdi`). Its module priham_model has the pins RFP, RFN, IFP and IFN. Inside are the two tanh pairs with input offsets d_a and d_b, tail currents it_a and it_b and slope factors n_a and n_b, a charge term (g_0, g_d, g_t) for the IM2 that the tanh pairs leave out, the two loads r_p and r_n with the IF pole f_if and their resting current i_load, the centre taps r_tap, the RF input's capacitance c_in between the pins and the followers' gain a_buf about the output level v_if. The LO drive is given as a Fourier series at f_lo (x0, xc1 to xc9, xs1 to xs9), the LO node less the RF bases' common mode. The pairs' current is scaled over the LO period by a second series about its mean (mc1 to mc9, ms1 to ms9), because the tails follow the LO on VBN and the tail nodes' capacitance. The model reads the thermal voltage from the simulation temperature.
 
-The model bench (benches/scripts/model_bench.tcl) measures every parameter on the circuit at a corner and writes it as a `.model` line in model_parameters.txt in its run folder, which you can include as it is. These parameters came from the model bench at tt (run folder build/model_gain/after_tt, extracted core):
+The model bench (benches/scripts/model_bench.tcl) measures every parameter on the circuit at a corner and writes it as a `.model` line in model_parameters.txt in its run folder, which you can include as it is. The parameters below came from the model bench at tt on the previous circuit, which had 480 ohm limiter loads (run folder build/model_gain/after_tt, extracted core). They have not been measured again on the kept circuit, whose drive fundamental is 152.5 mV (a = 2.95, lo_shape bench, build/runs/lo_shape_tt), so take your own from the model bench:
 
 | parameter | tt | what it is |
 |---|---|---|
@@ -201,4 +203,4 @@ The model bench (benches/scripts/model_bench.tcl) measures every parameter on th
 | c_in | 196.5 fF | RF input between the pins, AC at 2.441 GHz at the operating point |
 | g_0, g_d, g_t | 7.07e-6 A/V^2, 0.117 A/V^3, -3.11e-3 A/V^2 | the charge term, i_ch = (g_0 + g_d (d_a - d_b) + g_t (it_a - it_b) / mean) v_pins^2 into the outputs: the transistors' IM2 less the tanh pairs' on the nominal circuit, as it is and per unit of a pair-unit step and a tail step (`make charge`, model/charge.csv), through this sample's load (iip2_error bench, tt sample 1) |
 
-The model is quasi-static, apart from its charge term. Its conversion gain is 0.04 to 0.11 dB below the transistors' (model bench at tt, slow and fast, sign-off run), and its IIP2 sits -16.6 to +8.9 dB from transistor two-tone runs of the same 20 samples at tt, slow and fast, within 3 dB on 45 of 60 (`make iip2-transistors`). At the RF pins it presents the centre taps and c_in (196.5, 204.8 and 188.5 fF at tt, slow and fast), so a tone from your 100 ohm source reaches the pins with the circuit's amplitude within 0.2 %. The LO-on capacitance of the port figures above differs from c_in by 0.2 fF at most. The model has no noise, no LO or 2LO leakage, no other port impedance and no trim DAC, so its IF offset comes from the pairs and loads alone.
+The model is quasi-static, apart from its charge term. Its conversion gain is 0.11 to 0.18 dB below the transistors' (model bench at tt, slow and fast, nominal circuit, clean-clone CI of 2364c0e), and its IIP2 sits -20.6 to +5.2 dB from transistor two-tone runs of the same 20 samples at tt, slow and fast, within 3 dB on 47 of 60 (`make iip2-transistors`, doc/records/iip2_transistors.csv). At the RF pins it presents the centre taps and c_in (196.5, 204.8 and 188.5 fF at tt, slow and fast), so a tone from your 100 ohm source reaches the pins with the circuit's amplitude within 0.2 %. The LO-on capacitance of the port figures above differs from c_in by 0.2 fF at most. The model has no noise, no LO or 2LO leakage, no other port impedance and no trim DAC, so its IF offset comes from the pairs and loads alone.

@@ -584,3 +584,15 @@ Changes:
 Tried and withdrawn: the two model-against-transistor rows in a file of their own that signoff/priham.toml included before the specification's limits. signoff still started the specification's rows first (conversion, lo_drive, noise and trim were running and iip2_error was not after 4 minutes of a clean-clone CI of c05526d, which was stopped there), so the include order does not set the run order, and the rows went back into signoff/priham.toml. Also withdrawn: the resting operating point of the held core given as .nodeset to the model bench's DC sweeps. At tt the DC deck took 4.3 s in place of 12 s, with the same figures, but at slow and fast every sweep still needed gmin stepping and the deck took 46 s (build/att/iip2_ns).
 
 The clean-clone CI of 2364c0e (these changes, with the two rows back in signoff/priham.toml) exited 0 with the same verdicts and 56 tests passed, in 33.4 minutes and 208.6 CPU-minutes (205.4 user, 3.2 system): rows 1447 s, planted faults 524 s. iip2_error started at 873 s in place of 918 s and again ended the rows alone; the fault's 60 iip2 runs took about 34 s each, four at a time. Both limits are still missed, and ci_budget is listed in signoff/pending with these figures. Not tried: an iip2 drive record shorter than 35 ns with its DC part extrapolated (the DC part settles with about 5 ns and a slower part, design notes above), and merging the model bench's two load sweeps into one two-dimensional sweep (about 0.6 s a run).
+
+## Kept drive above the specification's point
+
+The specification sets the LO drive near 1.5 to 2 times 2Vt peak. The kept circuit's limiter (620 ohm stage-2 loads, 10 ohm common drop) gives a peak of 3.22, 2.81 and 3.67 times 2Vt at tt, slow and fast at 27 C (lo_shape, extracted core, build/runs/lo_shape_tt, lo_shape_slow and lo_shape_fast, commit b081ac9).
+
+| corner | a at -20, 27, 85 C | peak over 2Vt at 27 C | c2 at 27 C | c0 over temperature |
+|---|---|---|---|---|
+| tt | 2.97, 2.95, 2.88 | 3.22 | 0.190 | within 1.42 % |
+| slow | 2.57, 2.54, 2.47 | 2.81 | 0.205 | within 2.63 % |
+| fast | 3.44, 3.42, 3.36 | 3.67 | 0.171 | within 0.74 % |
+
+Two of the limiter's own aims are missed: c2 of 0.18 or more at fast, and c0 within 2 % over temperature at slow. Cause: the swing was raised to hold the iip2 row at slow (The kept design, above), and it grows 34 % from slow to fast with the process while staying within 5 % over temperature at each corner. No fix has been made yet. The trimmed offset (2.07 mV worst) and the gain rows are still met with this drive. The runs that would set the drive no larger than IIP2 needs at each corner, and a run at the specification's drive on the project's own samples, have not been made. The departure is listed in signoff/pending as lo_drive_point.
