@@ -51,7 +51,7 @@ On the kept circuit (clean-clone CI of b048b27) the frozen-LO gain reads 13.56, 
 
 The LO drive sits above the specification's point, which is near 1.5 to 2 times 2Vt peak, where the second harmonic is largest and flat. The lo_shape bench on the kept circuit (extracted core, limiter, bias and buffer from their schematics, run folders build/runs/lo_shape_tt, lo_shape_slow and lo_shape_fast, commit b081ac9) gives a peak drive of 3.22, 2.81 and 3.67 times 2Vt at tt, slow and fast at 27 C, which is 61, 40 and 84 % above the top of that range (a = 2.95, 2.54 and 3.42; 152.5, 131.6 and 176.8 mV of fundamental). Over -20 to 85 C the peak stays within 3.13 to 3.27, 2.71 to 2.85 and 3.59 to 3.71. The drive is that large because the 620 ohm stage-2 loads and 10 ohm common drop were chosen to hold the iip2 row at slow, where the pairs' offsets, through their own charge, make less IM2 with a larger swing (design notes, The kept design). The swing then grows 34 % from slow to fast with the process, so tt and fast carry more drive than IIP2 needs there. It costs gain: c2 is 0.190, 0.205 and 0.171 at tt, slow and fast, against 0.211 at a = 1.86 with the first landing's limiter (schematic, design notes, LO drive measured in the whole circuit). At fast, c2 falls below the limiter's own aim of 0.18, and at slow c0 moves by 2.63 % over temperature against its aim of 2 %. The previous circuit's smaller drive (480 ohm loads, a = 2.33 at tt) left two samples at slow below +30 dBm on transistors (worst 29.68 dBm, design notes, The kept design), and the work to set the drive no larger than IIP2 needs at each corner has not been done. The departure is listed in signoff/pending as lo_drive_point.
 
-The last clean-clone CI of this round (commit 2364c0e, `git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run`, 8 cores, nothing else running) exited 0: core.toml SIGNOFF PASS, priham.toml SIGNOFF OPEN with only model_iip2_error (after three attempts) and the stretch rows failing, all listed, and 56 tests passed. **It took 33.4 minutes and 208.6 CPU-minutes (205.4 user, 3.2 system), over both the 30 minutes and the 200 CPU-minutes that CI should keep**; that is listed in signoff/pending as ci_budget. The rows took 1447 s and the two planted faults 524 s. A later clean-clone CI of b081ac9, which changed only the datasheet, exited 0 with the same verdicts and 56 tests passed in 25.7 minutes and 160.9 CPU-minutes (9484 s user, 169 s system, `/usr/bin/time -v`, 8 cores, nothing else running): core.toml 12 s, priham.toml 1515 s, of which the two planted faults took 385 s. The circuit and benches were the same as in 2364c0e, so the difference is the machine's, not a cut. Its run folders were not kept, so the table below is still the run of 2364c0e. The clean-clone CI of 9400fe3 the same afternoon, before the model-deck and shorter-trim cuts, took 34.4 minutes and 215 CPU-minutes, and the one of c875d89 the day before 32.1 minutes and 204.7 CPU-minutes; this afternoon every bench but trim took 8 to 36 % more CPU time than then. Two things set the time (design notes, CI within its budget): signoff starts the project's own rows after the specification's, so the six coherent microseconds of iip2_error start near 870 s and end the rows alone, and the planted fault lo_units reruns the iip2 row's 60 runs four at a time (about 34 s each). CPU time of each bench in that run, from its run folders' file times:
+The last clean-clone CI of this round (commit 2364c0e, `git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run`, 8 cores, nothing else running) exited 0: core.toml SIGNOFF PASS, priham.toml SIGNOFF OPEN with only model_iip2_error (after three attempts) and the stretch rows failing, all listed, and 56 tests passed. **It took 33.4 minutes and 208.6 CPU-minutes (205.4 user, 3.2 system), over both the 30 minutes and the 200 CPU-minutes that CI should keep**; that is listed in signoff/pending as ci_budget. The rows took 1447 s and the two planted faults 524 s. A later clean-clone CI of b081ac9, which changed only the datasheet, exited 0 with the same verdicts and 56 tests passed in 25.7 minutes and 160.9 CPU-minutes (9484 s user, 169 s system, `/usr/bin/time -v`, 8 cores, nothing else running): core.toml 12 s, priham.toml 1515 s, of which the two planted faults took 385 s. The clean-clone CI of 024a4b8, which changed only documents and the project's own rows of signoff/pending, then took 26.9 minutes and 166.4 CPU-minutes (9807 s user, 177 s system) with the same verdicts and 56 tests passed: core.toml 11 s, priham.toml 1588 s, of which the planted faults took 454 s. The circuit and benches were the same in all three runs, so the difference is the machine's, not a cut. The table below is still the run of 2364c0e, because the later runs' CPU time was not split by bench. The clean-clone CI of 9400fe3 the same afternoon, before the model-deck and shorter-trim cuts, took 34.4 minutes and 215 CPU-minutes, and the one of c875d89 the day before 32.1 minutes and 204.7 CPU-minutes; this afternoon every bench but trim took 8 to 36 % more CPU time than then. Two things set the time (design notes, CI within its budget): signoff starts the project's own rows after the specification's, so the six coherent microseconds of iip2_error start near 870 s and end the rows alone, and the planted fault lo_units reruns the iip2 row's 60 runs four at a time (about 34 s each). CPU time of each bench in that run, from its run folders' file times:
 
 | bench | runs | CPU-minutes | longest run |
 |---|---|---|---|
